@@ -1,0 +1,35 @@
+# Ancad: build the controller for ngspice, convert at tt, and run the checks.
+
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+export TMPDIR ?= /tmp
+
+.PHONY: all netlists check-netlists test signoff clean
+
+all: rtl
+	signoff sim signoff/ancad.toml conv --corner tt
+
+include rtl/rtl.mk
+
+netlists:
+	$(PYTHON) cells/netlists.py
+	$(PYTHON) tb/ctrl_inc.py
+	$(PYTHON) tb/stg_deck.py
+	$(PYTHON) tb/gboost_deck.py
+
+# generated netlists must match their generators
+check-netlists:
+	$(PYTHON) cells/netlists.py
+	$(PYTHON) tb/ctrl_inc.py
+	$(PYTHON) tb/stg_deck.py
+	$(PYTHON) tb/gboost_deck.py
+	git diff --exit-code -- cells tb
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run signoff/ancad.toml -j $(JOBS)
+
+clean:
+	rm -rf build

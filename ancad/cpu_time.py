@@ -1,0 +1,58 @@
+"""CPU time of each bench in a sign-off run, from the ngspice logs it leaves.
+
+python3 -m ancad.cpu_time [RUN_FOLDER] prints a Markdown table: bench, runs, CPU seconds, longest run.
+"""
+
+import pathlib
+import re
+import sys
+
+TIME = re.compile(r"Total elapsed time \(seconds\) = +([0-9.]+)")
+
+
+class TimeError(Exception):
+    pass
+
+
+def run_seconds(text):
+    """ngspice's elapsed time of one run; a log with several analyses counts each."""
+    times = [float(value) for value in TIME.findall(text)]
+    if not times:
+        raise TimeError("the log has no elapsed time")
+    return sum(times)
+
+
+def bench_times(folder):
+    """{bench: [seconds of each run]} under folder/spec/BENCH/POINT/run.log."""
+    spec = pathlib.Path(folder) / "spec"
+    if not spec.is_dir():
+        raise TimeError(f"{spec} is missing")
+    found = {}
+    for log in sorted(spec.glob("*/*/run.log")):
+        found.setdefault(log.parent.parent.name, []).append(run_seconds(log.read_text(errors="replace")))
+    if not found:
+        raise TimeError(f"no run logs under {spec}")
+    return found
+
+
+def table(found):
+    lines = ["| bench | runs | CPU s | longest run s |", "|---|---|---|---|"]
+    for bench, times in sorted(found.items(), key=lambda item: -sum(item[1])):
+        lines.append(f"| {bench} | {len(times)} | {sum(times):.0f} | {max(times):.0f} |")
+    total = sum(sum(times) for times in found.values())
+    lines.append(f"| all | {sum(map(len, found.values()))} | {total:.0f} | {max(max(t) for t in found.values()):.0f} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else "build/signoff/ancad"
+    try:
+        print(table(bench_times(folder)))
+    except TimeError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

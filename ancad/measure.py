@@ -1,0 +1,214 @@
+"""Figures of the transistor benches, computed from the measures that each deck writes to its log.
+
+Run as a bench's post script: python3 -m ancad.measure BENCH reads $SIGNOFF_DIR/run.log and
+prints 'name = value' lines. Any measure that is missing, failed or unreadable stops it with an error.
+"""
+
+import math
+import os
+import pathlib
+import re
+import sys
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+# Bench clock: rise n at T0 + n * PERIOD
+T0 = 50e-9
+PERIOD = 62.5e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_measures(text):
+    """{name: value} of every 'name = number' line; a name that ngspice reports as failed maps to nan."""
+    found = {}
+    for line in text.splitlines():
+        failed = re.match(r"\s*(?:error: measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+).*failed!)", line, re.I)
+        if failed:
+            found[(failed[1] or failed[2]).lower()] = math.nan
+            continue
+        match = LINE.match(line)
+        if match:
+            value = match[2].rstrip(",")
+            found[match[1].lower()] = float(value) if re.fullmatch(NUMBER, value) else math.nan
+    return found
+
+
+def need(measures, *names):
+    """The named values, or an error naming what is missing or failed."""
+    values = []
+    for name in names:
+        value = measures.get(name.lower())
+        if value is None:
+            raise MeasureError(f"measure {name} is missing")
+        if not math.isfinite(value):
+            raise MeasureError(f"measure {name} failed or is not a number")
+        values.append(value)
+    return values
+
+
+def code_error(codes, expected):
+    """Largest |code - ideal| in LSB over the conversions."""
+    if not codes or len(codes) != len(expected):
+        raise MeasureError("codes and ideal codes differ in number")
+    for code in codes:
+        if code != round(code) or not 0 <= code <= 1023:
+            raise MeasureError(f"code {code} is not a 10-bit code")
+    return max(abs(code - ideal) for code, ideal in zip(codes, expected))
+
+
+def clock_index(time):
+    """The clock rise at or before a time, counted from rise 0 of the bench clock."""
+    return math.floor((time - T0) / PERIOD + 1e-6)
+
+
+def start_clock(enable_time, hold_time):
+    """Which clock rise after EN the hold followed: 1 is the first rise after EN."""
+    if hold_time <= enable_time:
+        raise MeasureError("the hold came before EN rose")
+    return clock_index(hold_time) - clock_index(enable_time)
+
+
+def noise_rms(density, integration_time):
+    """rms of a white input density (V/sqrt(Hz)) seen through an integrator of window T: ENBW = 1/(2 T)."""
+    if density <= 0 or integration_time <= 0:
+        raise MeasureError("noise density and integration time must be positive")
+    return density * math.sqrt(1 / (2 * integration_time))
+
+
+def terminal_peak(measures):
+    """Highest voltage across a device terminal pair among the boosted and coupled nodes: VGB and P
+    against VSS, an LSB bottom below VSS against a driver gate at VDD, and one above VREF."""
+    vdd, vgb, p_peak, low, high = need(measures, "vdd_level", "vgb_peak", "p_peak", "xb_low", "xb_high")
+    return max(vgb, p_peak, vdd - low, high)
+
+
+def conv(measures):
+    expected = [3, 341, 682, 1020]
+    codes = need(measures, *(f"code{k}" for k in range(4)))
+    p_before, n_before, p_after, n_after = need(measures, "p_before", "n_before", "p_after", "n_after")
+    before, after = p_before - n_before, p_after - n_after
+    hold, early = need(measures, "vref_hold", "vref_early")
+    return {
+        **{f"code{k}": code for k, code in enumerate(codes)},
+        "code_err_lsb": code_error(codes, expected),
+        # one LSB at P is g VREF / 1024 with g = 32 C0 / C_P, about 0.95 mV
+        "vgb_step_lsb": abs(after - before) / 0.95e-3,
+        "vref_hold_mv": abs(hold - early) * 1e3,
+    }
+
+
+def conv_edges(measures):
+    code, = need(measures, "code0")
+    return {"code0": code, "code_err_lsb": code_error([code], [1020])}
+
+
+def wake(measures):
+    code_a, code_b = need(measures, "code_a", "code_b")
+    enable_a, enable_b, hold_a, hold_b = need(measures, "t_en1", "t_en2", "t_hold1", "t_hold2")
+    vgb_a, vgb_b = need(measures, "vgb_hold1", "vgb_hold2")
+    return {
+        "code_a": code_a,
+        "code_b": code_b,
+        "code_err_lsb": code_error([code_a, code_b], [3, 1020]),
+        "start_clock": max(start_clock(enable_a, hold_a), start_clock(enable_b, hold_b)),
+        "vgb_hold_v": min(vgb_a, vgb_b),
+    }
+
+
+def power(measures):
+    vdd, vref = need(measures, "p_vdd", "p_vref")
+    if vdd <= 0 or vref <= 0:
+        raise MeasureError("a supply delivered no power")
+    return {"p_uw": (vdd + vref) * 1e6, "p_vdd_uw": vdd * 1e6, "p_vref_uw": vref * 1e6}
+
+
+def comp_delay(measures):
+    """Slower of the two decisions, each at an overdrive within 10 % of the one asked for."""
+    positive, negative = need(measures, "od_pos", "od_neg")
+    for overdrive in (positive, -negative):
+        if not 0.45e-3 <= overdrive <= 0.55e-3:
+            raise MeasureError(f"overdrive {overdrive * 1e3:.3f} mV is not 0.5 mV of the right sign")
+    rise, fall = need(measures, "t_pos", "t_neg")
+    if rise <= 0 or fall <= 0:
+        raise MeasureError("a decision came before its clock")
+    return {"t_dec_ns": max(rise, fall) * 1e9, "t_pos_ns": rise * 1e9, "t_neg_ns": fall * 1e9,
+            "od_pos_mv": positive * 1e3, "od_neg_mv": negative * 1e3}
+
+
+def decision_table(text):
+    """The rows (P - N before a decision, decision) that the offset deck prints as a table."""
+    lines = text.splitlines()
+    header = next((k for k, line in enumerate(lines) if line.split()[:3] == ["Index", "pn_seen", "decision"]), None)
+    if header is None:
+        raise MeasureError("the log has no table of decisions")
+    rows = []
+    for line in lines[header + 2:]:
+        words = line.split()
+        if len(words) != 3 or not words[0].isdigit():
+            break
+        try:
+            rows.append((float(words[1]), float(words[2])))
+        except ValueError:
+            raise MeasureError(f"unreadable row of the decision table: {line.strip()}") from None
+    if len(rows) < 3:
+        raise MeasureError("the decision table has fewer than three rows")
+    return rows
+
+
+def switching_point(rows):
+    """P - N at which the decisions change, from decisions taken over a rising ramp of P - N.
+
+    Counting the P < N decisions, rather than looking for the first change, keeps one flicker near
+    the switching point from moving it by more than a step."""
+    levels = [value for value, _ in rows]
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise MeasureError("P - N does not rise from one decision to the next")
+    decisions = [round(decision) for _, decision in rows]
+    if any(decision not in (0, 1) for decision in decisions):
+        raise MeasureError("a decision is neither 0 nor 1")
+    lows = len(decisions) - sum(decisions)
+    if not 0 < lows < len(decisions):
+        raise MeasureError("the decisions do not change over the ramp")
+    return (levels[lows - 1] + levels[lows]) / 2
+
+
+def comp_offset(text):
+    rows = decision_table(text)
+    offset = switching_point(rows)
+    step = (rows[-1][0] - rows[0][0]) / (len(rows) - 1)
+    # one LSB at P is g VREF / 1024, about 0.95 mV
+    return {"offset_mv": offset * 1e3, "offset_lsb": abs(offset) / 0.95e-3, "step_mv": step * 1e3}
+
+
+BENCHES = {"conv": conv, "conv_edges": conv_edges, "wake": wake, "power": power, "comp_delay": comp_delay}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in [*BENCHES, "comp_offset"]:
+        print(f"usage: python3 -m ancad.measure {'|'.join([*BENCHES, 'comp_offset'])}", file=sys.stderr)
+        return 2
+    log = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        if not log.is_file():
+            raise MeasureError(f"{log} is missing")
+        text = log.read_text(errors="replace")
+        if argv[1] == "comp_offset":
+            figures = comp_offset(text)
+        else:
+            figures = BENCHES[argv[1]](read_measures(text))
+        if argv[1] in ("conv", "wake"):
+            figures["terminal_peak_v"] = terminal_peak(read_measures(text))
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

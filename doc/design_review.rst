@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut. The table keeps each failing case
+that held for the plan, how severe it was, what was changed, and the test or run that now covers
+it. Bench names refer to ``signoff/ancad.toml``; a name in italics is on the open list
+(``signoff/pending``) because the part that runs it is not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - 1
+     - With top-plate sampling every parasitic on Tk (about 20 fF) samples VIN and never takes part
+       in the shift, so code 3 reads 0 and code 341 reads 338.
+     - high
+     - Bottom-plate sampling: Tk is held at VREF by TPk, which opens first, so every parasitic on T
+       and P starts at VREF and g cancels. The decision polarity is inverted in the controller.
+     - ``conv`` at tt with the estimated T and P wire loads (rows codes_typ and codes, which include
+       codes 3 and 341); the model's charge-equation test sweeping C_T is *review_1_model*.
+   * - 2
+     - A top-plate sampling switch large enough for a flat R_on injects a signal-dependent pedestal
+       of about 4 LSB.
+     - high
+     - Bottom-plate sampling. The STG switches open after TPk, so their charge misses the sample,
+       and they are sized for R_on alone, one finger per C0.
+     - ``stg`` at tt and ss_cold (row review_stg_ron_flat, ron_spread_ohm); the model's SNDR with the
+       sampling time constant is *review_2_model*.
+   * - 3
+     - The comparator's kickback dips P by about 80 mV behind a 2 kOhm select switch while N,
+       sitting on Cfix, barely moves.
+     - high
+     - The LSB side reaches N through a twin select switch, and every device on P has a twin on N
+       that toggles with it.
+     - ``comp_offset`` on the core with both arrays (row review_comp_offset), then ``conv`` at tt.
+   * - 4
+     - A kick at clock 1 couples through SELk and STGk onto floating P and Tk, and a refresh at clock
+       0 disturbs VREF as PREN freezes N.
+     - medium
+     - VGB is refreshed and kicked at clock 13 only, while every floating node is held at VREF.
+     - ``conv`` at tt prints vgb_step_lsb and vref_hold_mv (rows review_vgb_step and
+       review_vref_hold).
+   * - 5
+     - After a long power-down VGB leaks toward VREF and the next un-kick drops it to 0.45 V, so the
+       PMOS switches conduct while Tk is sampled.
+     - high
+     - In power-down and after reset KICK is low and the refresh switch is on, so VGB rests at VREF.
+       The first kick after EN comes at the first falling clock edge (before the range shift), and
+       the rail is refreshed and kicked every 16 clocks while EN is high.
+     - ``wake`` at every corner, also from VGB at 0 V and at VREF - 0.1 V (row review_wake_vgb_start),
+       printing vgb_hold_v and code_err_lsb.
+   * - 6
+     - With Ck against a mostly MOS load, VGB spans 1.48 to 1.63 V over corners: below the peak of P
+       at ff_hot_low and above the kit's 1.6 V limit at ss_cold.
+     - high
+     - A cmim ballast keeps the MOS load small, so the kick ratio follows the capacitor corner. The
+       target is 1.55 +/- 0.02 V with droop under 15 mV per conversion.
+     - ``gboost`` at every corner (rows review_vgb_max, review_vgb_min, review_vgb_droop,
+       review_vgb_margin), and ``conv`` and ``wake`` count the kit model's safe-operating-area
+       reports (row review_soa).
+   * - 7
+     - The comparator's offset moves with the common mode while N steps by up to 31 LSB, which adds
+       0.33 LSB of DNL with a 1 um2 input pair.
+     - medium
+     - An input pair of at least 5 um2 per device (10 x 0.52 um is used), and a model that takes the
+       offset against common mode.
+     - *review_7*: offset at VREF and +/- 30 mV over 30 seeds at ss_cold and ff_hot, and the model's
+       DNL at codes 32m - 1.
+   * - 8
+     - The SNDR budget mixed units and left no room for an untrimmed offset.
+     - medium
+     - Comparator noise budgeted at 0.25 mV at P, SNDR taken at -1 dBFS, offset and gain error booked.
+     - *review_8*: model sndr_db over 30 dies at every corner, and the SNDR measurement's clipping test.
+   * - 9
+     - CI would not fit 30 minutes on two cores.
+     - medium
+     - Faults aimed at the shortest bench, one ngspice process per model die, a CPU-time table.
+     - ``.ci/run`` timed on 8 cores, with the CPU time of each bench in ``doc/ci_time.md``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - 1
+     - SOC raised between an idle refresh and its kick starts a conversion with VGB at VREF, and an
+       input near 0 V lifts P above the PMOS off-gates.
+     - high
+     - The idle refresh happens while CLK is high and the kick at that clock's fall, so VGB is kicked
+       before every rise, and a start takes priority over a refresh. Conversions refresh at clock 13
+       rise and kick at its fall.
+     - ``tests/test_rtl.py`` starts a conversion at each of the 16 idle phases and checks KICK high and
+       the refresh off at every sampling edge.
+   * - 2
+     - The three unselected arrays keep tracking during a conversion, so their input currents flow
+       through the 100 Ohm VREF source and move the reference by several LSB.
+     - high
+     - The STG switches of all four channels open from clock 0 fall to clock 13 rise, so no input
+       current reaches VREF during the decisions. Acquisition is 187 ns, over 25 time constants.
+     - ``conv_edges``: channel 0 near full scale while the other inputs step by 1 V (row
+       review_neighbour_edges).
+   * - 3
+     - No bench measures the tracking error of the real sampling switch near 500 kHz, so the model's
+       SNDR would use the budget instead of the circuit.
+     - medium
+     - A transistor bench of source, STG, array and TP that measures the sampling error against level
+       and slope, feeding the model.
+     - *second_review_3*: the bench and the model input are not built yet; ``stg`` measures the
+       static R_on spread meanwhile.
+   * - 4
+     - The wake bench set no input level, and only a low input tests the boost at wake. If KICK leads
+       the refresh switch's opening, part of the kick drains into VREF.
+     - medium
+     - wake.code_err_lsb is the worse of two wakes, at codes 3 and 1020. Inside gboost the kick driver
+       waits for the refresh switch's gate to reach its off level. A kick with EN also disturbed the
+       held tops through VREF at the first sampling edge, so the first kick now comes at the first
+       falling clock edge after EN, while the tops float.
+     - ``wake`` at every corner (rows wake_codes and wake_start).

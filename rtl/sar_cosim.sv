@@ -1,0 +1,38 @@
+// sar_ctrl packed into vectors for ngspice's d_cosim
+`timescale 1ps / 1ps
+
+// The Icarus shim carries each port in one 32-bit word, so the 114 output bits leave as four words,
+// declared from the top so that d_cosim's output list still runs out[113] down to out[0].
+module sar_cosim (
+    input  logic [5:0]  in,
+    output logic [17:0] out3,
+    output logic [31:0] out2,
+    output logic [31:0] out1,
+    output logic [31:0] out0
+);
+
+  logic [113:0] out;
+
+  assign {out3, out2, out1, out0} = out;
+
+  sar_ctrl ctrl (
+      .clk(in[0]),
+      .en(in[1]),
+      .soc(in[2]),
+      .ch(in[4:3]),
+      .cmp(in[5]),
+      .dout(out[9:0]),
+      .done(out[10]),
+      .tp(out[14:11]),
+      .pre(out[15]),
+      .sel(out[19:16]),
+      .stg(out[20]),
+      .up_n(out[60:21]),
+      .dn(out[100:61]),
+      .xb_n(out[110:101]),
+      .kick(out[111]),
+      .refresh(out[112]),
+      .cmp_en(out[113])
+  );
+
+endmodule

@@ -1,0 +1,218 @@
+// Conversion controller of the Ancad SAR ADC.
+// A conversion takes 16 clocks: the channel is sampled at rise 0 and range-shifted at rise 1, the
+// decisions c1 to c10 are latched at falls 2 to 11 with one capacitor moved after each of c1 to c9,
+// and the code is published at rise 12. A phase counter runs whenever EN is high, idle or not, and
+// the gate-boost rail is refreshed at every rise that brings it to 13 and kicked at the next fall.
+// Switch and driver outputs that move on both clock edges are the XOR of a rising-edge and a
+// falling-edge register, so each edge toggles one input of every such output and nothing glitches.
+
+module sar_ctrl (
+    input  logic        clk,
+    input  logic        en,
+    input  logic        soc,
+    input  logic [1:0]  ch,
+    input  logic        cmp,
+    output logic [9:0]  dout,
+    output logic        done,
+    output logic [3:0]  tp,
+    output logic        pre,
+    output logic [3:0]  sel,
+    output logic        stg,
+    output logic [39:0] up_n,
+    output logic [39:0] dn,
+    output logic [9:0]  xb_n,
+    output logic        kick,
+    output logic        refresh,
+    output logic        cmp_en
+);
+
+  // switch and driver state
+  typedef struct packed {
+    logic [3:0]  tp;
+    logic        pre;
+    logic [3:0]  sel;
+    logic        stg;
+    logic [39:0] up_n;
+    logic [39:0] dn;
+    logic        refresh;
+  } both_edges_t;
+
+  typedef struct packed {
+    logic [9:0] xb_n;
+    logic       cmp_en;
+  } fall_edge_t;
+
+  // tp, pre, sel, stg, up_n, dn, refresh, then xb_n (U' at VREF, D' at VSS) and cmp_en
+  localparam both_edges_t IDLE_BOTH = {4'b1111, 1'b1, 4'b0000, 1'b1, {40{1'b1}}, {40{1'b0}}, 1'b0};
+  localparam logic [9:0] XB_N_IDLE = 10'b11111_00000;
+  localparam fall_edge_t IDLE_FALL = {XB_N_IDLE, 1'b0};
+
+  typedef struct packed {
+    both_edges_t both;
+    fall_edge_t  fall;
+  } drive_t;
+
+  // phase counter and conversion state
+  logic [3:0] phase, phase_next;
+  logic       busy, busy_next, start;
+  logic [1:0] channel, channel_next;
+  logic [9:0] code, code_next;
+
+  assign start = soc && (!busy || phase == 4'd15);
+  assign phase_next = start ? 4'd0 : phase + 4'd1;
+  assign busy_next = start || (busy && phase != 4'd15);
+  assign channel_next = start ? ch : channel;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      phase <= 4'd0;
+      busy <= 1'b0;
+      channel <= 2'd0;
+    end else begin
+      phase <= phase_next;
+      busy <= busy_next;
+      channel <= channel_next;
+    end
+  end
+
+  // decisions, c1 into code[9] at fall 2
+  always_comb begin
+    code_next = code;
+    if (busy && phase >= 4'd2 && phase <= 4'd11) code_next[4'd11 - phase] = !cmp;
+  end
+
+  always_ff @(negedge clk or negedge en) begin
+    if (!en) code <= 10'd0;
+    else code <= code_next;
+  end
+
+  // result
+  logic [9:0] dout_q;
+  logic       done_q;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      dout_q <= 10'd0;
+      done_q <= 1'b0;
+    end else if (phase_next == 4'd0) begin
+      done_q <= 1'b0;
+    end else if (busy && phase == 4'd11) begin
+      dout_q <= code;
+      done_q <= 1'b1;
+    end
+  end
+
+  // Outputs for the half clock that begins at the rise (high = 1) or the fall of a phase. The
+  // half-clock index t counts rise n as 2n and fall n as 2n + 1.
+  function automatic drive_t drive(input logic active, input logic [3:0] count, input logic high,
+                                   input logic [1:0] selected, input logic [9:0] decisions);
+    logic [3:0]  tp_half, sel_half;
+    logic        pre_half, stg_half, cmp_en_half;
+    logic [39:0] up_n_half, dn_half;
+    logic [9:0]  xb_n_half;
+    int          t, base;
+
+    {tp_half, pre_half, sel_half, stg_half, up_n_half, dn_half} =
+        IDLE_BOTH[$bits(both_edges_t)-1:1];
+    {xb_n_half, cmp_en_half} = IDLE_FALL;
+    t = 2 * int'(count) + (high ? 0 : 1);
+    base = 10 * int'(selected);
+
+    if (active) begin
+      if (t < 25) begin
+        tp_half[selected] = 1'b0;
+        pre_half = 1'b0;
+      end
+      if (t >= 1 && t < 24) sel_half[selected] = 1'b1;
+      if (t >= 1 && t < 26) stg_half = 1'b0;
+      if (t >= 3 && t < 23) cmp_en_half = 1'b1;
+
+      if (t >= 2 && t < 25) begin
+        // range shift: U bottoms to VREF, D bottoms to VSS
+        for (int j = 0; j < 5; j++) begin
+          up_n_half[base + j] = 1'b0;
+          dn_half[base + 5 + j] = 1'b1;
+        end
+
+        // c1..c4 at falls 2..5 move D8..D1 up or U8..U1 down
+        for (int i = 0; i < 4; i++) begin
+          if (t >= 5 + 2 * i) begin
+            if (decisions[9 - i]) begin
+              up_n_half[base + 5 + i] = 1'b0;
+              dn_half[base + 5 + i] = 1'b0;
+            end else begin
+              up_n_half[base + i] = 1'b1;
+              dn_half[base + i] = 1'b1;
+            end
+          end
+        end
+
+        // c5..c9 at falls 6..10 move U'16..U'1 down or D'16..D'1 up
+        for (int i = 0; i < 5; i++) begin
+          if (t >= 13 + 2 * i) begin
+            if (decisions[5 - i]) xb_n_half[i] = 1'b1;
+            else xb_n_half[5 + i] = 1'b0;
+          end
+        end
+      end
+    end
+
+    return {tp_half, pre_half, sel_half, stg_half, up_n_half, dn_half, high && count == 4'd13,
+            xb_n_half, cmp_en_half};
+  endfunction
+
+  // dual-edge outputs
+  drive_t after_rise, after_fall;
+  both_edges_t rise_q, fall_q, both;
+  fall_edge_t fall_only;
+
+  assign after_rise = drive(busy_next, phase_next, 1'b1, channel_next, code);
+  assign after_fall = drive(busy, phase, 1'b0, channel, code_next);
+
+  // Each register stores the wanted value XOR the other register, which holds still at its edge.
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) rise_q <= IDLE_BOTH;
+    else rise_q <= after_rise.both ^ fall_q;
+  end
+
+  always_ff @(negedge clk or negedge en) begin
+    if (!en) fall_q <= '0;
+    else fall_q <= after_fall.both ^ rise_q;
+  end
+
+  // Every output is forced idle while EN is low, which needs no clock edge and, for the dual-edge
+  // ones, cannot glitch while the reset takes both registers at once.
+  assign both = ((rise_q ^ fall_q) & {$bits(both_edges_t){en}}) |
+                (IDLE_BOTH & {$bits(both_edges_t){!en}});
+
+  always_ff @(negedge clk or negedge en) begin
+    if (!en) fall_only <= IDLE_FALL;
+    else fall_only <= after_fall.fall;
+  end
+
+  assign tp = both.tp;
+  assign pre = both.pre;
+  assign sel = both.sel;
+  assign stg = both.stg;
+  assign up_n = both.up_n;
+  assign dn = both.dn;
+  assign xb_n = (fall_only.xb_n & {10{en}}) | (XB_N_IDLE & {10{!en}});
+  assign cmp_en = en && fall_only.cmp_en;
+  assign dout = dout_q & {10{en}};
+  assign done = en && done_q;
+
+  // gate boost: refresh while EN is low or for the high half of phase 13, kick otherwise. After
+  // EN rises the first kick waits for the first falling edge. A kick draws several pC from VREF
+  // through its source resistance, and the held tops must not be recovering from that dip at the
+  // first sampling edge; VGB is only needed from the range shift on.
+  logic armed;
+
+  always_ff @(negedge clk or negedge en) begin
+    if (!en) armed <= 1'b0;
+    else armed <= 1'b1;
+  end
+
+  assign refresh = !en || !armed || both.refresh;
+  assign kick = en && armed && !both.refresh;
+
+endmodule

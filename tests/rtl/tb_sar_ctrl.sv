@@ -1,0 +1,323 @@
+// sar_ctrl against an ideal array and comparator; select the test with +test=codes|phases|reset
+`timescale 1ns / 1ps
+
+module tb_sar_ctrl;
+
+  localparam real PERIOD = 62.5;
+
+  logic        clk = 1'b0, en = 1'b0, soc = 1'b0, cmp = 1'b0;
+  logic [1:0]  ch = 2'd0;
+  logic [9:0]  dout, xb_n;
+  logic [3:0]  tp, sel;
+  logic [39:0] up_n, dn;
+  logic        done, pre, stg, kick, refresh, cmp_en;
+
+  sar_ctrl dut (.*);
+
+  always #(PERIOD / 2) clk = !clk;
+
+  // results
+  string test_name;
+  int checks = 0, failures = 0, conversions = 0;
+
+  function automatic void check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= 20) $display("FAIL %s at %0.3f ns: %s", test_name, $realtime, what);
+    end
+  endfunction
+
+  // input code held by each channel's array
+  int vin[4];
+
+  // reference phase counter
+  int  phase = 0, channel = 0, starts = 0;
+  bit  busy = 1'b0, done_expected = 1'b0;
+  bit [9:0] bits;
+  bit [15:0] idle_phases = '0;
+
+  // the gate-boost rail is first kicked at the first falling edge after EN rises
+  bit armed = 1'b0;
+
+  always @(negedge clk or negedge en) armed = en;
+
+  always @(posedge clk or negedge en) begin
+    if (!en) begin
+      phase = 0;
+      busy = 1'b0;
+      done_expected = 1'b0;
+    end else begin
+      if (soc && (!busy || phase == 15)) begin
+        if (armed)
+          check(kick === 1'b1 && refresh === 1'b0, "kick low or refresh high at the sampling rise");
+        else
+          check(kick === 1'b0 && refresh === 1'b1, "kicked before the first fall after EN");
+        if (!busy) idle_phases[phase] = 1'b1;
+        phase = 0;
+        busy = 1'b1;
+        channel = ch;
+        starts++;
+      end else begin
+        phase = (phase + 1) % 16;
+        if (phase == 0) busy = 1'b0;
+      end
+      if (phase == 0) done_expected = 1'b0;
+      if (busy && phase == 12) done_expected = 1'b1;
+    end
+  end
+
+  // ideal array and comparator
+
+  // Bottom level of channel k, bottom j: 1 at VREF, 0 at VSS, z floating, x shorted.
+  function automatic logic level(input int k, input int j);
+    case ({up_n[10 * k + j], dn[10 * k + j]})
+      2'b00: return 1'b1;
+      2'b11: return 1'b0;
+      2'b10: return 1'bz;
+      default: return 1'bx;
+    endcase
+  endfunction
+
+  // P and N in half LSB, relative to VREF: P carries the selected array and the sampled input,
+  // N the LSB array behind the attenuation capacitor.
+  function automatic bit decide();
+    int unit[10] = '{8, 4, 2, 1, 1, 8, 4, 2, 1, 1};
+    int lsb_unit[5] = '{16, 8, 4, 2, 1};
+    int p, n;
+    logic b;
+
+    check($onehot(sel) && sel[channel], "comparator fired without the channel's SEL alone");
+    check(tp[channel] === 1'b0 && pre === 1'b0 && stg === 1'b0, "comparator fired while tracking");
+    p = -(2 * vin[channel] + 1);
+    for (int j = 0; j < 10; j++) begin
+      b = level(channel, j);
+      check(b === 1'b0 || b === 1'b1, $sformatf("bottom %0d of channel %0d not driven", j, channel));
+      if (b === 1'b1) p += 64 * unit[j];
+    end
+    n = 0;
+    for (int i = 0; i < 5; i++) begin
+      if (xb_n[i]) n -= 2 * lsb_unit[i];
+      if (!xb_n[5 + i]) n += 2 * lsb_unit[i];
+    end
+    return p > n;
+  endfunction
+
+  always @(posedge clk) begin
+    #1;
+    if (en && cmp_en) begin
+      check(busy && phase >= 2 && phase <= 11, $sformatf("comparator fired in phase %0d", phase));
+      cmp = decide();
+      if (phase >= 2 && phase <= 11) bits[11 - phase] = !cmp;
+    end
+  end
+
+  // expected outputs, checked in the middle of every half clock
+
+  task automatic check_state();
+    int t;
+    bit active;
+    logic [3:0] tp_expected, sel_expected;
+    logic level_expected[10];
+    logic [39:0] up_n_expected, dn_expected;
+    logic [9:0] xb_n_expected;
+
+    t = 2 * phase + (clk ? 0 : 1);
+    active = en && busy;
+
+    tp_expected = 4'b1111;
+    sel_expected = 4'b0000;
+    if (active && t < 25) tp_expected[channel] = 1'b0;
+    if (active && t >= 1 && t < 24) sel_expected[channel] = 1'b1;
+    check(tp === tp_expected, $sformatf("tp %b, expected %b (t = %0d)", tp, tp_expected, t));
+    check(pre === !(active && t < 25), $sformatf("pre %b (t = %0d)", pre, t));
+    check(sel === sel_expected, $sformatf("sel %b, expected %b (t = %0d)", sel, sel_expected, t));
+    check(stg === !(active && t >= 1 && t < 26), $sformatf("stg %b (t = %0d)", stg, t));
+    check(cmp_en === (active && t >= 3 && t < 23), $sformatf("cmp_en %b (t = %0d)", cmp_en, t));
+    check(refresh === (!en || !armed || (clk && phase == 13)), $sformatf("refresh %b (phase %0d)", refresh, phase));
+    check(kick === !refresh, "kick is not the complement of refresh");
+    check(done === done_expected, $sformatf("done %b (t = %0d)", done, t));
+
+    // bottoms: the shift, then one capacitor after each of c1 to c4
+    up_n_expected = {40{1'b1}};
+    dn_expected = {40{1'b0}};
+    xb_n_expected = 10'b11111_00000;
+    if (active && t >= 2 && t < 25) begin
+      for (int j = 0; j < 10; j++) level_expected[j] = j < 5;
+      for (int i = 0; i < 4; i++)
+        if (t > 4 + 2 * i) begin
+          if (bits[9 - i]) level_expected[5 + i] = 1'b1;
+          else level_expected[i] = 1'b0;
+        end
+      for (int j = 0; j < 10; j++) begin
+        up_n_expected[10 * channel + j] = !level_expected[j];
+        dn_expected[10 * channel + j] = !level_expected[j];
+      end
+      for (int i = 0; i < 5; i++)
+        if (t > 12 + 2 * i) begin
+          if (bits[5 - i]) xb_n_expected[i] = 1'b1;
+          else xb_n_expected[5 + i] = 1'b0;
+        end
+    end
+    check(up_n === up_n_expected && dn === dn_expected,
+          $sformatf("bottom drivers up_n %h dn %h, expected %h %h (t = %0d)", up_n, dn,
+                    up_n_expected, dn_expected, t));
+    check(xb_n === xb_n_expected, $sformatf("xb_n %b, expected %b (t = %0d)", xb_n, xb_n_expected, t));
+
+    if (!en) check(dout === 10'd0, "dout not cleared in reset");
+    if (active && t == 24) begin
+      check(dout === vin[channel], $sformatf("channel %0d converted %0d to %0d", channel,
+                                             vin[channel], dout));
+      conversions++;
+    end
+  endtask
+
+  always @(clk) begin
+    #(PERIOD / 4);
+    check_state();
+  end
+
+  // no X or Z once EN has risen, and no output toggling twice in one time step
+  bit woke = 1'b0;
+  wire [113:0] outputs = {cmp_en, refresh, kick, xb_n, dn, up_n, stg, sel, pre, tp, done, dout};
+  logic [113:0] last_outputs, toggled;
+  realtime last_change = -1.0;
+
+  always @(posedge en) woke = 1'b1;
+
+  always @(outputs) begin
+    if (woke) check(!$isunknown(outputs), "output X or Z");
+    if ($realtime != last_change) toggled = '0;
+    check(((outputs ^ last_outputs) & toggled) == '0, "output glitch");
+    toggled |= outputs ^ last_outputs;
+    last_outputs = outputs;
+    last_change = $realtime;
+  end
+
+  // stimulus
+
+  // Start a conversion of channel k at the next rise that allows one, keeping SOC high if keep is
+  // set so that the next one follows back to back.
+  task automatic convert(input int k, input bit keep);
+    int started;
+    @(negedge clk);
+    ch = k[1:0];
+    soc = 1'b1;
+    started = starts;
+    wait (starts == started + 1);
+    @(negedge clk);
+    if (!keep) soc = 1'b0;
+  endtask
+
+  task automatic finish_conversion();
+    soc = 1'b0;
+    repeat (17) @(negedge clk);
+  endtask
+
+  task automatic power_up();
+    @(negedge clk);
+    #10 en = 1'b1;
+  endtask
+
+  task automatic test_codes();
+    int codes[12] = '{0, 3, 341, 682, 1020, 1023, 0, 0, 0, 0, 0, 0};
+    int seed = 20;
+
+    for (int i = 6; i < 12; i++) codes[i] = $unsigned($random(seed)) % 1024;
+    $display("random codes %0d %0d %0d %0d %0d %0d", codes[6], codes[7], codes[8], codes[9],
+             codes[10], codes[11]);
+    power_up();
+    repeat (2) @(negedge clk);
+
+    // each round gives every channel another code, back to back in even rounds
+    for (int round = 0; round < 12; round++) begin
+      for (int k = 0; k < 4; k++) vin[k] = codes[(round + k) % 12];
+      for (int k = 0; k < 4; k++) begin
+        convert((k + round) % 4, round % 2 == 0 && k < 3);
+        if (round % 2) repeat (round % 5) @(negedge clk);
+      end
+      finish_conversion();
+    end
+  endtask
+
+  task automatic test_phases();
+    int started;
+
+    vin = '{100, 400, 700, 1000};
+
+    // from power-up, the start at the rise after idle phase p
+    for (int p = 0; p < 16; p++) begin
+      en = 1'b0;
+      repeat (2) @(negedge clk);
+      if (p == 0) begin
+        started = starts;
+        ch = 2'd0;
+        soc = 1'b1;
+        power_up();
+        wait (starts == started + 1);
+      end else begin
+        power_up();
+        repeat (p - 1) @(negedge clk);
+        convert(p % 4, 1'b0);
+      end
+      finish_conversion();
+    end
+    check(idle_phases == 16'hffff, $sformatf("started from idle phases %b only", idle_phases));
+
+    // after a conversion, a start after g idle rises
+    for (int gap = 0; gap < 16; gap++) begin
+      convert(gap % 4, 1'b0);
+      repeat (14 + gap) @(negedge clk);
+      convert((gap + 1) % 4, 1'b0);
+      finish_conversion();
+    end
+  endtask
+
+  task automatic test_reset();
+    int seed = 3;
+    int delay_ps;
+
+    vin = '{5, 517, 260, 1018};
+    power_up();
+    for (int abort = 0; abort < 24; abort++) begin
+      convert(abort % 4, 1'b0);
+
+      // drop EN anywhere in the conversion
+      delay_ps = $unsigned($random(seed)) % 1000000;
+      #(delay_ps * 0.001);
+      en = 1'b0;
+      #0.001;
+      check(tp === 4'b1111 && pre === 1'b1 && sel === 4'b0000 && stg === 1'b1,
+            "switches not idle at once after EN fell");
+      check(up_n === {40{1'b1}} && dn === {40{1'b0}} && xb_n === 10'b11111_00000,
+            "drivers not idle at once after EN fell");
+      check(cmp_en === 1'b0 && done === 1'b0 && kick === 1'b0 && refresh === 1'b1,
+            "comparator or gate boost not idle at once after EN fell");
+
+      repeat (1 + abort % 3) @(negedge clk);
+      #($unsigned($random(seed)) % 20000 * 0.001);
+      en = 1'b1;
+
+      // the next conversion after the abort must be right
+      convert((abort + 1) % 4, 1'b0);
+      finish_conversion();
+    end
+  endtask
+
+  initial begin
+    if (!$value$plusargs("test=%s", test_name)) test_name = "codes";
+    vin = '{0, 0, 0, 0};
+    #1;
+    if (test_name == "codes") test_codes();
+    else if (test_name == "phases") test_phases();
+    else if (test_name == "reset") test_reset();
+    else begin
+      $display("unknown test %s", test_name);
+      failures++;
+    end
+    $display("RESULT %s checks=%0d failures=%0d conversions=%0d starts=%0d", test_name, checks,
+             failures, conversions, starts);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,131 @@
+"""Known answers for the bench figures of ancad.measure."""
+
+import math
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+from ancad import measure
+
+CASES = pathlib.Path(__file__).parent / "cases"
+ROOT = pathlib.Path(__file__).parent.parent
+
+
+def test_conv_figures_from_log():
+    figures = measure.conv(measure.read_measures((CASES / "conv_good.log").read_text()))
+    assert figures["code_err_lsb"] == 2
+    assert figures["vgb_step_lsb"] == pytest.approx(0.1, abs=1e-9)
+    assert figures["vref_hold_mv"] == pytest.approx(0.05, abs=1e-9)
+
+
+def test_code_error_picks_the_worst_in_either_order():
+    assert measure.code_error([3, 345, 682, 1020], [3, 341, 682, 1020]) == 4
+    assert measure.code_error([7, 341, 682, 1019], [3, 341, 682, 1020]) == 4
+    assert measure.code_error([3, 341, 680, 1020], [3, 341, 682, 1020]) == 2
+
+
+def test_code_error_rejects_what_is_no_code():
+    with pytest.raises(measure.MeasureError):
+        measure.code_error([3.5], [3])
+    with pytest.raises(measure.MeasureError):
+        measure.code_error([1024], [1020])
+    with pytest.raises(measure.MeasureError):
+        measure.code_error([3, 341], [3, 341, 682])
+
+
+def test_start_clock_counts_rises_after_enable():
+    # EN at the fall of clock 4, hold 3 ns after rise 5: the first rise
+    assert measure.start_clock(50e-9 + 4.5 * 62.5e-9, 50e-9 + 5 * 62.5e-9 + 3e-9) == 1
+    # one clock late
+    assert measure.start_clock(50e-9 + 4.5 * 62.5e-9, 50e-9 + 6 * 62.5e-9 + 3e-9) == 2
+    with pytest.raises(measure.MeasureError):
+        measure.start_clock(400e-9, 300e-9)
+
+
+def test_wake_takes_the_worse_of_two_wakes():
+    base = {"t_en1": 331e-9, "t_hold1": 366e-9, "t_en2": 1769e-9, "t_hold2": 1803e-9,
+            "vgb_hold1": 1.55, "vgb_hold2": 1.54}
+    assert measure.wake(base | {"code_a": 3, "code_b": 1017})["code_err_lsb"] == 3
+    assert measure.wake(base | {"code_a": 6, "code_b": 1020})["code_err_lsb"] == 3
+    late = measure.wake(base | {"code_a": 3, "code_b": 1020, "t_hold2": 1803e-9 + 62.5e-9})
+    assert late["start_clock"] == 2
+    assert measure.wake(base | {"code_a": 3, "code_b": 1020})["vgb_hold_v"] == 1.54
+
+
+def test_noise_rms_of_an_integrator():
+    # 10 nV/sqrt(Hz) over 1 ns: ENBW 500 MHz, 0.2236 mV
+    assert measure.noise_rms(10e-9, 1e-9) == pytest.approx(2.236e-4, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_rms(-1e-9, 1e-9)
+
+
+def test_power_adds_both_pins():
+    figures = measure.power({"p_vdd": 6e-6, "p_vref": 8e-6})
+    assert figures["p_uw"] == pytest.approx(14.0)
+    with pytest.raises(measure.MeasureError):
+        measure.power({"p_vdd": 6e-6})
+
+
+def test_failed_or_garbled_measures_stop_the_bench():
+    measures = measure.read_measures((CASES / "conv_failed.log").read_text())
+    assert math.isnan(measures["code2"])
+    with pytest.raises(measure.MeasureError):
+        measure.conv(measures)
+    with pytest.raises(measure.MeasureError):
+        measure.conv(measure.read_measures("code0 = 3.0e+00\ncode1 = garbage\n"))
+
+
+def test_command_line_fails_on_a_missing_log(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "ancad.measure", "conv"], cwd=ROOT,
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert done.returncode != 0
+    (tmp_path / "run.log").write_text((CASES / "conv_good.log").read_text())
+    done = subprocess.run([sys.executable, "-m", "ancad.measure", "conv"], cwd=ROOT,
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "code_err_lsb = 2" in done.stdout
+
+
+def test_terminal_peak_takes_the_worst_pair_in_any_order():
+    base = {"vdd_level": 1.2, "vgb_peak": 1.56, "p_peak": 1.49, "xb_low": 0.0, "xb_high": 1.0}
+    assert measure.terminal_peak(base) == pytest.approx(1.56)
+    assert measure.terminal_peak(base | {"xb_low": -0.45}) == pytest.approx(1.65)
+    assert measure.terminal_peak(base | {"xb_high": 1.62}) == pytest.approx(1.62)
+    assert measure.terminal_peak(base | {"vgb_peak": 1.0, "p_peak": 1.58}) == pytest.approx(1.58)
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_peak({"vdd_level": 1.2, "vgb_peak": 1.56})
+
+
+def decision_log(rows):
+    lines = ["Index   pn_seen         decision        ", "-" * 40]
+    lines += [f"{k}\t{level:.9e}\t{decision:.10e}\t" for k, (level, decision) in enumerate(rows)]
+    return "\n".join(["Doing analysis", *lines, "", "offset = nothing"]) + "\n"
+
+
+def test_offset_lies_between_the_last_low_and_the_first_high():
+    rows = [(-0.3e-3, 0), (-0.2e-3, 0), (-0.1e-3, 0), (0.0, 1), (0.1e-3, 1)]
+    figures = measure.comp_offset(decision_log(rows))
+    assert figures["offset_mv"] == pytest.approx(-0.05)
+    assert figures["offset_lsb"] == pytest.approx(0.05 / 0.95)
+    assert figures["step_mv"] == pytest.approx(0.1)
+
+
+def test_offset_sign_follows_the_switching_point():
+    rows = [(-0.1e-3, 0), (0.0, 0), (0.1e-3, 0), (0.2e-3, 1), (0.3e-3, 1)]
+    assert measure.comp_offset(decision_log(rows))["offset_mv"] == pytest.approx(0.15)
+
+
+def test_offset_counts_lows_so_one_flicker_moves_it_one_step_at_most():
+    rows = [(-0.2e-3, 0), (-0.1e-3, 1), (0.0, 0), (0.1e-3, 1), (0.2e-3, 1)]
+    assert measure.comp_offset(decision_log(rows))["offset_mv"] == pytest.approx(-0.05)
+
+
+def test_offset_fails_without_a_change_or_a_table():
+    with pytest.raises(measure.MeasureError):
+        measure.comp_offset(decision_log([(-0.1e-3, 0), (0.0, 0), (0.1e-3, 0)]))
+    with pytest.raises(measure.MeasureError):
+        measure.comp_offset("code0 = 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.comp_offset(decision_log([(0.1e-3, 0), (0.0, 0), (0.2e-3, 1)]))

@@ -1,0 +1,106 @@
+# Ancad
+
+Ancad is a four-channel, 10-bit, 1 MS/s single-ended SAR ADC hard macro on IHP SG13G2 for a
+microcontroller. Each channel samples its input on the bottom plates of its own 5-bit split
+capacitor array, which then serves as the MSB DAC. One StrongARM comparator and one 5-bit split LSB
+array behind a unit attenuation capacitor serve all four channels. At the hold the sampled input is
+shifted by VREF/2, so the first decision costs no switching and the comparator works near VREF. The
+technique comes from "A Single-Ended ADC with Split Dual-Capacitive-Array for Multi-Channel
+Systems" (Cho et al.), sections II and III. The circuits are hand-written SPICE on the kit's
+sg13_lv MOS and cap_cmim, the controller is SystemVerilog, and it runs inside ngspice through
+d_cosim and Icarus Verilog.
+
+This is the first cut: every block is transistors and the whole macro converts with its controller
+acting, but no block is drawn yet, and the model, the forced-code test mode and the controller's
+flow are still to come. Every figure below is from the schematic.
+
+## Block diagram
+
+```
+ VIN0 -[STG x10]- bottoms of array 0 (U: 8 4 2 1 1, D: 8 4 2 1 1, unit C0) <- bottom drivers 0
+                               |T0 -[TP0]- VREF
+ VIN1..3 likewise        [SEL0..SEL3]
+                               |
+         VREF -[PREP]- P -----(+) StrongARM -> SR latch -> sar_ctrl (SystemVerilog, d_cosim)
+         VREF -[PREN]- N -----(-)     ^ CLKC                 |  DOUT, DONE
+                               |      clock gate              v
+                   [SEL twins x4]                     kit buffers -> drivers, level shifters
+                               |N' -[TPN]- VREF
+      Cfix 30 C0 on N' through driver twins, Catt 2 C0 from N' to X, X -[PREX]- VREF
+      X: LSB halves U' and D' (16 8 4 2 1) <- LSB drivers from VREF
+ gboost: VGB rests at VREF and is kicked to 1.55 V; every switch on T, P, N, N' or X
+ has its PMOS off-gate and n-well at VGB, and the STG NMOS gates swing to VGB.
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Conversion
+
+A conversion takes 16 clocks of the 16 MHz CLK. The comparator gives 1 when P > N, which means
+the input lies below the threshold, so the bit is 0. Thresholds sit at k VREF/1024, and the
+centre of code k is (k + 0.5) VREF/1024.
+
+| clock | event |
+|---|---|
+| idle | STG closed on every channel, TPk holds Tk at VREF, P, N, N' and X held at VREF, U' bottoms at VREF and D' at VSS |
+| 0 rise | hold: TPk, PREP, PREN, TPN and PREX open together (the sampling instant) |
+| 0 fall | the STG of all four channels open; SELk and its twin close |
+| 1 rise | range shift: U bottoms to VREF, D bottoms to VSS |
+| 2 to 11 | decisions c1 to c10 while CLK is high; after c1 to c9 one capacitor moves at the fall |
+| 12 rise | DONE and DOUT; SELk and its twin open |
+| 12 fall | drivers release, precharge switches close, LSB bottoms return |
+| 13 rise | STG close (acquisition of 187 ns until the next hold); VGB refresh |
+| 13 fall | VGB kick |
+
+While EN is high the gate-boost rail is refreshed at every rise that brings the controller's phase
+counter to 13 and kicked at the following fall, idle or converting, and a conversion start takes
+priority over an idle refresh. EN low is power-down: the controller returns every switch to idle,
+KICK goes low and the refresh switch holds VGB at VREF. After EN rises the first kick comes at the
+first falling clock edge, so a wake conversion samples with VGB at VREF and is kicked before its
+range shift. The kick draws several pC from VREF, and at that edge the tops already float. Inside
+the gate-boost cell the kick waits for the refresh switch to open.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VIN0..VIN3 | in | channel inputs, 0 to VREF |
+| VREF | in | 1.0 V reference; supplies the bottom-plate drivers and the kick |
+| VDD, VSS | supply | 1.08 to 1.32 V analog supply |
+| VDDD | supply | controller and its output buffers |
+| CLK | in | 16 MHz, 16 clocks per conversion |
+| EN | in | low is power-down |
+| SOC, CH[1:0] | in | a conversion of channel CH starts at the first CLK rise with EN and SOC high while idle |
+| DOUT[9:0], DONE | out | the code, valid from DONE |
+
+## Tools and set-up
+
+The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Python 3 with pytest,
+the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
+project's machines. `signoff run signoff/ancad.toml` judges every row of the specification; only
+its last line SIGNOFF PASS means signed off. The first cut ends in SIGNOFF OPEN, with every unmet
+row, and every row, cell and fault not built yet, listed in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | builds the controller for d_cosim and converts the four channels at tt, printing the codes |
+| `make test` | the project's tests (measurements, RTL, generated files); CI runs it |
+| `make signoff` | the whole sign-off run |
+| `make netlists` | types out the regular netlists and decks again from their scripts |
+
+`.ci/run` builds everything from source, runs the sign-off on every configuration in `signoff/`,
+prints `signoff/pending` and then runs `make test`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit a file; `netlists.py` types out carray, lsb_array and ancad_top |
+| tb/ | ngspice benches; `ctrl.inc`, `stg.sp` and `gboost.sp` are typed out by their scripts |
+| rtl/ | the controller `sar_ctrl.sv` and its d_cosim wrapper |
+| ancad/ | Python: the benches' figures from their logs |
+| signoff/ | the configuration, the locked limits and the open list |
+| tests/ | pytest tests, their cases, the RTL testbench and the planted faults |
+| doc/ | design notes, the review table, CI timing |

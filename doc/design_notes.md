@@ -1,0 +1,95 @@
+# Design notes
+
+Each failure met while building the first cut, with its cause and the fix. Figures come from
+schematic runs of the named bench (`signoff sim signoff/ancad.toml BENCH --corner C`).
+
+## Comparator and latch
+
+**Decision followed the previous one.** With a plain NAND latch on DP and DN, -0.5 mV still made Q
+rise on the standalone comparator bench. The latch's gates load DP and DN differently in its two
+states, which acts as an offset above 0.5 mV that follows the last decision. Each latch input now
+drives a small inverter pair first, so both inputs see the same load at every evaluation, and
++/-0.05 mV resolves at tt.
+
+**.noise at the latch's balance point gave 45 mV.** With CLK high at DC the latch settles with the
+tail node near 70 mV, so the input pair is in triode and has almost no gm. The noise deck now holds
+DP, DN and the pair's drains at their integration levels through inductors that are shorts at DC,
+which gives 5.9 nV/sqrt(Hz) at tt. The inductors are 1 nH for the transient that measures the
+integration time, since 1 GH ones stop it from starting, and are altered to 1 GH before .noise.
+
+**Offset of 1.3 mV on the core.** On the core bench the comparator decided P < N for every
+overdrive up to 1.5 mV, although the standalone bench resolved 0.05 mV. The clock edge pulls P and
+N about 40 mV down in common mode, and the channel bottoms sit behind their drivers' on-resistance
+(about 4 kOhm per C0) while Cfix went straight to VREF and VSS, so N was the stiffer node and part
+of the kickback appeared as P - N. Cfix now reaches VREF and VSS through twins of the channel
+drivers (bottom_switch, scale 15, held on), and comp_offset reads 0.03 LSB at tt. The same
+offset measured with N raised 30 mV, as at the end of a conversion of code 3, is also 0.03 LSB.
+
+**The first comp_delay bench left the other channels' tops soft.** Tied to VREF through 2 kOhm
+with no capacitance, T1 to T3 followed the kickback through the off select switches, while the off
+twins sat on the stiff N'. The bench now carries the three other arrays with their top switches, as
+the top level does.
+
+## Switches and gate boost
+
+**Wider PMOS fingers gave more on-resistance.** A 40 um PMOS read 1.4 kOhm and a 20 um one 470 Ohm.
+The kit's PSP model misbehaves for single fingers wider than about 10 um, so every finger is kept at
+2.5 um or less.
+
+**STG on-resistance spread of 129 Ohm at ss_cold.** Narrow NMOS fingers (0.32 um per C0) were weak at
+mid-range. Widening the NMOS helps more than the PMOS: 0.48 um NMOS and 1.2 um PMOS per C0 give
+95 Ohm. The STG PMOS well sits at VREF, not VGB, because body effect made the spread 1.5 times larger.
+
+**VGB drooped 47 mV per conversion.** About 0.5 pC left VGB in each conversion, 70 % of it charging
+the STG PMOS gates when the sampling switches open at clock 0 fall. STG_N now swings to VDD from a
+kit inverter on the controller supply. That is safe because BOT and VIN never exceed VREF, and the
+NMOS gates, which still need VGB, charge at clock 13 rise while the refresh switch holds VGB at VREF.
+
+**Refresh dumped VGB into VREF.** The refresh switch closed a few ns before the un-kick finished, so
+VREF jumped 0.12 V at clock 13 rise and VGB came back 7 mV short. A 60 um refresh switch brings the
+shortfall under 3 mV.
+
+**Wake conversions 5 LSB high.** The first conversion after EN read 8 for code 3 and 1023 for
+code 1020 at tt. The kick, which came with EN 31 ns before the first sampling edge, draws about 6 pC
+from VREF through its 100 Ohm source, so VREF dipped 70 mV. Tk follows VREF only through TPk
+(about 26 ns), N' also through Cfix's VREF half at once, and VIN0 was pulled through the array, so
+at the sampling edge T0 - N' was -2.9 mV and the bottoms 2 mV high. Larger top switches (four
+times the width) did not move the codes. VGB is needed only from the range shift on, so the
+controller now kicks at the first falling clock edge after EN, when the tops float. Each Tk
+carries three off select switches like the twins on N', so the kick moves Tk and N' alike.
+
+**LSB bottoms 0.54 V below VSS.** At clock 12 fall the D' bottoms return to VSS and X drops by up to
+0.48 V, and an LSB bottom already at VSS follows it down to the junction clamp before its driver
+catches up. With the driver's gate at VDD that put 1.74 V from gate to drain at tt. The LSB
+drivers now have an input stage from VREF, so their output gates swing 0..VREF and the worst case
+stays near 1.55 V.
+
+## Controller and co-simulation
+
+**ngspice hung with a 114-bit output port.** The Icarus shim of d_cosim keeps each port in one
+32-bit word, so the wrapper splits the outputs into four ports of at most 32 bits.
+
+## Benches
+
+**Every top-level bench ran twice.** In batch mode a deck with `.meas` cards and a `.control` block
+that calls `run` simulates twice, the second time on a d_cosim that has already run. The transistor
+decks use `.save` and `.meas` cards and no `.control` block.
+
+**A conversion took 10 minutes at tt.** ngspice lowers trtol to 1 whenever XSPICE devices are
+present, which multiplied the time points. The configuration sets `xtrtol=7`.
+
+**Safe-operating-area reports in the thousands.** With SWSOA set, the kit's PSP model reports
+terminal voltages above 1.6 V for every Newton iterate, also rejected ones, at up to 145 V, so the
+count said nothing about the circuit and filled the logs. conv and wake now measure the highest
+voltage across the devices that see the largest swings instead: VGB and P against VSS, and the
+LSB bottoms, which follow X's steps below VSS and above VREF until their drivers catch up.
+
+**Timestep too small at a clock edge.** conv stopped at 2.08 us at tt with every solver setting
+tried, with trouble at the ideal VDDD source's branch current. The supplies now come through
+0.5 Ohm of package and bond wire, and the run completes.
+
+**First conversion 2 LSB high.** The first conversion of every bench read 1 to 2 LSB high whatever
+the code, and later conversions were exact. d_cosim's outputs are 0 at the operating point, so the
+LSB bottoms start at VREF and step to their idle levels after time 0, and X, held at VREF through
+PREX with a time constant near 50 ns, was still 6 mV low 150 ns later. The benches now give the
+held nodes 500 ns to settle before the first conversion or wake.
