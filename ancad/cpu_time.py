@@ -1,25 +1,28 @@
-"""CPU time of each bench in a sign-off run, from the ngspice logs it leaves.
+"""CPU time of each bench in a sign-off run, from the run folders it leaves.
 
+Each ngspice run is one thread from its deck (run.sp) being written to its log (run.log) being last
+written, so on a machine with a core for every run that span is its CPU time.
 python3 -m ancad.cpu_time [RUN_FOLDER] prints a Markdown table: bench, runs, CPU seconds, longest run.
 """
 
 import pathlib
-import re
 import sys
 
-TIME = re.compile(r"Total elapsed time \(seconds\) = +([0-9.]+)")
 
 
 class TimeError(Exception):
     pass
 
 
-def run_seconds(text):
-    """ngspice's elapsed time of one run; a log with several analyses counts each."""
-    times = [float(value) for value in TIME.findall(text)]
-    if not times:
-        raise TimeError("the log has no elapsed time")
-    return sum(times)
+def run_seconds(folder):
+    """Seconds from the deck being written to the log being last written."""
+    deck, log = pathlib.Path(folder) / "run.sp", pathlib.Path(folder) / "run.log"
+    if not deck.is_file() or not log.is_file():
+        raise TimeError(f"{folder} lacks run.sp or run.log")
+    seconds = log.stat().st_mtime - deck.stat().st_mtime
+    if seconds < 0:
+        raise TimeError(f"{folder}: the log is older than the deck")
+    return seconds
 
 
 def bench_times(folder):
@@ -29,7 +32,7 @@ def bench_times(folder):
         raise TimeError(f"{spec} is missing")
     found = {}
     for log in sorted(spec.glob("*/*/run.log")):
-        found.setdefault(log.parent.parent.name, []).append(run_seconds(log.read_text(errors="replace")))
+        found.setdefault(log.parent.parent.name, []).append(run_seconds(log.parent))
     if not found:
         raise TimeError(f"no run logs under {spec}")
     return found

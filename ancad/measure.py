@@ -13,6 +13,9 @@ import sys
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
+# One LSB at P is g VREF / 1024, with g = 32 C0 / C_P = 0.907 once P carries its ballast
+LSB_AT_P = 0.886e-3
+
 # Bench clock: rise n at T0 + n * PERIOD
 T0 = 50e-9
 PERIOD = 62.5e-9
@@ -95,8 +98,7 @@ def conv(measures):
     return {
         **{f"code{k}": code for k, code in enumerate(codes)},
         "code_err_lsb": code_error(codes, expected),
-        # one LSB at P is g VREF / 1024 with g = 32 C0 / C_P, about 0.95 mV
-        "vgb_step_lsb": abs(after - before) / 0.95e-3,
+        "vgb_step_lsb": abs(after - before) / LSB_AT_P,
         "vref_hold_mv": abs(hold - early) * 1e3,
     }
 
@@ -180,8 +182,7 @@ def comp_offset(text):
     rows = decision_table(text)
     offset = switching_point(rows)
     step = (rows[-1][0] - rows[0][0]) / (len(rows) - 1)
-    # one LSB at P is g VREF / 1024, about 0.95 mV
-    return {"offset_mv": offset * 1e3, "offset_lsb": abs(offset) / 0.95e-3, "step_mv": step * 1e3}
+    return {"offset_mv": offset * 1e3, "offset_lsb": abs(offset) / LSB_AT_P, "step_mv": step * 1e3}
 
 
 BENCHES = {"conv": conv, "conv_edges": conv_edges, "wake": wake, "power": power, "comp_delay": comp_delay}

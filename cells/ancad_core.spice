@@ -46,6 +46,13 @@ xfixdown cfix_down cfix_down VDD VDD VSS VGB VREF VGB VSS bottom_switch scale=15
 
 xcmp p n CLKC DP DN VDD VSS comparator
 
+* P and N ballast, about 400 fF each
+* When the comparator resets after a decision with P near 1.5 V, the input device's channel
+* leaves the gate and P jumped 140 mV above its settled value at ff_hot, to 1.63 V, above VGB
+* and the kit's 1.6 V. The ballast takes the jump to about a quarter; N gets the same.
+xcp p VSS cap_cmim w=16.2u l=16.2u
+xcn n VSS cap_cmim w=16.2u l=16.2u
+
 * estimated wire loads; the N bus is drawn as the P bus's twin
 cw_t0 t0 0 10f
 cw_p p 0 30f

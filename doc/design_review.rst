@@ -64,8 +64,10 @@ First review
      - A cmim ballast keeps the MOS load small, so the kick ratio follows the capacitor corner. The
        target is 1.55 +/- 0.02 V with droop under 15 mV per conversion.
      - ``gboost`` at every corner (rows review_vgb_max, review_vgb_min, review_vgb_droop,
-       review_vgb_margin), and ``conv`` and ``wake`` count the kit model's safe-operating-area
-       reports (row review_soa).
+       review_vgb_margin), and ``conv`` and ``wake`` at every corner print the highest voltage
+       across the devices on VGB, P and the LSB bottoms (rows review_terminals_conv and
+       review_terminals_wake, at most 1.6 V). The kit model's own safe-operating-area reports also
+       flag rejected Newton iterates, so they are not counted.
    * - 7
      - The comparator's offset moves with the common mode while N steps by up to 31 LSB, which adds
        0.33 LSB of DNL with a 1 um2 input pair.

@@ -5,9 +5,10 @@ Ancad comp_delay: decisions at +0.5 and -0.5 mV with both arrays on the comparat
 .param tclk=62.5n
 .param t0=50n
 .param vgb=1.55
-* 0.5 mV at P is 0.5 mV / g on every bottom, g = 32 C0 / C_P (about 0.97)
+* 0.5 mV at P is 0.5 mV / g on every bottom, g = 32 C0 / C_P (about 0.91 with the P ballast)
 .param overdrive=0.5m
-.param bottom_step={overdrive/0.968}
+.param gain=0.907
+.param bottom_step={overdrive/gain}
 
 Vdd vdd 0 {vdd}
 Vref vref_source 0 {vref}
@@ -92,7 +93,7 @@ run
 * offset of P - N before the first step, then run again with it trimmed out
 let pn = v(xcore.p) - v(xcore.n)
 meas tran offset find pn at=170n
-let trim = -offset / 0.968
+let trim = -offset / 0.907
 alterparam bottom_trim = $&trim
 reset
 run

@@ -8,7 +8,7 @@ Ancad comp_offset: systematic comparator offset with both arrays on the comparat
 * decisions in clocks 3 .. 3 + steps, with P - N ramping from -span/2 to +span/2 over them
 .param steps=20
 .param span=0.8m
-.param gain=0.968
+.param gain=0.907
 .param ramp_start={t0+2.5*tclk}
 .param ramp_end={t0+(3+steps)*tclk}
 

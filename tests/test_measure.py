@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).parent.parent
 def test_conv_figures_from_log():
     figures = measure.conv(measure.read_measures((CASES / "conv_good.log").read_text()))
     assert figures["code_err_lsb"] == 2
-    assert figures["vgb_step_lsb"] == pytest.approx(0.1, abs=1e-9)
+    assert figures["vgb_step_lsb"] == pytest.approx(0.095 / 0.886)
     assert figures["vref_hold_mv"] == pytest.approx(0.05, abs=1e-9)
 
 
@@ -108,7 +108,7 @@ def test_offset_lies_between_the_last_low_and_the_first_high():
     rows = [(-0.3e-3, 0), (-0.2e-3, 0), (-0.1e-3, 0), (0.0, 1), (0.1e-3, 1)]
     figures = measure.comp_offset(decision_log(rows))
     assert figures["offset_mv"] == pytest.approx(-0.05)
-    assert figures["offset_lsb"] == pytest.approx(0.05 / 0.95)
+    assert figures["offset_lsb"] == pytest.approx(0.05 / 0.886)
     assert figures["step_mv"] == pytest.approx(0.1)
 
 

@@ -30,6 +30,11 @@ with no capacitance, T1 to T3 followed the kickback through the off select switc
 twins sat on the stiff N'. The bench now carries the three other arrays with their top switches, as
 the top level does.
 
+**P 1.63 V at ff_hot.** When the comparator resets after a decision with P near 1.49 V, the
+input device's channel leaves its gate, and the small P node jumped about 140 mV before the select
+switch shared it with T0. At ff_hot that was 1.63 V, above VGB and the kit's 1.6 V. P and N now
+carry 400 fF of ballast each, which takes g from 0.97 to 0.91 and the jump to about a quarter.
+
 ## Switches and gate boost
 
 **Wider PMOS fingers gave more on-resistance.** A 40 um PMOS read 1.4 kOhm and a 20 um one 470 Ohm.
