@@ -34,7 +34,41 @@ flow are still to come. Every figure below is from the schematic.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no block is drawn yet), from the sign-off run that `.ci/run`
+makes (`signoff run signoff/ancad.toml -j 8`, 2026-12-24), with nominal devices. Corners: tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C), ff_hot_low (ff, 1.08 V,
+85 C), VREF 1.0 V through 100 Ohm.
+
+| row | bench | limit | result | corners run |
+|---|---|---|---|---|
+| codes_typ | conv, codes 3, 341, 682, 1020 in turn | at most 2 LSB | 0 LSB | tt |
+| codes | conv | at most 3 LSB | 0 LSB at every corner | all four |
+| wake_codes | wake, first conversion at codes 3 and 1020 | at most 3 LSB | 0 LSB at every corner | all four |
+| wake_start | wake | sampling on the first rise after EN | 1 | all four |
+| comp_delay | comp_delay, 0.5 mV on the core | at most 15 ns | 2.97 ns | ss_cold |
+| comp_noise | comp_noise, a .noise estimate | at most 0.5 mV rms | 0.08 to 0.20 mV (worst ff_hot) | all four |
+| power | power, VDD and VREF pins at 1 MS/s | at most 30 uW (stretch 20) | 15.0 uW | tt |
+| dnl, inl, sndr, model_agree | model, agree | | not built yet | |
+| logic, tester, flow rows | logic, tester, flow | | not built yet | |
+
+The design review's own rows, in the same run:
+
+| row | limit | result |
+|---|---|---|
+| review_stg_ron_flat, STG on-resistance spread of a channel | at most 110 Ohm | 95 Ohm at ss_cold, 45 at tt |
+| review_comp_offset, systematic offset on the core | at most 0.3 LSB | 0.009 LSB at tt |
+| review_vgb_step, P - N across the VGB edges | at most 0.1 LSB | 0 at tt |
+| review_vref_hold, VREF at the hold against 30 ns earlier | at most 0.1 mV | 0.014 mV at tt |
+| review_wake_vgb_start, wake from VGB at 0 and 0.9 V | at most 3 LSB | 0 at tt and ff_hot_low |
+| review_vgb_max, review_vgb_min | 1.53 to 1.57 V | 1.539 to 1.559 V |
+| review_vgb_droop | at most 15 mV a conversion | 14.5 mV at ff_hot |
+| review_vgb_margin, lowest VGB over the peaks of P and X | at least 0 V | 0.054 V at ff_hot |
+| review_terminals_conv, review_terminals_wake | at most 1.6 V | 1.556 V and 1.559 V at ss_cold |
+| review_neighbour_edges, channel 0 at code 1020 with 1 V steps on the others | at most 3 LSB | 0 at every corner |
+
+The planted fault (`tests/faults/comparator_tail_length.patch`, the comparator's tail device typed
+ten times too long) is caught: comp_delay reads 15.55 ns at ss_cold. Everything still open is in
+`signoff/pending`.
 
 ## Conversion
 
