@@ -75,13 +75,6 @@ def start_clock(enable_time, hold_time):
     return clock_index(hold_time) - clock_index(enable_time)
 
 
-def noise_rms(density, integration_time):
-    """rms of a white input density (V/sqrt(Hz)) seen through an integrator of window T: ENBW = 1/(2 T)."""
-    if density <= 0 or integration_time <= 0:
-        raise MeasureError("noise density and integration time must be positive")
-    return density * math.sqrt(1 / (2 * integration_time))
-
-
 def terminal_peak(measures):
     """Highest voltage across a device terminal pair among the boosted and coupled nodes: VGB and P
     against VSS, an LSB bottom below VSS against a driver gate at VDD, and one above VREF."""

@@ -107,7 +107,8 @@ Second review
        before every rise, and a start takes priority over a refresh. Conversions refresh at clock 13
        rise and kick at its fall.
      - ``tests/test_rtl.py`` starts a conversion at each of the 16 idle phases and checks KICK high and
-       the refresh off at every sampling edge.
+       the refresh off at every sampling edge but the first after EN, whose kick follows at that
+       clock's fall, before the range shift.
    * - 2
      - The three unselected arrays keep tracking during a conversion, so their input currents flow
        through the 100 Ohm VREF source and move the reference by several LSB.

@@ -54,13 +54,6 @@ def test_wake_takes_the_worse_of_two_wakes():
     assert measure.wake(base | {"code_a": 3, "code_b": 1020})["vgb_hold_v"] == 1.54
 
 
-def test_noise_rms_of_an_integrator():
-    # 10 nV/sqrt(Hz) over 1 ns: ENBW 500 MHz, 0.2236 mV
-    assert measure.noise_rms(10e-9, 1e-9) == pytest.approx(2.236e-4, rel=1e-3)
-    with pytest.raises(measure.MeasureError):
-        measure.noise_rms(-1e-9, 1e-9)
-
-
 def test_power_adds_both_pins():
     figures = measure.power({"p_vdd": 6e-6, "p_vref": 8e-6})
     assert figures["p_uw"] == pytest.approx(14.0)
