@@ -76,22 +76,22 @@ def start_clock(enable_time, hold_time):
 
 
 def terminal_peak(measures):
-    """Highest voltage across a device terminal pair among the boosted and coupled nodes: VGB and P
-    against VSS, an LSB bottom below VSS against a driver gate at VDD, and one above VREF."""
-    vdd, vgb, p_peak, low, high = need(measures, "vdd_level", "vgb_peak", "p_peak", "xb_low", "xb_high")
-    return max(vgb, p_peak, vdd - low, high)
+    """Highest voltage across a device terminal pair among the boosted and coupled nodes: VGB, P and
+    the tops against VSS (gates at 0 V on P's select switch, on a closed TPk and on the comparator's
+    input pair), a top below VSS against an off-gate at VGB, an LSB bottom below VSS against its
+    driver's gate at VREF, and one above VREF against a gate at 0 V."""
+    vref, vgb, p_peak, low, high, top_high, top_low = need(
+        measures, "vref_level", "vgb_peak", "p_peak", "xb_low", "xb_high", "top_high", "top_low")
+    return max(vgb, p_peak, vref - low, high, top_high, vgb - top_low)
 
 
 def conv(measures):
     expected = [3, 341, 682, 1020]
     codes = need(measures, *(f"code{k}" for k in range(4)))
-    p_before, n_before, p_after, n_after = need(measures, "p_before", "n_before", "p_after", "n_after")
-    before, after = p_before - n_before, p_after - n_after
     hold, early = need(measures, "vref_hold", "vref_early")
     return {
         **{f"code{k}": code for k, code in enumerate(codes)},
         "code_err_lsb": code_error(codes, expected),
-        "vgb_step_lsb": abs(after - before) / LSB_AT_P,
         "vref_hold_mv": abs(hold - early) * 1e3,
     }
 
@@ -102,23 +102,52 @@ def conv_edges(measures):
 
 
 def wake(measures):
-    code_a, code_b = need(measures, "code_a", "code_b")
+    """Two wakes: A with EN rising while CLK is low, so the first kick follows the hold while P, N
+    and the tops float, and B with EN rising while CLK is high, so the kick comes 31 ns before the
+    hold. A is followed by a conversion of the same input whose kick came before its hold, and the
+    difference of P - N at their first decisions is what the late kick left on the sample."""
+    code_a, code_b, code_again = need(measures, "code_a", "code_b", "code_again")
     enable_a, enable_b, hold_a, hold_b = need(measures, "t_en1", "t_en2", "t_hold1", "t_hold2")
     vgb_a, vgb_b = need(measures, "vgb_hold1", "vgb_hold2")
+    first, again = need(measures, "pn_first", "pn_again")
     return {
         "code_a": code_a,
         "code_b": code_b,
+        "code_again": code_again,
         "code_err_lsb": code_error([code_a, code_b], [3, 1020]),
         "start_clock": max(start_clock(enable_a, hold_a), start_clock(enable_b, hold_b)),
         "vgb_hold_v": min(vgb_a, vgb_b),
+        "vgb_step_lsb": abs(first - again) / LSB_AT_P,
     }
 
 
+def wake_vgb(measures):
+    """One wake with VGB at a chosen level when EN rises."""
+    code, = need(measures, "code_a")
+    vgb_enable, vgb_hold = need(measures, "vgb_en", "vgb_hold1")
+    return {"code_a": code, "code_err_lsb": code_error([code], [3]), "vgb_en_v": vgb_enable,
+            "vgb_hold_v": vgb_hold}
+
+
 def power(measures):
-    vdd, vref = need(measures, "p_vdd", "p_vref")
-    if vdd <= 0 or vref <= 0:
+    vdd, vref, vddd = need(measures, "p_vdd", "p_vref", "p_vddd")
+    if vdd <= 0 or vref <= 0 or vddd <= 0:
         raise MeasureError("a supply delivered no power")
-    return {"p_uw": (vdd + vref) * 1e6, "p_vdd_uw": vdd * 1e6, "p_vref_uw": vref * 1e6}
+    return {"p_uw": (vdd + vref) * 1e6, "p_vdd_uw": vdd * 1e6, "p_vref_uw": vref * 1e6,
+            "p_vddd_uw": vddd * 1e6}
+
+
+def powerdown(measures):
+    """Pin currents with EN low and pin power with EN high and no conversion. Each pin counts with
+    its magnitude, so a pin that sinks current is not netted against one that sources it."""
+    currents = need(measures, "i_off_vdd", "i_off_vddd", "i_off_vref")
+    powers = need(measures, "p_idle_vdd", "p_idle_vddd", "p_idle_vref")
+    names = ("vdd", "vddd", "vref")
+    figures = {"i_off_na": sum(abs(current) for current in currents) * 1e9,
+               "p_idle_uw": sum(abs(power) for power in powers) * 1e6}
+    figures |= {f"i_off_{name}_na": current * 1e9 for name, current in zip(names, currents)}
+    figures |= {f"p_idle_{name}_uw": power * 1e6 for name, power in zip(names, powers)}
+    return figures
 
 
 def comp_delay(measures):
@@ -178,7 +207,9 @@ def comp_offset(text):
     return {"offset_mv": offset * 1e3, "offset_lsb": abs(offset) / LSB_AT_P, "step_mv": step * 1e3}
 
 
-BENCHES = {"conv": conv, "conv_edges": conv_edges, "wake": wake, "power": power, "comp_delay": comp_delay}
+BENCHES = {"conv": conv, "conv_edges": conv_edges, "wake": wake, "wake_vgb": wake_vgb, "power": power,
+           "powerdown": powerdown, "comp_delay": comp_delay}
+TERMINALS = ("conv", "conv_edges", "wake", "wake_vgb")
 
 
 def main(argv):
@@ -194,7 +225,7 @@ def main(argv):
             figures = comp_offset(text)
         else:
             figures = BENCHES[argv[1]](read_measures(text))
-        if argv[1] in ("conv", "wake"):
+        if argv[1] in TERMINALS:
             figures["terminal_peak_v"] = terminal_peak(read_measures(text))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

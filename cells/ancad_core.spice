@@ -6,7 +6,7 @@
 
 * channel 0 array and its top switch
 xarr0 t0 B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 carray
-xtp0 t0 VREF TP0_N VGB top_switch
+xtp0 t0 VREF TP0_N VGB top_switch scale=4
 
 * select switches onto P
 xsel0 t0 p SEL0 SEL0_N VGB VSS sel_tg
@@ -30,7 +30,7 @@ xtwin3 np n SEL3 SEL3_N VGB VSS sel_tg
 * precharge; TPN is the twin of TPk and opens with it at the hold edge
 xprep p VREF PRE_N VGB top_switch
 xpren n VREF PRE_N VGB top_switch
-xtpn np VREF PRE_N VGB top_switch
+xtpn np VREF PRE_N VGB top_switch scale=4
 xprex x VREF PRE_N VGB top_switch
 
 * LSB array behind Catt

@@ -38,21 +38,23 @@ XMBN kick_n kick_on VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p
 * kick driver from VREF, a time constant of about 2 ns on Ck
 XDRV kick_n kick_bottom VREF VSS ref_driver scale=16
 
-* Ck and ballast. Both are the same cmim half unit, so the kick ratio follows the
-* cap corner and the MOS load on VGB stays under 5 %. Ck is 7 of 12.36 units of VGB,
-* which with the MOS load puts the kick near 1.555 V. The total of about 23 pF is
-* set by droop at ff_hot (0.28 pC a conversion, a quarter of it leakage).
-XCK1 VGB kick_bottom cap_cmim w=50u l=25u
-XCK2 VGB kick_bottom cap_cmim w=50u l=25u
-XCK3 VGB kick_bottom cap_cmim w=50u l=25u
-XCK4 VGB kick_bottom cap_cmim w=50u l=25u
-XCK5 VGB kick_bottom cap_cmim w=50u l=25u
-XCK6 VGB kick_bottom cap_cmim w=50u l=25u
-XCK7 VGB kick_bottom cap_cmim w=50u l=25u
-XCB1 VGB VSS cap_cmim w=50u l=25u
-XCB2 VGB VSS cap_cmim w=50u l=25u
-XCB3 VGB VSS cap_cmim w=50u l=25u
-XCB4 VGB VSS cap_cmim w=50u l=25u
-XCB5 VGB VSS cap_cmim w=50u l=25u
-XCB6 VGB VSS cap_cmim w=50u l=9u
+* Ck and ballast. Both are the same cmim piece, so the kick ratio follows the cap
+* corner and the MOS load on VGB stays under 5 %. Ck is 7 of 12.36 pieces of VGB,
+* which with the MOS load puts the kick near 1.555 V. The total of about 33 pF is set
+* by droop at ff_hot over the longest gap between kicks, 29 clocks, when a start takes
+* the rise of an idle refresh (0.33 pC for the conversion and 0.17 mV a clock of leakage
+* on 23 pF gave 19 mV).
+XCK1 VGB kick_bottom cap_cmim w=50u l=35u
+XCK2 VGB kick_bottom cap_cmim w=50u l=35u
+XCK3 VGB kick_bottom cap_cmim w=50u l=35u
+XCK4 VGB kick_bottom cap_cmim w=50u l=35u
+XCK5 VGB kick_bottom cap_cmim w=50u l=35u
+XCK6 VGB kick_bottom cap_cmim w=50u l=35u
+XCK7 VGB kick_bottom cap_cmim w=50u l=35u
+XCB1 VGB VSS cap_cmim w=50u l=35u
+XCB2 VGB VSS cap_cmim w=50u l=35u
+XCB3 VGB VSS cap_cmim w=50u l=35u
+XCB4 VGB VSS cap_cmim w=50u l=35u
+XCB5 VGB VSS cap_cmim w=50u l=35u
+XCB6 VGB VSS cap_cmim w=50u l=12.6u
 .ends gboost

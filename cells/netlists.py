@@ -80,13 +80,13 @@ def ancad_top():
     lines = [header("ancad_top"), ".subckt ancad_top VIN0 VIN1 VIN2 VIN3 CLK CMPQ VREF VDD VDDD VSS"]
     lines += ["+ " + " ".join(controls[i:i + 10]) for i in range(0, len(controls), 10)]
 
-    lines += ["", "* controller outputs through kit buffers, on the controller's supply; the LSB lines",
-              "* through inverters, since their drivers do not invert"]
+    lines += ["", "* controller outputs through kit inverters, on the controller's supply; the controller",
+              "* sends every control but the LSB lines complemented"]
     for port in controls:
         if port.startswith("d_xbn"):
             lines.append(f"xbuf_{port[2:]} xbl{port[5:]} {port} VDDD VSS sg13g2_inv_1")
         else:
-            lines.append(f"xbuf_{port[2:]} {port[2:]} {port} VDDD VSS sg13g2_buf_1")
+            lines.append(f"xbuf_{port[2:]} {port[2:]} {port} VDDD VSS sg13g2_inv_1")
 
     lines += ["", "* gate-boost rail and its level shifters"]
     lines.append("xgboost vgb VREF kick refresh VDD VSS gboost")
@@ -113,7 +113,7 @@ def ancad_top():
         bottoms = " ".join(f"b{k}_{j}" for j in range(10))
         lines += ["", f"* channel {k} array, its top switch and three off select switches matching N'"]
         lines.append(f"xarr{k} t{k} {bottoms} carray")
-        lines.append(f"xtp{k} t{k} VREF tp{k}_n vgb top_switch")
+        lines.append(f"xtp{k} t{k} VREF tp{k}_n vgb top_switch scale=4")
         lines += [f"xdummy{k}_{i} t{k} VREF VSS vgb vgb VSS sel_tg" for i in range(1, 4)]
 
     lines += ["", "* LSB bottom drivers"]

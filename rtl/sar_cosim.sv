@@ -13,7 +13,12 @@ module sar_cosim (
 
   logic [113:0] out;
 
-  assign {out3, out2, out1, out0} = out;
+  // The switch and driver controls leave complemented, because at the analog boundary each one
+  // passes a kit inverter (two devices, where a buffer has four). DOUT, DONE and the LSB lines,
+  // which pass inverters of their own, leave as they are.
+  localparam logic [113:0] COMPLEMENTED = {3'b111, 10'b0, {90{1'b1}}, 11'b0};
+
+  assign {out3, out2, out1, out0} = out ^ COMPLEMENTED;
 
   sar_ctrl ctrl (
       .clk(in[0]),

@@ -2,7 +2,8 @@
 // A conversion takes 16 clocks: the channel is sampled at rise 0 and range-shifted at rise 1, the
 // decisions c1 to c10 are latched at falls 2 to 11 with one capacitor moved after each of c1 to c9,
 // and the code is published at rise 12. A phase counter runs whenever EN is high, idle or not, and
-// the gate-boost rail is refreshed at every rise that brings it to 13 and kicked at the next fall.
+// the gate-boost rail is refreshed at every rise that brings it to 13 and kicked at the next fall,
+// unless a conversion is about to sample.
 // Switch and driver outputs that move on both clock edges are the XOR of a rising-edge and a
 // falling-edge register, so each edge toggles one input of every such output and nothing glitches.
 
@@ -35,6 +36,7 @@ module sar_ctrl (
     logic [39:0] up_n;
     logic [39:0] dn;
     logic        refresh;
+    logic        hold_kick;
   } both_edges_t;
 
   typedef struct packed {
@@ -42,8 +44,8 @@ module sar_ctrl (
     logic       cmp_en;
   } fall_edge_t;
 
-  // tp, pre, sel, stg, up_n, dn, refresh, then xb_n (U' at VREF, D' at VSS) and cmp_en
-  localparam both_edges_t IDLE_BOTH = {4'b1111, 1'b1, 4'b0000, 1'b1, {40{1'b1}}, {40{1'b0}}, 1'b0};
+  // tp, pre, sel, stg, up_n, dn, refresh, hold_kick, then xb_n (U' at VREF, D' at VSS) and cmp_en
+  localparam both_edges_t IDLE_BOTH = {4'b1111, 1'b1, 4'b0000, 1'b1, {40{1'b1}}, {40{1'b0}}, 1'b0, 1'b0};
   localparam logic [9:0] XB_N_IDLE = 10'b11111_00000;
   localparam fall_edge_t IDLE_FALL = {XB_N_IDLE, 1'b0};
 
@@ -105,7 +107,8 @@ module sar_ctrl (
   // Outputs for the half clock that begins at the rise (high = 1) or the fall of a phase. The
   // half-clock index t counts rise n as 2n and fall n as 2n + 1.
   function automatic drive_t drive(input logic active, input logic [3:0] count, input logic high,
-                                   input logic [1:0] selected, input logic [9:0] decisions);
+                                   input logic [1:0] selected, input logic [9:0] decisions,
+                                   input logic defer);
     logic [3:0]  tp_half, sel_half;
     logic        pre_half, stg_half, cmp_en_half;
     logic [39:0] up_n_half, dn_half;
@@ -113,7 +116,7 @@ module sar_ctrl (
     int          t, base;
 
     {tp_half, pre_half, sel_half, stg_half, up_n_half, dn_half} =
-        IDLE_BOTH[$bits(both_edges_t)-1:1];
+        IDLE_BOTH[$bits(both_edges_t)-1:2];
     {xb_n_half, cmp_en_half} = IDLE_FALL;
     t = 2 * int'(count) + (high ? 0 : 1);
     base = 10 * int'(selected);
@@ -158,7 +161,7 @@ module sar_ctrl (
     end
 
     return {tp_half, pre_half, sel_half, stg_half, up_n_half, dn_half, high && count == 4'd13,
-            xb_n_half, cmp_en_half};
+            (high && count == 4'd13) || defer, xb_n_half, cmp_en_half};
   endfunction
 
   // dual-edge outputs
@@ -166,8 +169,13 @@ module sar_ctrl (
   both_edges_t rise_q, fall_q, both;
   fall_edge_t fall_only;
 
-  assign after_rise = drive(busy_next, phase_next, 1'b1, channel_next, code);
-  assign after_fall = drive(busy, phase, 1'b0, channel, code_next);
+  // An idle refresh whose fall finds SOC high holds its kick until the next fall, which is the
+  // clock 0 fall of the conversion that SOC starts.
+  logic defer_next, deferred;
+
+  assign defer_next = !busy && phase == 4'd13 && soc;
+  assign after_rise = drive(busy_next, phase_next, 1'b1, channel_next, code, deferred);
+  assign after_fall = drive(busy, phase, 1'b0, channel, code_next, defer_next);
 
   // Each register stores the wanted value XOR the other register, which holds still at its edge.
   always_ff @(posedge clk or negedge en) begin
@@ -201,18 +209,31 @@ module sar_ctrl (
   assign dout = dout_q & {10{en}};
   assign done = en && done_q;
 
-  // gate boost: refresh while EN is low or for the high half of phase 13, kick otherwise. After
-  // EN rises the first kick waits for the first falling edge. A kick draws several pC from VREF
-  // through its source resistance, and the held tops must not be recovering from that dip at the
-  // first sampling edge; VGB is only needed from the range shift on.
-  logic armed;
+  // Gate boost: refresh while EN is low or for the high half of phase 13, kick otherwise. The
+  // kick draws several pC from VREF through its source resistance, and held nodes still
+  // recovering from that dip at a sampling edge cost a few LSB, so no kick comes in the half
+  // clock before a sampling rise. After EN rises the first kick waits for a rise and then a
+  // fall, which puts it after the first sampling edge whichever half of the clock EN rose in,
+  // and an idle start right after a refresh has its kick held until its clock 0 fall. Both
+  // conversions sample with VGB at VREF.
+  logic seen_rise, armed;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) seen_rise <= 1'b0;
+    else seen_rise <= 1'b1;
+  end
 
   always_ff @(negedge clk or negedge en) begin
-    if (!en) armed <= 1'b0;
-    else armed <= 1'b1;
+    if (!en) begin
+      armed <= 1'b0;
+      deferred <= 1'b0;
+    end else begin
+      armed <= seen_rise;
+      deferred <= defer_next;
+    end
   end
 
   assign refresh = !en || !armed || both.refresh;
-  assign kick = en && armed && !both.refresh;
+  assign kick = en && armed && !both.hold_kick;
 
 endmodule

@@ -9,6 +9,7 @@ Ancad conv_edges: channel 0 near full scale while the other inputs step by 1 V
 .param tclk=62.5n
 .param t0=50n
 .param lsb={vref/1024}
+.param watch_from={t0+7*tclk}
 
 * supplies through 0.5 Ohm of package and bond wire
 Vdd vdd_source 0 {vdd}
@@ -51,8 +52,13 @@ Bcode code 0 V = u(v(d_dout0)-vdd/2) + 2*u(v(d_dout1)-vdd/2) + 4*u(v(d_dout2)-vd
 * sees every precharge switch open. Start the held nodes at VREF, as idle holds them.
 .ic v(xtop.xcore.t0)={vref} v(xtop.t1)={vref} v(xtop.t2)={vref} v(xtop.t3)={vref}
 .ic v(xtop.xcore.p)={vref} v(xtop.xcore.n)={vref} v(xtop.xcore.np)={vref} v(xtop.xcore.x)={vref}
-.tran 0.1n {t0+20*tclk+25n}
+.tran 0.1n {t0+21*tclk+40n} 0 0.2n
 * DONE at rise 20
 .meas tran code0 find v(code) at={t0+20*tclk+15n}
+
+* The STG close again at rise 21 (clock 13) and every bottom jumps from the level it floated at
+* since clock 0 fall to its input's new level: T1 is pulled up by 1 V here and T2 down by 1 V,
+* while their TPk hold them.
+.include terminals.inc
 .save v(code)
 .end

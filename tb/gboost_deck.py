@@ -40,7 +40,9 @@ a("VREFS vref_src 0 {vref}")
 a("RREF vref_src vref 100")
 a("")
 
-convs = [start, start + conv]
+# The second conversion starts on the rise that would have refreshed the rail while idle, so that
+# refresh is skipped and its kick follows the first one by 29 clocks, the longest gap there is.
+convs = [start, start + 29*period]
 stg, tp, sel, refresh, kick = [], [], [], [], []
 # wake: REFRESH falls and KICK rises on one edge
 refresh.append((wake, lo)); kick.append((wake, hi))
@@ -81,7 +83,7 @@ for ch in range(4):
         a(f"XC{ch}{n.upper()} t{ch} b{ch}_{n} cap_cmim w=10u l={10*s}u")
     tpin = "tp0_n" if ch == 0 else "0"
     a(f"XLST{ch} {tpin} tp{ch}_gate tp{ch}_gate_b vdd vgb 0 level_shift")
-    a(f"XTP{ch} t{ch} vref tp{ch}_gate vgb top_switch")
+    a(f"XTP{ch} t{ch} vref tp{ch}_gate vgb top_switch scale=4")
     selin = "sel0" if ch == 0 else "0"
     a(f"XLSSEL{ch} {selin} sel{ch}_on sel{ch}_off vdd vgb 0 level_shift")
     a(f"XSEL{ch} t{ch} p sel{ch}_on sel{ch}_off vgb 0 sel_tg")
@@ -91,7 +93,8 @@ a("")
 a("* PREP, PREN, TPN, PREX and a spare on one shifter")
 a("XLSPRE pre_n pre_gate pre_gate_b vdd vgb 0 level_shift")
 for node in ["p", "n", "np0", "x", "spare"]:
-    a(f"XPRE_{node.upper()} {node} vref pre_gate vgb top_switch")
+    scale = " scale=4" if node == "np0" else ""
+    a(f"XPRE_{node.upper()} {node} vref pre_gate vgb top_switch{scale}")
 a("CP p 0 100f")
 a("CN n 0 100f")
 a("CX x 0 1p")

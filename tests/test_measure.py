@@ -16,8 +16,8 @@ ROOT = pathlib.Path(__file__).parent.parent
 def test_conv_figures_from_log():
     figures = measure.conv(measure.read_measures((CASES / "conv_good.log").read_text()))
     assert figures["code_err_lsb"] == 2
-    assert figures["vgb_step_lsb"] == pytest.approx(0.095 / 0.886)
     assert figures["vref_hold_mv"] == pytest.approx(0.05, abs=1e-9)
+    assert "vgb_step_lsb" not in figures
 
 
 def test_code_error_picks_the_worst_in_either_order():
@@ -44,21 +44,60 @@ def test_start_clock_counts_rises_after_enable():
         measure.start_clock(400e-9, 300e-9)
 
 
+WAKE = {"t_en1": 331e-9, "t_hold1": 366e-9, "t_en2": 2623e-9, "t_hold2": 2677e-9,
+        "vgb_hold1": 1.55, "vgb_hold2": 1.54, "code_again": 3, "pn_first": 0.4512, "pn_again": 0.4511}
+
+
 def test_wake_takes_the_worse_of_two_wakes():
-    base = {"t_en1": 331e-9, "t_hold1": 366e-9, "t_en2": 1769e-9, "t_hold2": 1803e-9,
-            "vgb_hold1": 1.55, "vgb_hold2": 1.54}
-    assert measure.wake(base | {"code_a": 3, "code_b": 1017})["code_err_lsb"] == 3
-    assert measure.wake(base | {"code_a": 6, "code_b": 1020})["code_err_lsb"] == 3
-    late = measure.wake(base | {"code_a": 3, "code_b": 1020, "t_hold2": 1803e-9 + 62.5e-9})
+    assert measure.wake(WAKE | {"code_a": 3, "code_b": 1017})["code_err_lsb"] == 3
+    assert measure.wake(WAKE | {"code_a": 6, "code_b": 1020})["code_err_lsb"] == 3
+    late = measure.wake(WAKE | {"code_a": 3, "code_b": 1020, "t_hold2": 2677e-9 + 62.5e-9})
     assert late["start_clock"] == 2
-    assert measure.wake(base | {"code_a": 3, "code_b": 1020})["vgb_hold_v"] == 1.54
+    assert measure.wake(WAKE | {"code_a": 3, "code_b": 1020})["vgb_hold_v"] == 1.54
+
+
+def test_wake_step_is_the_late_kick_against_the_repeat_in_either_sign():
+    figures = measure.wake(WAKE | {"code_a": 3, "code_b": 1020})
+    assert figures["vgb_step_lsb"] == pytest.approx(0.1e-3 / 0.886e-3)
+    lower = measure.wake(WAKE | {"code_a": 3, "code_b": 1020, "pn_first": 0.4510})
+    assert lower["vgb_step_lsb"] == pytest.approx(0.1e-3 / 0.886e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.wake({key: value for key, value in WAKE.items() if key != "pn_again"} | {"code_a": 3, "code_b": 1020})
+
+
+def test_wake_vgb_reads_one_conversion_and_the_start_level():
+    figures = measure.wake_vgb({"code_a": 5, "vgb_en": 0.02, "vgb_hold1": 1.0})
+    assert figures["code_err_lsb"] == 2
+    assert figures["vgb_en_v"] == pytest.approx(0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_vgb({"code_a": 3, "vgb_hold1": 1.0})
 
 
 def test_power_adds_both_pins():
-    figures = measure.power({"p_vdd": 6e-6, "p_vref": 8e-6})
+    figures = measure.power({"p_vdd": 6e-6, "p_vref": 8e-6, "p_vddd": 3e-6})
     assert figures["p_uw"] == pytest.approx(14.0)
+    assert figures["p_vddd_uw"] == pytest.approx(3.0)
     with pytest.raises(measure.MeasureError):
-        measure.power({"p_vdd": 6e-6})
+        measure.power({"p_vdd": 6e-6, "p_vref": 8e-6})
+
+
+POWERDOWN = {"i_off_vdd": 2e-9, "i_off_vddd": 5e-9, "i_off_vref": 1e-9,
+             "p_idle_vdd": 1e-6, "p_idle_vddd": 0.5e-6, "p_idle_vref": 6e-6}
+
+
+def test_powerdown_adds_the_three_pins():
+    figures = measure.powerdown(POWERDOWN)
+    assert figures["i_off_na"] == pytest.approx(8.0)
+    assert figures["p_idle_uw"] == pytest.approx(7.5)
+    assert figures["i_off_vddd_na"] == pytest.approx(5.0)
+
+
+def test_powerdown_counts_a_sinking_pin_by_its_magnitude():
+    figures = measure.powerdown(POWERDOWN | {"i_off_vref": -3e-9})
+    assert figures["i_off_na"] == pytest.approx(10.0)
+    assert figures["i_off_vref_na"] == pytest.approx(-3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.powerdown({key: value for key, value in POWERDOWN.items() if key != "p_idle_vref"})
 
 
 def test_failed_or_garbled_measures_stop_the_bench():
@@ -81,14 +120,19 @@ def test_command_line_fails_on_a_missing_log(tmp_path):
     assert "code_err_lsb = 2" in done.stdout
 
 
+TERMINALS = {"vref_level": 1.0, "vgb_peak": 1.56, "p_peak": 1.49, "xb_low": 0.0, "xb_high": 1.0,
+             "top_high": 1.2, "top_low": 0.5}
+
+
 def test_terminal_peak_takes_the_worst_pair_in_any_order():
-    base = {"vdd_level": 1.2, "vgb_peak": 1.56, "p_peak": 1.49, "xb_low": 0.0, "xb_high": 1.0}
-    assert measure.terminal_peak(base) == pytest.approx(1.56)
-    assert measure.terminal_peak(base | {"xb_low": -0.45}) == pytest.approx(1.65)
-    assert measure.terminal_peak(base | {"xb_high": 1.62}) == pytest.approx(1.62)
-    assert measure.terminal_peak(base | {"vgb_peak": 1.0, "p_peak": 1.58}) == pytest.approx(1.58)
+    assert measure.terminal_peak(TERMINALS) == pytest.approx(1.56)
+    assert measure.terminal_peak(TERMINALS | {"xb_low": -0.65}) == pytest.approx(1.65)
+    assert measure.terminal_peak(TERMINALS | {"xb_high": 1.62}) == pytest.approx(1.62)
+    assert measure.terminal_peak(TERMINALS | {"vgb_peak": 1.0, "p_peak": 1.58}) == pytest.approx(1.58)
+    assert measure.terminal_peak(TERMINALS | {"top_high": 1.62}) == pytest.approx(1.62)
+    assert measure.terminal_peak(TERMINALS | {"top_low": -0.1}) == pytest.approx(1.66)
     with pytest.raises(measure.MeasureError):
-        measure.terminal_peak({"vdd_level": 1.2, "vgb_peak": 1.56})
+        measure.terminal_peak({"vref_level": 1.0, "vgb_peak": 1.56})
 
 
 def decision_log(rows):

@@ -37,10 +37,18 @@ module tb_sar_ctrl;
   bit [9:0] bits;
   bit [15:0] idle_phases = '0;
 
-  // the gate-boost rail is first kicked at the first falling edge after EN rises
-  bit armed = 1'b0;
+  // The gate-boost rail is first kicked at the first fall after a rise after EN rises, and an
+  // idle refresh whose fall finds SOC high holds its kick until the next fall. Stimulus changes
+  // 1 ns after a clock edge, so these samples never race it.
+  bit seen_rise = 1'b0, armed = 1'b0, deferred = 1'b0;
+  int held_kicks = 0;
 
-  always @(negedge clk or negedge en) armed = en;
+  always @(posedge clk or negedge en) seen_rise = en;
+
+  always @(negedge clk or negedge en) begin
+    armed = en && seen_rise;
+    deferred = en && !busy && phase == 13 && soc;
+  end
 
   always @(posedge clk or negedge en) begin
     if (!en) begin
@@ -49,10 +57,14 @@ module tb_sar_ctrl;
       done_expected = 1'b0;
     end else begin
       if (soc && (!busy || phase == 15)) begin
-        if (armed)
-          check(kick === 1'b1 && refresh === 1'b0, "kick low or refresh high at the sampling rise");
+        if (!armed)
+          check(kick === 1'b0 && refresh === 1'b1, "kicked before the first sampling rise after EN");
+        else if (deferred) begin
+          check(kick === 1'b0 && refresh === 1'b0, "kicked in the half clock before a sampling rise");
+          held_kicks++;
+        end
         else
-          check(kick === 1'b0 && refresh === 1'b1, "kicked before the first fall after EN");
+          check(kick === 1'b1 && refresh === 1'b0, "kick low or refresh high at the sampling rise");
         if (!busy) idle_phases[phase] = 1'b1;
         phase = 0;
         busy = 1'b1;
@@ -135,7 +147,7 @@ module tb_sar_ctrl;
     check(stg === !(active && t >= 1 && t < 26), $sformatf("stg %b (t = %0d)", stg, t));
     check(cmp_en === (active && t >= 3 && t < 23), $sformatf("cmp_en %b (t = %0d)", cmp_en, t));
     check(refresh === (!en || !armed || (clk && phase == 13)), $sformatf("refresh %b (phase %0d)", refresh, phase));
-    check(kick === !refresh, "kick is not the complement of refresh");
+    check(kick === (!refresh && !deferred), "kick is not the complement of refresh outside a held kick");
     check(done === done_expected, $sformatf("done %b (t = %0d)", done, t));
 
     // bottoms: the shift, then one capacitor after each of c1 to c4
@@ -200,16 +212,19 @@ module tb_sar_ctrl;
   // set so that the next one follows back to back.
   task automatic convert(input int k, input bit keep);
     int started;
-    @(negedge clk);
+    @(posedge clk);
+    #1;
     ch = k[1:0];
     soc = 1'b1;
     started = starts;
     wait (starts == started + 1);
-    @(negedge clk);
+    @(posedge clk);
+    #1;
     if (!keep) soc = 1'b0;
   endtask
 
   task automatic finish_conversion();
+    #1;
     soc = 1'b0;
     repeat (17) @(negedge clk);
   endtask
@@ -263,6 +278,7 @@ module tb_sar_ctrl;
       finish_conversion();
     end
     check(idle_phases == 16'hffff, $sformatf("started from idle phases %b only", idle_phases));
+    check(held_kicks > 0, "no start followed an idle refresh with its kick held");
 
     // after a conversion, a start after g idle rises
     for (int gap = 0; gap < 16; gap++) begin

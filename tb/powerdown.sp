@@ -1,0 +1,60 @@
+Ancad powerdown: supply currents with EN low, and power with EN high and no conversion
+.include ../cells/ancad_top.spice
+.include ../cells/ancad_core.spice
+.include top.inc
+.include ctrl.inc
+
+* clock n rises at 50 ns + n * 62.5 ns and keeps running while EN is low, as it may in the
+* microcontroller. EN rises after fall 12, so the first kick comes at fall 13, the first idle
+* refresh at rise 25 and its kick at fall 25.
+.param tclk=62.5n
+.param t0=50n
+.param lsb={vref/1024}
+
+* supplies through 0.5 Ohm of package and bond wire
+Vdd vdd_source 0 {vdd}
+Rdd vdd_source vdd 0.5
+Vddd vddd_source 0 {vdd}
+Rddd vddd_source vddd 0.5
+Vref vref_source 0 {vref}
+Rref vref_source vref 100
+
+Vin0 vin0_source 0 {3.5*lsb}
+Vin1 vin1_source 0 {341.5*lsb}
+Vin2 vin2_source 0 {682.5*lsb}
+Vin3 vin3_source 0 {1020.5*lsb}
+Rin0 vin0_source vin0 1k
+Rin1 vin1_source vin1 1k
+Rin2 vin2_source vin2 1k
+Rin3 vin3_source vin3 1k
+
+* SOC and CH stay low
+Vclk clk_source 0 pulse(0 {vdd} {t0-0.5n} 1n 1n {tclk/2-1n} {tclk})
+Ven en_source 0 pwl(0 0 {t0+12.5*tclk} 0 {t0+12.5*tclk+1n} {vdd})
+Vsoc soc_source 0 0
+Vch0 ch0_source 0 0
+Vch1 ch1_source 0 0
+Rclk clk_source clk 100
+Ren en_source en 100
+Rsoc soc_source soc 100
+Rch0 ch0_source ch0 100
+Rch1 ch1_source ch1 100
+
+* The controller's idle outputs reach the switches only after time 0, so the operating point
+* sees every precharge switch open. Start the held nodes at VREF, as idle holds them.
+.ic v(xtop.xcore.t0)={vref} v(xtop.t1)={vref} v(xtop.t2)={vref} v(xtop.t3)={vref}
+.ic v(xtop.xcore.p)={vref} v(xtop.xcore.n)={vref} v(xtop.xcore.np)={vref} v(xtop.xcore.x)={vref}
+.tran 0.1n {t0+30*tclk+1n} 0 0.2n
+
+* power-down: four whole clocks from rise 8, after the nodes have settled
+.meas tran i_off_vdd avg par('-i(Vdd)') from={t0+8*tclk} to={t0+12*tclk}
+.meas tran i_off_vddd avg par('-i(Vddd)') from={t0+8*tclk} to={t0+12*tclk}
+.meas tran i_off_vref avg par('-i(Vref)') from={t0+8*tclk} to={t0+12*tclk}
+
+* idle: sixteen clocks from rise 14, holding one refresh and one kick and not the first kick
+.meas tran p_idle_vdd avg par('-v(vdd)*i(Vdd)') from={t0+14*tclk} to={t0+30*tclk}
+.meas tran p_idle_vddd avg par('-v(vddd)*i(Vddd)') from={t0+14*tclk} to={t0+30*tclk}
+.meas tran p_idle_vref avg par('-v(vref)*i(Vref)') from={t0+14*tclk} to={t0+30*tclk}
+
+.save v(vdd) v(vddd) v(vref) i(Vdd) i(Vddd) i(Vref)
+.end

@@ -81,7 +81,10 @@ that calls `run` simulates twice, the second time on a d_cosim that has already 
 decks use `.save` and `.meas` cards and no `.control` block.
 
 **A conversion took 10 minutes at tt.** ngspice lowers trtol to 1 whenever XSPICE devices are
-present, which multiplied the time points. The configuration sets `xtrtol=7`.
+present, and the option `xtrtol=7` restores it. We tried it on conv with a 0.25 ns maximum step
+and it decided wrongly: code 3 read 1 at tt, and at ss_cold all four codes were off, by 7 to
+31 LSB. The same step without it kept the codes at ss_cold, so the configuration does not set
+`xtrtol`, and ngspice keeps trtol at 1. The runs are in `doc/ci_time.md`.
 
 **Safe-operating-area reports in the thousands.** With SWSOA set, the kit's PSP model reports
 terminal voltages above 1.6 V for every Newton iterate, also rejected ones, at up to 145 V, so the
