@@ -105,7 +105,7 @@ def wake(measures):
     """Two wakes: A with EN rising while CLK is low, so the first kick follows the hold while P, N
     and the tops float, and B with EN rising while CLK is high, so the kick comes 31 ns before the
     hold. A is followed by a conversion of the same input whose kick came before its hold, and the
-    difference of P - N at their first decisions is what the late kick left on the sample."""
+    difference of P - N before their last decisions is what the late kick left on the sample."""
     code_a, code_b, code_again = need(measures, "code_a", "code_b", "code_again")
     enable_a, enable_b, hold_a, hold_b = need(measures, "t_en1", "t_en2", "t_hold1", "t_hold2")
     vgb_a, vgb_b = need(measures, "vgb_hold1", "vgb_hold2")

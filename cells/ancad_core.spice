@@ -31,7 +31,7 @@ xtwin3 np n SEL3 SEL3_N VGB VSS sel_tg
 xprep p VREF PRE_N VGB top_switch
 xpren n VREF PRE_N VGB top_switch
 xtpn np VREF PRE_N VGB top_switch scale=4
-xprex x VREF PRE_N VGB top_switch
+xprex x VREF PRE_N VGB top_switch scale=4
 
 * LSB array behind Catt
 xlsb x np XB0 XB1 XB2 XB3 XB4 XB5 XB6 XB7 XB8 XB9 cfix_up cfix_down lsb_array

@@ -134,3 +134,85 @@ Second review
        held tops through VREF at the first sampling edge, so the first kick now comes at the first
        falling clock edge after EN, while the tops float.
      - ``wake`` at every corner (rows wake_codes and wake_start).
+
+Review of the first cut
+-----------------------
+
+The first cut was read again by netlist and RTL once it converted at every corner. Each case
+below was then run on the shortest bench that shows it, at tt unless the row names a corner, and
+its row or test stays in the configuration. The figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - 1
+     - Idle, VGB is kicked at the fall of phase 13 and a start may sample at the next rise, 31 ns
+       later, while the kick's 8 pC drawn through the VREF source still disturbs the held nodes.
+       The same happens at wake when EN rises while CLK is high. conv read code 3 as 11 and wake
+       read 1023 for code 1020.
+     - high
+     - The first kick after EN waits for a rise and then a fall, and an idle refresh whose fall
+       finds SOC high goes on until the conversion's clock 0 fall, where the kick follows. SOC is
+       synchronous to CLK, so it is settled at that fall. Such conversions sample with VGB held
+       at VREF; with VGB left floating instead, code 3 read 4.
+     - ``conv`` now starts on the rise after an idle refresh, and ``wake`` wakes once with EN
+       rising while CLK is low and once while it is high, both at every corner (rows codes,
+       codes_typ, wake_codes). ``tests/test_rtl.py`` checks that no kick comes in the half clock
+       before a sampling rise, from every idle phase.
+   * - 2
+     - The tops follow their bottoms' jump when the STG close at clock 13, held only through a
+       one-finger TPk. A 1 V step on VIN1 took T1 to 1.62 V.
+     - high
+     - TPk and its twin TPN have four fingers, which took T1 to 1.36 V.
+     - ``conv_edges`` runs past clock 13 and its terminal figure includes the four tops (row
+       review_terminals_edges, at most 1.6 V at every corner).
+   * - 3
+     - With VGB at 1.56 V on the STG NMOS gates, an input below -41 mV puts more than 1.6 V from
+       gate to source.
+     - medium
+     - The tolerated input range is stated in the README's pin table, and bad_input holds the
+       macro to it.
+     - ``bad_input`` at tt and ff_hot.
+   * - 4
+     - Three rows could not fail: review_vgb_step read P and N while they were held, the VGB start
+       level of review_wake_vgb_start was restored long before EN rose, and the terminal figure
+       watched the wrong LSB bottoms and none of the tops.
+     - medium
+     - review_vgb_step compares P - N at the first decision of a wake conversion, kicked after
+       its hold, with the next conversion of the same input. ``wake_vgb`` raises EN 1 ns after
+       time 0 with VGB still at its start level. ``tb/terminals.inc`` watches the D' bottoms below
+       VSS, the U' bottoms above VREF, and the tops.
+     - ``wake`` (review_vgb_step), ``wake_vgb`` (review_wake_vgb_start), and the terminal rows of
+       conv, conv_edges and wake.
+   * - 5
+     - A start on the rise that would refresh the idle rail skips that refresh, so kicks come 29
+       clocks apart. With the four-finger TPk and TPN the droop reached 19.4 mV at ff_hot.
+     - medium
+     - Ck and the ballast are 40 % larger, which keeps the kick ratio and takes the droop to
+       14 mV.
+     - ``gboost`` now has a second conversion that starts on that rise (rows review_vgb_droop,
+       review_vgb_min, review_vgb_margin at every corner).
+   * - 6
+     - A design note said that the configuration sets ``xtrtol=7``. Nothing set it.
+     - low
+     - Measured on conv: with a 0.25 ns maximum step it changed the decisions at tt and ss_cold,
+       so it stays unset and the note says so.
+     - ``doc/ci_time.md``, maximum time step.
+   * - 7
+     - The benches took 136 CPU minutes, 99 % of them in the full-macro transients.
+     - medium
+     - The controls pass kit inverters instead of buffers, and the full-macro benches take a
+       0.2 ns maximum step, proven on conv at tt and ss_cold.
+     - ``doc/ci_time.md``.
+   * - 8
+     - Nothing measured the macro powered down or idle, which a battery-powered microcontroller
+       spends most of its time in.
+     - medium
+     - New bench with two rows of the configuration, limits stated in the README.
+     - ``powerdown`` at every corner (rows powerdown_current and idle_power).

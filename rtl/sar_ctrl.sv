@@ -36,7 +36,6 @@ module sar_ctrl (
     logic [39:0] up_n;
     logic [39:0] dn;
     logic        refresh;
-    logic        hold_kick;
   } both_edges_t;
 
   typedef struct packed {
@@ -44,8 +43,8 @@ module sar_ctrl (
     logic       cmp_en;
   } fall_edge_t;
 
-  // tp, pre, sel, stg, up_n, dn, refresh, hold_kick, then xb_n (U' at VREF, D' at VSS) and cmp_en
-  localparam both_edges_t IDLE_BOTH = {4'b1111, 1'b1, 4'b0000, 1'b1, {40{1'b1}}, {40{1'b0}}, 1'b0, 1'b0};
+  // tp, pre, sel, stg, up_n, dn, refresh, then xb_n (U' at VREF, D' at VSS) and cmp_en
+  localparam both_edges_t IDLE_BOTH = {4'b1111, 1'b1, 4'b0000, 1'b1, {40{1'b1}}, {40{1'b0}}, 1'b0};
   localparam logic [9:0] XB_N_IDLE = 10'b11111_00000;
   localparam fall_edge_t IDLE_FALL = {XB_N_IDLE, 1'b0};
 
@@ -116,7 +115,7 @@ module sar_ctrl (
     int          t, base;
 
     {tp_half, pre_half, sel_half, stg_half, up_n_half, dn_half} =
-        IDLE_BOTH[$bits(both_edges_t)-1:2];
+        IDLE_BOTH[$bits(both_edges_t)-1:1];
     {xb_n_half, cmp_en_half} = IDLE_FALL;
     t = 2 * int'(count) + (high ? 0 : 1);
     base = 10 * int'(selected);
@@ -160,7 +159,7 @@ module sar_ctrl (
       end
     end
 
-    return {tp_half, pre_half, sel_half, stg_half, up_n_half, dn_half, high && count == 4'd13,
+    return {tp_half, pre_half, sel_half, stg_half, up_n_half, dn_half,
             (high && count == 4'd13) || defer, xb_n_half, cmp_en_half};
   endfunction
 
@@ -169,8 +168,8 @@ module sar_ctrl (
   both_edges_t rise_q, fall_q, both;
   fall_edge_t fall_only;
 
-  // An idle refresh whose fall finds SOC high holds its kick until the next fall, which is the
-  // clock 0 fall of the conversion that SOC starts.
+  // An idle refresh whose fall finds SOC high goes on until the next fall, which is the clock 0
+  // fall of the conversion that SOC starts.
   logic defer_next, deferred;
 
   assign defer_next = !busy && phase == 4'd13 && soc;
@@ -214,8 +213,8 @@ module sar_ctrl (
   // recovering from that dip at a sampling edge cost a few LSB, so no kick comes in the half
   // clock before a sampling rise. After EN rises the first kick waits for a rise and then a
   // fall, which puts it after the first sampling edge whichever half of the clock EN rose in,
-  // and an idle start right after a refresh has its kick held until its clock 0 fall. Both
-  // conversions sample with VGB at VREF.
+  // and an idle start right after a refresh keeps the refresh on until its clock 0 fall. Both
+  // conversions sample with VGB held at VREF, which measured better than letting it float.
   logic seen_rise, armed;
 
   always_ff @(posedge clk or negedge en) begin
@@ -234,6 +233,6 @@ module sar_ctrl (
   end
 
   assign refresh = !en || !armed || both.refresh;
-  assign kick = en && armed && !both.hold_kick;
+  assign kick = en && armed && !both.refresh;
 
 endmodule

@@ -7,7 +7,7 @@ Ancad conv: four channels at code-centre levels, converted in turn
 * clock n rises at 50 ns + n * 62.5 ns. The first 500 ns let the held nodes settle from the
 * operating point, which the controller's outputs reach only after time 0 (X, behind PREX, takes
 * longest). Idle, VGB is refreshed from rise 12, and SOC rises 2 ns after that rise, so the first
-* conversion samples at rise 13, where an unheld kick at fall 12 would come 31 ns before it. The
+* conversion samples at rise 13, where a kick at fall 12 would come 31 ns before it. The
 * others follow back to back at rises 29, 45 and 61.
 .param tclk=62.5n
 .param t0=50n

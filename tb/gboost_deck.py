@@ -93,7 +93,7 @@ a("")
 a("* PREP, PREN, TPN, PREX and a spare on one shifter")
 a("XLSPRE pre_n pre_gate pre_gate_b vdd vgb 0 level_shift")
 for node in ["p", "n", "np0", "x", "spare"]:
-    scale = " scale=4" if node == "np0" else ""
+    scale = " scale=4" if node in ("np0", "x") else ""
     a(f"XPRE_{node.upper()} {node} vref pre_gate vgb top_switch{scale}")
 a("CP p 0 100f")
 a("CN n 0 100f")

@@ -70,9 +70,10 @@ Bcode code 0 V = u(v(d_dout0)-vdd/2) + 2*u(v(d_dout1)-vdd/2) + 4*u(v(d_dout2)-vd
 .meas tran code_again find v(code) at={t0+38*tclk+15n}
 .meas tran code_b find v(code) at={t0+54*tclk+15n}
 
-* P - N before the first decision of wake A and of its repeat
-.meas tran pn_first find par('v(xtop.xcore.p)-v(xtop.xcore.n)') at={t0+12*tclk-1n}
-.meas tran pn_again find par('v(xtop.xcore.p)-v(xtop.xcore.n)') at={t0+28*tclk-1n}
+* P - N before the last decision of wake A and of its repeat. With the same code the DAC is in
+* the same state there, so the difference is what the sample itself differs by.
+.meas tran pn_first find par('v(xtop.xcore.p)-v(xtop.xcore.n)') at={t0+21*tclk-1n}
+.meas tran pn_again find par('v(xtop.xcore.p)-v(xtop.xcore.n)') at={t0+37*tclk-1n}
 
 .include terminals.inc
 .save v(code) v(en) v(half) v(xtop.pre_n) v(xtop.xcore.n)

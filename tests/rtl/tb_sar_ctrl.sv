@@ -38,8 +38,8 @@ module tb_sar_ctrl;
   bit [15:0] idle_phases = '0;
 
   // The gate-boost rail is first kicked at the first fall after a rise after EN rises, and an
-  // idle refresh whose fall finds SOC high holds its kick until the next fall. Stimulus changes
-  // 1 ns after a clock edge, so these samples never race it.
+  // idle refresh whose fall finds SOC high goes on until the next fall. Stimulus changes 1 ns
+  // after a clock edge, so these samples never race it.
   bit seen_rise = 1'b0, armed = 1'b0, deferred = 1'b0;
   int held_kicks = 0;
 
@@ -60,7 +60,7 @@ module tb_sar_ctrl;
         if (!armed)
           check(kick === 1'b0 && refresh === 1'b1, "kicked before the first sampling rise after EN");
         else if (deferred) begin
-          check(kick === 1'b0 && refresh === 1'b0, "kicked in the half clock before a sampling rise");
+          check(kick === 1'b0 && refresh === 1'b1, "kicked in the half clock before a sampling rise");
           held_kicks++;
         end
         else
@@ -146,8 +146,9 @@ module tb_sar_ctrl;
     check(sel === sel_expected, $sformatf("sel %b, expected %b (t = %0d)", sel, sel_expected, t));
     check(stg === !(active && t >= 1 && t < 26), $sformatf("stg %b (t = %0d)", stg, t));
     check(cmp_en === (active && t >= 3 && t < 23), $sformatf("cmp_en %b (t = %0d)", cmp_en, t));
-    check(refresh === (!en || !armed || (clk && phase == 13)), $sformatf("refresh %b (phase %0d)", refresh, phase));
-    check(kick === (!refresh && !deferred), "kick is not the complement of refresh outside a held kick");
+    check(refresh === (!en || !armed || (clk && phase == 13) || deferred),
+          $sformatf("refresh %b (phase %0d)", refresh, phase));
+    check(kick === !refresh, "kick is not the complement of refresh");
     check(done === done_expected, $sformatf("done %b (t = %0d)", done, t));
 
     // bottoms: the shift, then one capacitor after each of c1 to c4

@@ -90,24 +90,37 @@ centre of code k is (k + 0.5) VREF/1024.
 
 While EN is high the gate-boost rail is refreshed at every rise that brings the controller's phase
 counter to 13 and kicked at the following fall, idle or converting, and a conversion start takes
-priority over an idle refresh. EN low is power-down: the controller returns every switch to idle,
-KICK goes low and the refresh switch holds VGB at VREF. After EN rises the first kick comes at the
-first falling clock edge, so a wake conversion samples with VGB at VREF and is kicked before its
-range shift. The kick draws several pC from VREF, and at that edge the tops already float. Inside
-the gate-boost cell the kick waits for the refresh switch to open.
+priority over an idle refresh. The kick draws about 8 pC from VREF, and held nodes that are still
+recovering from that dip at a sampling edge cost several LSB, so no kick comes in the half clock
+before a sampling rise. Two cases need care:
+
+- After EN rises the first kick waits for a rise and then a fall, so it always follows the first
+  sampling edge, whichever half of the clock EN rose in.
+- An idle refresh whose falling edge finds SOC high stays on until the conversion's clock 0 fall,
+  and the kick follows there.
+
+Both kinds of conversion sample with VGB held at VREF and are kicked while P, N and the tops
+float, before the range shift. EN low is power-down: the controller returns every switch to idle,
+KICK goes low and the refresh switch holds VGB at VREF. Inside the gate-boost cell the kick waits
+for the refresh switch to open.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| VIN0..VIN3 | in | channel inputs, 0 to VREF |
+| VIN0..VIN3 | in | channel inputs, converted from 0 to VREF; see below for levels outside that range |
 | VREF | in | 1.0 V reference; supplies the bottom-plate drivers and the kick |
 | VDD, VSS | supply | 1.08 to 1.32 V analog supply |
-| VDDD | supply | controller and its output buffers |
+| VDDD | supply | controller and its output inverters |
 | CLK | in | 16 MHz, 16 clocks per conversion |
-| EN | in | low is power-down |
+| EN | in | low is power-down; the first rise after EN rises samples when SOC is high |
 | SOC, CH[1:0] | in | a conversion of channel CH starts at the first CLK rise with EN and SOC high while idle |
 | DOUT[9:0], DONE | out | the code, valid from DONE |
+
+SOC, CH and EN are synchronous to CLK: they change after a rising edge and are settled by the
+following falling edge, where the controller looks at SOC to decide on an idle kick.
+
+INPUT_RANGE_PLACEHOLDER
 
 ## Tools and set-up
 

@@ -24,3 +24,30 @@ run, power at 881 s, and the wake runs set the wall time. wake runs eight times 
 row review_wake_vgb_start adds two starting levels of VGB at tt and ff_hot_low; those are the
 first runs to drop if time gets short, since the refresh switch sets VGB to VREF within
 nanoseconds of time 0 and they read the same codes as the plain wake.
+
+## Maximum time step of the full-macro benches
+
+In the whole macro device evaluation takes about 90 % of a transient, and with `.tran 0.1n` the
+0.1 ns output step is also the largest time step, so the time points are set by it almost
+everywhere. We compared larger steps on conv, four codes converted in turn with the controller
+acting, at tt and at ss_cold, against the first cut's setting. Each run printed the code of every
+conversion and P - N 1 ns before each of the 40 decisions. A setting passes when every code is the
+same and every P - N is within 0.02 LSB (0.018 mV at P) of the present setting.
+
+The runs were made by hand on the deck that `signoff sim signoff/ancad.toml conv` leaves, with the
+circuit of the first cut (kit buffers, one-finger top switches), on 2026-12-24, with four to ten
+runs sharing eight cores, so the CPU seconds carry some noise.
+
+| maximum step, options | tt CPU s | tt points | tt codes | tt worst P - N change | ss_cold CPU s | ss_cold codes | ss_cold worst P - N change |
+|---|---|---|---|---|---|---|---|
+| 0.1 ns (first cut) | 764 | 47,318 | 3, 341, 682, 1020 | reference | 830 | 3, 341, 682, 1020 | reference |
+| 0.25 ns, `xtrtol=7` | 381 | 19,491 | 1, 344, 683, 1020 | decisions changed | 381 | 10, 319, 713, 1004 | decisions changed |
+| 0.25 ns | 445 | 22,326 | 3, 342, 682, 1020 | 2.0 LSB (c10 of code 341) | 460 | 3, 341, 682, 1020 | 0.002 LSB |
+| 0.2 ns | 465 | 26,434 | 3, 341, 682, 1020 | 0.005 LSB | 477 | 3, 341, 682, 1020 | 0.003 LSB |
+| 0.15 ns | 544 | 33,331 | 3, 341, 682, 1020 | 0.002 LSB | not run | | |
+
+At 0.25 ns the decision c9 of code 341 at tt, taken at +0.36 mV on P - N in both runs, went the
+other way, so the last P - N differs by a DAC step. The full-macro benches (conv, conv_edges, wake,
+wake_vgb, power, powerdown and the bad-input benches) now run with `.tran 0.1n STOP 0 0.2n`, which
+keeps the 0.1 ns output step and takes 0.56 times the time points. The block benches keep their own
+steps.

@@ -63,6 +63,30 @@ times the width) did not move the codes. VGB is needed only from the range shift
 controller now kicks at the first falling clock edge after EN, when the tops float. Each Tk
 carries three off select switches like the twins on N', so the kick moves Tk and N' alike.
 
+**A kick 31 ns before a sampling edge, idle and at wake.** The fix above covered only a wake with EN
+rising while CLK is low. Idle, the rail is refreshed at the rise into phase 13 and kicked at its
+fall, and a start may come at the next rise. conv with SOC arriving for that rise read code 3 as
+11 at tt (four-finger top switches, `signoff sim signoff/ancad.toml conv --corner tt`), and a wake
+with EN rising while CLK is high read 1023 for code 1020. The controller now arms the first kick
+after EN only once a rise has passed, and an idle refresh whose fall finds SOC high goes on until
+the conversion's clock 0 fall, where the kick follows. SOC is synchronous, so it is settled at
+that fall. Both kinds of conversion sample with VGB held at VREF and are kicked while P, N and the
+tops float, which wake.vgb_step_lsb measures. We first let VGB float from the refresh's end to the
+kick instead, and the idle start read code 3 as 4 at tt.
+
+**Tops at 1.62 V when the STG close at clock 13.** Every bottom floats from clock 0 fall, and at
+clock 13 rise it jumps to its input's new level. A top is held only through its TPk, so it follows
+part of the jump: in conv_edges VIN1 stepped from 0 to 1 V and T1 reached 1.62 V at tt, with that
+voltage across TP1's gate and the select switches on T1. TPk and its twin TPN now have four
+fingers (a time constant near 6.5 ns on 5 pF), and T1 peaks at 1.36 V. PREP, PREN and PREX keep
+one finger, since every finger's gate is charged from VGB at each hold.
+
+**VGB droop of 19 mV over 29 clocks.** A start on the rise that would refresh the idle rail skips
+that refresh, so its kick follows the last one by 29 clocks, and the four-finger TPk and TPN draw
+more gate charge at each hold. The gboost bench with that gap read 19.4 mV at ff_hot. Ck and the
+ballast are both 40 % larger (about 33 pF on VGB), which keeps the kick ratio and gives 13.3 mV.
+The kick now draws about 8 pC from VREF every 16 clocks.
+
 **LSB bottoms 0.54 V below VSS.** At clock 12 fall the D' bottoms return to VSS and X drops by up to
 0.48 V, and an LSB bottom already at VSS follows it down to the junction clamp before its driver
 catches up. With the driver's gate at VDD that put 1.74 V from gate to drain at tt. The LSB
@@ -70,6 +94,11 @@ drivers now have an input stage from VREF, so their output gates swing 0..VREF a
 stays near 1.55 V.
 
 ## Controller and co-simulation
+
+**Kit buffers held half of the macro's transistors.** Every control went to the analog cells
+through a kit buffer (four devices), which made device evaluation in the full-macro transients
+twice what the analog cells need. The controller now sends the controls complemented and each one
+passes a kit inverter (two devices), so the macro has about 670 MOS instead of about 880.
 
 **ngspice hung with a 114-bit output port.** The Icarus shim of d_cosim keeps each port in one
 32-bit word, so the wrapper splits the outputs into four ports of at most 32 bits.
@@ -85,6 +114,13 @@ present, and the option `xtrtol=7` restores it. We tried it on conv with a 0.25 
 and it decided wrongly: code 3 read 1 at tt, and at ss_cold all four codes were off, by 7 to
 31 LSB. The same step without it kept the codes at ss_cold, so the configuration does not set
 `xtrtol`, and ngspice keeps trtol at 1. The runs are in `doc/ci_time.md`.
+
+**The terminal figure watched the wrong LSB bottoms.** The figure took the lowest voltage of U'1 and
+the highest of D'1, but it is the D' bottoms, held at VSS, that X pulls below VSS at clock 12 fall,
+and the U' bottoms, held at VREF, that it pushes above VREF. At ss_cold it read 1.0018 V above VREF
+where about 1.45 V was expected. tb/terminals.inc now takes the lowest D' bottom against its
+driver's gate at VREF, the highest U' bottom, and the four tops, in conv, conv_edges, wake and
+wake_vgb.
 
 **Safe-operating-area reports in the thousands.** With SWSOA set, the kit's PSP model reports
 terminal voltages above 1.6 V for every Newton iterate, also rejected ones, at up to 145 V, so the
