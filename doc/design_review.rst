@@ -74,8 +74,12 @@ First review
      - medium
      - An input pair of at least 5 um2 per device (10 x 0.52 um is used), and a model that takes the
        offset against common mode.
-     - *review_7*: offset at VREF and +/- 30 mV over 30 seeds at ss_cold and ff_hot, and the model's
-       DNL at codes 32m - 1.
+     - ``comp_cm`` searches the offset on the core at VREF and VREF +/- 30 mV over 30 dies at ss_cold
+       and ff_hot (row mismatch_offset_cm, at most 0.25 LSB at 3 sigma, and mismatch_offset,
+       reported). The row is missed by far and is on the open list (see the design notes).
+       ``cap_weights`` gives the capacitor weights and the step at every carry between the arrays
+       (rows mismatch_carry_step, mismatch_array_dnl and mismatch_major_carry). The model's DNL at
+       codes 32m - 1 is *review_7_model*.
    * - 8
      - The SNDR budget mixed units and left no room for an untrimmed offset.
      - medium

@@ -66,6 +66,19 @@ The design review's own rows, in the same run:
 | review_terminals_conv, review_terminals_wake | at most 1.6 V | 1.556 V and 1.559 V at ss_cold |
 | review_neighbour_edges, channel 0 at code 1020 with 1 V steps on the others | at most 3 LSB | 0 at every corner |
 
+The mismatch benches were run with `signoff sim signoff/ancad.toml BENCH` (2026-12-24, schematic,
+30 fixed seeds where a row has samples). cap_weights gives the weight of every capacitor on P - N
+in LSB and the DNL that the weights alone set, and comp_cm the comparator offset on the core at
+N = VREF and VREF +/- 30 mV.
+
+| row | limit | result |
+|---|---|---|
+| mismatch_carry_step, step error at codes 32m - 1, nominal devices | at most 0.16 LSB | 0.045 at ss_cold to 0.051 at ff_hot |
+| mismatch_array_dnl, DNL from the weights at 3 sigma | at most 0.53 LSB | 0.31 at tt |
+| mismatch_major_carry, DNL of code 511, sigma | at most 0.12 LSB | 0.10 at tt |
+| mismatch_offset_cm, offset change over the three levels at 3 sigma | at most 0.25 LSB | 35 at ss_cold, 1.8 at ff_hot (open) |
+| mismatch_offset, offset at VREF, sigma | reported | 15.4 LSB at ss_cold, 4.5 at ff_hot |
+
 The planted fault (`tests/faults/comparator_tail_length.patch`, the comparator's tail device typed
 ten times too long) is caught: comp_delay reads 15.55 ns at ss_cold. Everything still open is in
 `signoff/pending`.

@@ -24,3 +24,8 @@ run, power at 881 s, and the wake runs set the wall time. wake runs eight times 
 row review_wake_vgb_start adds two starting levels of VGB at tt and ff_hot_low; those are the
 first runs to drop if time gets short, since the refresh switch sets VGB to VREF within
 nanoseconds of time 0 and they read the same codes as the plain wake.
+
+The mismatch benches came after that run and are not in the table. From `signoff sim` runs on the
+same machine, comp_cm takes about 20 s of CPU a run at tt and 23 to 24 s on average at ss_cold and
+ff_hot (60 runs, about 23 CPU minutes), and cap_weights 2 to 3 s a run (4 nominal runs and 30 dies
+at tt, under 2 CPU minutes).

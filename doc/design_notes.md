@@ -35,6 +35,21 @@ input device's channel leaves its gate, and the small P node jumped about 140 mV
 switch shared it with T0. At ff_hot that was 1.63 V, above VGB and the kit's 1.6 V. P and N now
 carry 400 fF of ballast each, which takes g from 0.97 to 0.91 and the jump to about a quarter.
 
+**Offset moves with common mode, open.** comp_cm searches the comparator's switching point on the
+core with the kit's mismatch at N = VREF and VREF +/- 30 mV, the range that N covers during the
+LSB search. With nominal devices the three levels agree within 0.02 LSB at tt, but over 30 dies
+the offset at VREF has a sigma of 15.4 LSB at ss_cold and 4.5 LSB at ff_hot, and it moves across
+the levels by 10.5 LSB on average at ss_cold (30.9 on the worst die) and 0.55 LSB at ff_hot (1.87).
+The row asks for 0.25 LSB at 3 sigma. We reran the deck of tt sample 1 by hand with mm_ok=0 on
+some comparator devices. With mismatch only in the input pair and the tail it read 0.73 LSB of
+offset and a change of 0.03 LSB, and with only the pair matched -8.5 LSB and 2.9 LSB (leaving
+devices out may change the other devices' draws, so these are two dies rather than one). The
+offset and its dependence on common mode therefore come mostly from the cross-coupled and reset
+devices (2 and 1 um by 0.13 um). Their mismatch reaches the input through the integration gain,
+which follows the pair's overdrive and so the common mode. The 5.2 um2 pair that the design review
+asked for is not the limit. The comparator needs larger latch devices or more gain ahead of the
+latch before the row can be met, and mismatch_offset_cm stays on the open list until then.
+
 ## Switches and gate boost
 
 **Wider PMOS fingers gave more on-resistance.** A 40 um PMOS read 1.4 kOhm and a 20 um one 470 Ohm.
@@ -98,3 +113,16 @@ the code, and later conversions were exact. d_cosim's outputs are 0 at the opera
 LSB bottoms start at VREF and step to their idle levels after time 0, and X, held at VREF through
 PREX with a time constant near 50 ns, was still 6 mV low 150 ns later. The benches now give the
 held nodes 500 ns to settle before the first conversion or wake.
+
+**The weights bench could not use an ac analysis.** With the precharge switches open, P, N, X and
+N' have no DC path but leakage. The operating point left P at 0.60 V (0.78 V with the precharge
+gates at VREF) after gmin and source stepping failed, and took 2.5 minutes. cap_weights now opens
+the precharge in a transient and steps each bottom by 20 mV in turn, which keeps P and N within
+5 mV of VREF. With reltol=1e-5 and a 1 ns step the weights agree with reltol=1e-4 and a 0.1 ns
+step within 1e-4 LSB, and a run takes 2 to 3 s.
+
+**The offset search needs a tighter reltol.** With the configuration's reltol=1e-3 the offset of a
+tt die read 0.5 LSB away from runs with reltol=1e-4 or a 0.05 ns step, which agree within 0.07
+LSB. comp_cm sets reltol=1e-4 in its control block, and a run takes about 20 s of CPU at tt. One
+ss_cold die (sample 9) still stops with timestep too small at a decision, also with itl4=50, and
+completes with a 0.08 ns step.
