@@ -4,7 +4,6 @@ Run as a bench's post script: python3 -m ancad.mismatch BENCH reads $SIGNOFF_DIR
 'name = value' lines. A missing, failed or implausible figure stops it with an error.
 """
 
-import math
 import os
 import pathlib
 import sys

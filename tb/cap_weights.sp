@@ -5,7 +5,8 @@ Ancad cap_weights: weight of every array capacitor on P - N, one small step per 
 * bottom step, small so that P and N stay within a few mV of the decision level
 .param step=20m
 .param t_hold=20n
-.param t_first=50n
+* first step 130 ns after the hold, since P - N drifts for tens of ns after it
+.param t_first=150n
 .param slot=25n
 
 Vdd vdd 0 {vdd}
@@ -106,8 +107,8 @@ xcore b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 t1 t2 t3 xb0 xb1 xb2 xb3 xb4 xb5 xb6 xb7 xb8
 xclock clk en clkc vdd 0 clock_gate
 xlatch dp dn q qb vdd 0 sr_latch
 
-* one bottom every 25 ns from 50 ns
-.tran 1n 550n
+* one bottom every 25 ns from 150 ns
+.tran 1n 650n
 
 .control
 set num_threads=1
@@ -121,112 +122,112 @@ run
 let pn = v(xcore.p) - v(xcore.n)
 
 * P - N and the bottom 1 ns before and 24 ns after each step
-meas tran pn_before0 find pn at=49n
-meas tran pn_after0 find pn at=74n
-meas tran bottom_before0 find v(b0) at=49n
-meas tran bottom_after0 find v(b0) at=74n
+meas tran pn_before0 find pn at=149n
+meas tran pn_after0 find pn at=174n
+meas tran bottom_before0 find v(b0) at=149n
+meas tran bottom_after0 find v(b0) at=174n
 let chan0 = (pn_after0 - pn_before0) / (bottom_after0 - bottom_before0)
-meas tran pn_before1 find pn at=74n
-meas tran pn_after1 find pn at=99n
-meas tran bottom_before1 find v(b5) at=74n
-meas tran bottom_after1 find v(b5) at=99n
+meas tran pn_before1 find pn at=174n
+meas tran pn_after1 find pn at=199n
+meas tran bottom_before1 find v(b5) at=174n
+meas tran bottom_after1 find v(b5) at=199n
 let chan5 = (pn_after1 - pn_before1) / (bottom_after1 - bottom_before1)
-meas tran pn_before2 find pn at=99n
-meas tran pn_after2 find pn at=124n
-meas tran bottom_before2 find v(b1) at=99n
-meas tran bottom_after2 find v(b1) at=124n
+meas tran pn_before2 find pn at=199n
+meas tran pn_after2 find pn at=224n
+meas tran bottom_before2 find v(b1) at=199n
+meas tran bottom_after2 find v(b1) at=224n
 let chan1 = (pn_after2 - pn_before2) / (bottom_after2 - bottom_before2)
-meas tran pn_before3 find pn at=124n
-meas tran pn_after3 find pn at=149n
-meas tran bottom_before3 find v(b6) at=124n
-meas tran bottom_after3 find v(b6) at=149n
+meas tran pn_before3 find pn at=224n
+meas tran pn_after3 find pn at=249n
+meas tran bottom_before3 find v(b6) at=224n
+meas tran bottom_after3 find v(b6) at=249n
 let chan6 = (pn_after3 - pn_before3) / (bottom_after3 - bottom_before3)
-meas tran pn_before4 find pn at=149n
-meas tran pn_after4 find pn at=174n
-meas tran bottom_before4 find v(b2) at=149n
-meas tran bottom_after4 find v(b2) at=174n
+meas tran pn_before4 find pn at=249n
+meas tran pn_after4 find pn at=274n
+meas tran bottom_before4 find v(b2) at=249n
+meas tran bottom_after4 find v(b2) at=274n
 let chan2 = (pn_after4 - pn_before4) / (bottom_after4 - bottom_before4)
-meas tran pn_before5 find pn at=174n
-meas tran pn_after5 find pn at=199n
-meas tran bottom_before5 find v(b7) at=174n
-meas tran bottom_after5 find v(b7) at=199n
+meas tran pn_before5 find pn at=274n
+meas tran pn_after5 find pn at=299n
+meas tran bottom_before5 find v(b7) at=274n
+meas tran bottom_after5 find v(b7) at=299n
 let chan7 = (pn_after5 - pn_before5) / (bottom_after5 - bottom_before5)
-meas tran pn_before6 find pn at=199n
-meas tran pn_after6 find pn at=224n
-meas tran bottom_before6 find v(b3) at=199n
-meas tran bottom_after6 find v(b3) at=224n
+meas tran pn_before6 find pn at=299n
+meas tran pn_after6 find pn at=324n
+meas tran bottom_before6 find v(b3) at=299n
+meas tran bottom_after6 find v(b3) at=324n
 let chan3 = (pn_after6 - pn_before6) / (bottom_after6 - bottom_before6)
-meas tran pn_before7 find pn at=224n
-meas tran pn_after7 find pn at=249n
-meas tran bottom_before7 find v(b8) at=224n
-meas tran bottom_after7 find v(b8) at=249n
+meas tran pn_before7 find pn at=324n
+meas tran pn_after7 find pn at=349n
+meas tran bottom_before7 find v(b8) at=324n
+meas tran bottom_after7 find v(b8) at=349n
 let chan8 = (pn_after7 - pn_before7) / (bottom_after7 - bottom_before7)
-meas tran pn_before8 find pn at=249n
-meas tran pn_after8 find pn at=274n
-meas tran bottom_before8 find v(b4) at=249n
-meas tran bottom_after8 find v(b4) at=274n
+meas tran pn_before8 find pn at=349n
+meas tran pn_after8 find pn at=374n
+meas tran bottom_before8 find v(b4) at=349n
+meas tran bottom_after8 find v(b4) at=374n
 let chan4 = (pn_after8 - pn_before8) / (bottom_after8 - bottom_before8)
-meas tran pn_before9 find pn at=274n
-meas tran pn_after9 find pn at=299n
-meas tran bottom_before9 find v(b9) at=274n
-meas tran bottom_after9 find v(b9) at=299n
+meas tran pn_before9 find pn at=374n
+meas tran pn_after9 find pn at=399n
+meas tran bottom_before9 find v(b9) at=374n
+meas tran bottom_after9 find v(b9) at=399n
 let chan9 = (pn_after9 - pn_before9) / (bottom_after9 - bottom_before9)
-meas tran pn_before10 find pn at=299n
-meas tran pn_after10 find pn at=324n
-meas tran bottom_before10 find v(xb0) at=299n
-meas tran bottom_after10 find v(xb0) at=324n
+meas tran pn_before10 find pn at=399n
+meas tran pn_after10 find pn at=424n
+meas tran bottom_before10 find v(xb0) at=399n
+meas tran bottom_after10 find v(xb0) at=424n
 let lsb0 = (pn_after10 - pn_before10) / (bottom_after10 - bottom_before10)
-meas tran pn_before11 find pn at=324n
-meas tran pn_after11 find pn at=349n
-meas tran bottom_before11 find v(xb5) at=324n
-meas tran bottom_after11 find v(xb5) at=349n
+meas tran pn_before11 find pn at=424n
+meas tran pn_after11 find pn at=449n
+meas tran bottom_before11 find v(xb5) at=424n
+meas tran bottom_after11 find v(xb5) at=449n
 let lsb5 = (pn_after11 - pn_before11) / (bottom_after11 - bottom_before11)
-meas tran pn_before12 find pn at=349n
-meas tran pn_after12 find pn at=374n
-meas tran bottom_before12 find v(xb1) at=349n
-meas tran bottom_after12 find v(xb1) at=374n
+meas tran pn_before12 find pn at=449n
+meas tran pn_after12 find pn at=474n
+meas tran bottom_before12 find v(xb1) at=449n
+meas tran bottom_after12 find v(xb1) at=474n
 let lsb1 = (pn_after12 - pn_before12) / (bottom_after12 - bottom_before12)
-meas tran pn_before13 find pn at=374n
-meas tran pn_after13 find pn at=399n
-meas tran bottom_before13 find v(xb6) at=374n
-meas tran bottom_after13 find v(xb6) at=399n
+meas tran pn_before13 find pn at=474n
+meas tran pn_after13 find pn at=499n
+meas tran bottom_before13 find v(xb6) at=474n
+meas tran bottom_after13 find v(xb6) at=499n
 let lsb6 = (pn_after13 - pn_before13) / (bottom_after13 - bottom_before13)
-meas tran pn_before14 find pn at=399n
-meas tran pn_after14 find pn at=424n
-meas tran bottom_before14 find v(xb2) at=399n
-meas tran bottom_after14 find v(xb2) at=424n
+meas tran pn_before14 find pn at=499n
+meas tran pn_after14 find pn at=524n
+meas tran bottom_before14 find v(xb2) at=499n
+meas tran bottom_after14 find v(xb2) at=524n
 let lsb2 = (pn_after14 - pn_before14) / (bottom_after14 - bottom_before14)
-meas tran pn_before15 find pn at=424n
-meas tran pn_after15 find pn at=449n
-meas tran bottom_before15 find v(xb7) at=424n
-meas tran bottom_after15 find v(xb7) at=449n
+meas tran pn_before15 find pn at=524n
+meas tran pn_after15 find pn at=549n
+meas tran bottom_before15 find v(xb7) at=524n
+meas tran bottom_after15 find v(xb7) at=549n
 let lsb7 = (pn_after15 - pn_before15) / (bottom_after15 - bottom_before15)
-meas tran pn_before16 find pn at=449n
-meas tran pn_after16 find pn at=474n
-meas tran bottom_before16 find v(xb3) at=449n
-meas tran bottom_after16 find v(xb3) at=474n
+meas tran pn_before16 find pn at=549n
+meas tran pn_after16 find pn at=574n
+meas tran bottom_before16 find v(xb3) at=549n
+meas tran bottom_after16 find v(xb3) at=574n
 let lsb3 = (pn_after16 - pn_before16) / (bottom_after16 - bottom_before16)
-meas tran pn_before17 find pn at=474n
-meas tran pn_after17 find pn at=499n
-meas tran bottom_before17 find v(xb8) at=474n
-meas tran bottom_after17 find v(xb8) at=499n
+meas tran pn_before17 find pn at=574n
+meas tran pn_after17 find pn at=599n
+meas tran bottom_before17 find v(xb8) at=574n
+meas tran bottom_after17 find v(xb8) at=599n
 let lsb8 = (pn_after17 - pn_before17) / (bottom_after17 - bottom_before17)
-meas tran pn_before18 find pn at=499n
-meas tran pn_after18 find pn at=524n
-meas tran bottom_before18 find v(xb4) at=499n
-meas tran bottom_after18 find v(xb4) at=524n
+meas tran pn_before18 find pn at=599n
+meas tran pn_after18 find pn at=624n
+meas tran bottom_before18 find v(xb4) at=599n
+meas tran bottom_after18 find v(xb4) at=624n
 let lsb4 = (pn_after18 - pn_before18) / (bottom_after18 - bottom_before18)
-meas tran pn_before19 find pn at=524n
-meas tran pn_after19 find pn at=549n
-meas tran bottom_before19 find v(xb9) at=524n
-meas tran bottom_after19 find v(xb9) at=549n
+meas tran pn_before19 find pn at=624n
+meas tran pn_after19 find pn at=649n
+meas tran bottom_before19 find v(xb9) at=624n
+meas tran bottom_after19 find v(xb9) at=649n
 let lsb9 = (pn_after19 - pn_before19) / (bottom_after19 - bottom_before19)
 
 print chan0 chan5 chan1 chan6 chan2 chan7 chan3 chan8 chan4 chan9
 print lsb0 lsb5 lsb1 lsb6 lsb2 lsb7 lsb3 lsb8 lsb4 lsb9
 
 * P and N after the hold
-meas tran p_hold find v(xcore.p) at=49n
-meas tran n_hold find v(xcore.n) at=49n
+meas tran p_hold find v(xcore.p) at=149n
+meas tran n_hold find v(xcore.n) at=149n
 .endc
 .end

@@ -107,8 +107,9 @@ xlatch dp dn q qb vdd 0 sr_latch
 .control
 set num_threads=1
 * With the configuration's reltol the offset of a die moved by up to 0.5 LSB against reltol=1e-4
-* or a 0.05 ns step, which agree within 0.07 LSB.
-option reltol=1e-4
+* or a 0.05 ns step, which agree within 0.07 LSB. abstol=1e-10 got an ss_cold die past a
+* timestep too small at a decision.
+option reltol=1e-4 abstol=1e-10
 save v(q) v(vdd) v(vref) v(xcore.p) v(xcore.n)
 run
 let pn = v(xcore.p) - v(xcore.n)

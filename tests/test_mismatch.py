@@ -74,8 +74,8 @@ def test_dnl_picks_the_worst_code_in_either_order():
 def test_weights_from_the_tt_run():
     figures = mismatch.cap_weights(measure.read_measures((CASES / "cap_weights_tt.log").read_text()))
     assert figures["u8_lsb"] == pytest.approx(256, abs=0.05)
-    assert figures["xu16_lsb"] == pytest.approx(16.02, abs=0.01)
-    assert figures["carry_step_lsb"] == pytest.approx(0.048, abs=0.002)
+    assert figures["xu16_lsb"] == pytest.approx(16.017, abs=0.002)
+    assert figures["carry_step_lsb"] == pytest.approx(0.0343, abs=0.0005)
 
 
 def test_missing_garbled_or_wrong_signed_weights_fail():
@@ -135,9 +135,9 @@ def test_offset_change_takes_the_widest_pair_in_either_order():
 
 def test_offset_from_the_tt_run():
     figures = mismatch.comp_cm(measure.read_measures((CASES / "comp_cm_tt.log").read_text()))
-    assert figures["offset_mid_lsb"] == pytest.approx(0.0207, abs=0.0005)
+    assert figures["offset_mid_lsb"] == pytest.approx(0.0205, abs=0.0005)
     assert figures["offset_change_lsb"] == pytest.approx(0.0220, abs=0.0005)
-    assert figures["cm_high_mv"] == pytest.approx(30.64, abs=0.01)
+    assert figures["cm_high_mv"] == pytest.approx(30.65, abs=0.01)
 
 
 def test_searches_that_miss_or_contradict_fail():
@@ -170,4 +170,4 @@ def test_command_line_fails_on_a_missing_or_wrong_log(tmp_path):
     (tmp_path / "run.log").write_text((CASES / "cap_weights_tt.log").read_text())
     done = run_post("cap_weights", tmp_path)
     assert done.returncode == 0
-    assert "carry_step_lsb = 0.04" in done.stdout
+    assert "carry_step_lsb = 0.0343" in done.stdout

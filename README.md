@@ -73,11 +73,11 @@ N = VREF and VREF +/- 30 mV.
 
 | row | limit | result |
 |---|---|---|
-| mismatch_carry_step, step error at codes 32m - 1, nominal devices | at most 0.16 LSB | 0.045 at ss_cold to 0.051 at ff_hot |
+| mismatch_carry_step, step error at codes 32m - 1, nominal devices | at most 0.16 LSB | 0.033 at ss_cold to 0.035 at ff_hot_low |
 | mismatch_array_dnl, DNL from the weights at 3 sigma | at most 0.53 LSB | 0.31 at tt |
 | mismatch_major_carry, DNL of code 511, sigma | at most 0.12 LSB | 0.10 at tt |
-| mismatch_offset_cm, offset change over the three levels at 3 sigma | at most 0.25 LSB | 35 at ss_cold, 1.8 at ff_hot (open) |
-| mismatch_offset, offset at VREF, sigma | reported | 15.4 LSB at ss_cold, 4.5 at ff_hot |
+| mismatch_offset_cm, offset change over the three levels at 3 sigma | at most 0.25 LSB | 34.9 at ss_cold, 1.84 at ff_hot (open) |
+| mismatch_offset, offset at VREF, sigma over the dies | reported | 15.2 LSB at ss_cold, 4.5 at ff_hot |
 
 The planted fault (`tests/faults/comparator_tail_length.patch`, the comparator's tail device typed
 ten times too long) is caught: comp_delay reads 15.55 ns at ss_cold. Everything still open is in

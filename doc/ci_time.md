@@ -26,6 +26,6 @@ first runs to drop if time gets short, since the refresh switch sets VGB to VREF
 nanoseconds of time 0 and they read the same codes as the plain wake.
 
 The mismatch benches came after that run and are not in the table. From `signoff sim` runs on the
-same machine, comp_cm takes about 20 s of CPU a run at tt and 23 to 24 s on average at ss_cold and
-ff_hot (60 runs, about 23 CPU minutes), and cap_weights 2 to 3 s a run (4 nominal runs and 30 dies
-at tt, under 2 CPU minutes).
+same machine, comp_cm takes about 20 s of CPU a run (21.5 s on average at ss_cold and 20.2 s at
+ff_hot, 60 runs and about 21 CPU minutes), and cap_weights 3 s a run (4 nominal runs and 30 dies at
+tt, under 2 CPU minutes).

@@ -38,9 +38,9 @@ carry 400 fF of ballast each, which takes g from 0.97 to 0.91 and the jump to ab
 **Offset moves with common mode, open.** comp_cm searches the comparator's switching point on the
 core with the kit's mismatch at N = VREF and VREF +/- 30 mV, the range that N covers during the
 LSB search. With nominal devices the three levels agree within 0.02 LSB at tt, but over 30 dies
-the offset at VREF has a sigma of 15.4 LSB at ss_cold and 4.5 LSB at ff_hot, and it moves across
-the levels by 10.5 LSB on average at ss_cold (30.9 on the worst die) and 0.55 LSB at ff_hot (1.87).
-The row asks for 0.25 LSB at 3 sigma. We reran the deck of tt sample 1 by hand with mm_ok=0 on
+the offset at VREF has a sigma of 15.2 LSB at ss_cold and 4.5 LSB at ff_hot, and it moves across
+the levels by 10.2 LSB on average at ss_cold (30.9 on the worst die) and 0.55 LSB at ff_hot (1.87).
+The row asks for 0.25 LSB at 3 sigma and reads 34.9 and 1.84. We reran the deck of tt sample 1 by hand with mm_ok=0 on
 some comparator devices. With mismatch only in the input pair and the tail it read 0.73 LSB of
 offset and a change of 0.03 LSB, and with only the pair matched -8.5 LSB and 2.9 LSB (leaving
 devices out may change the other devices' draws, so these are two dies rather than one). The
@@ -118,11 +118,14 @@ held nodes 500 ns to settle before the first conversion or wake.
 N' have no DC path but leakage. The operating point left P at 0.60 V (0.78 V with the precharge
 gates at VREF) after gmin and source stepping failed, and took 2.5 minutes. cap_weights now opens
 the precharge in a transient and steps each bottom by 20 mV in turn, which keeps P and N within
-5 mV of VREF. With reltol=1e-5 and a 1 ns step the weights agree with reltol=1e-4 and a 0.1 ns
+5 mV of VREF. The first steps came 30 ns after the hold, while P - N still drifted, and U8 read
+0.016 LSB lighter than D8 with nominal devices. They now start 130 ns after the hold, where the two
+agree within 0.001 LSB and the step at the carries reads 0.034 LSB at tt instead of 0.048. With reltol=1e-5 and a 1 ns step the weights agree with reltol=1e-4 and a 0.1 ns
 step within 1e-4 LSB, and a run takes 2 to 3 s.
 
 **The offset search needs a tighter reltol.** With the configuration's reltol=1e-3 the offset of a
 tt die read 0.5 LSB away from runs with reltol=1e-4 or a 0.05 ns step, which agree within 0.07
-LSB. comp_cm sets reltol=1e-4 in its control block, and a run takes about 20 s of CPU at tt. One
-ss_cold die (sample 9) still stops with timestep too small at a decision, also with itl4=50, and
-completes with a 0.08 ns step.
+LSB. comp_cm sets reltol=1e-4 in its control block, and a run takes about 20 s of CPU. With that
+alone one ss_cold die (sample 9) stopped with timestep too small at a decision, also with itl4=50.
+abstol=1e-10 gets it through, and its offset stays within 0.15 LSB of runs with a 0.08 or 0.09 ns
+step.
