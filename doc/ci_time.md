@@ -51,3 +51,7 @@ other way, so the last P - N differs by a DAC step. The full-macro benches (conv
 wake_vgb, power, powerdown and the bad-input benches) now run with `.tran 0.1n STOP 0 0.2n`, which
 keeps the 0.1 ns output step and takes 0.56 times the time points. The block benches keep their own
 steps.
+The mismatch benches came after that run and are not in the table. From `signoff sim` runs on the
+same machine, comp_cm takes about 20 s of CPU a run (21.5 s on average at ss_cold and 20.2 s at
+ff_hot, 60 runs and about 21 CPU minutes), and cap_weights 3 s a run (4 nominal runs and 30 dies at
+tt, under 2 CPU minutes).
