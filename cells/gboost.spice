@@ -38,6 +38,12 @@ XMBN kick_n kick_on VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p
 * kick driver from VREF, a time constant of about 2 ns on Ck
 XDRV kick_n kick_bottom VREF VSS ref_driver scale=16
 
+* Start-up release. With VGB low, kick_n cannot rise to the driver's VREF, so the driver holds
+* Ck's bottom at VREF and the refresh interlock never lets the switch close: at ss_cold conv
+* never kicked and read code 3 as 202. While KICK is low this NMOS overpowers the driver's PMOS
+* and pulls the bottom down, and they fight only until VGB has been refreshed.
+XMREL kick_bottom kick_b VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8 as=4.175p ad=4.175p ps=25.84u pd=25.84u
+
 * Ck and ballast. Both are the same cmim piece, so the kick ratio follows the cap
 * corner and the MOS load on VGB stays under 5 %. Ck is 7 of 12.36 pieces of VGB,
 * which with the MOS load puts the kick near 1.555 V. The total of about 33 pF is set

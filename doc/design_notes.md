@@ -17,6 +17,23 @@ DP, DN and the pair's drains at their integration levels through inductors that 
 which gives 5.9 nV/sqrt(Hz) at tt. The inductors are 1 nH for the transient that measures the
 integration time, since 1 GH ones stop it from starting, and are altered to 1 GH before .noise.
 
+**Offset of 15 LSB sigma, moving with the common mode.** comp_cm over 30 dies at ss_cold read
+an offset change of 34.9 LSB at 3 sigma across +/-30 mV of common mode (1.84 at ff_hot), against
+0.25 LSB. With P and N near VREF and VDD at 1.08 V the input pair has about 0.1 V of room before X
+and Y reach the latch's threshold, so the latch devices' own mismatch reaches the input with a
+gain near one, and that gain moves with the common mode. Three attempts, each over six dies at
+ss_cold (`signoff sim signoff/ancad.toml comp_cm --corner ss_cold --samples 6`):
+
+| attempt | change at 3 sigma | offset at 3 sigma | decision at ss_cold |
+|---|---|---|---|
+| first cut: latch 2u x 0.13u, 20 fF integration | 47 LSB | 57 LSB | 2.97 ns |
+| latch 4u x 0.4u in two fingers | 3.6 LSB | 10.6 LSB | 2.70 ns |
+| and 80 fF integration | 1.8 LSB | 7.4 LSB | 3.69 ns |
+| latch 4u x 1u, 160 fF integration | not resolved in comp_cm's 16 ns clock | | 8.9 ns |
+
+The comparator takes the third row. The row stays open: closing it needs more room for the input
+pair, for instance a comparator whose inputs are not at VREF, or a preamplifier.
+
 **Offset of 1.3 mV on the core.** On the core bench the comparator decided P < N for every
 overdrive up to 1.5 mV, although the standalone bench resolved 0.05 mV. The clock edge pulls P and
 N about 40 mV down in common mode, and the channel bottoms sit behind their drivers' on-resistance
@@ -64,6 +81,14 @@ mid-range. Widening the NMOS helps more than the PMOS: 0.48 um NMOS and 1.2 um P
 the STG PMOS gates when the sampling switches open at clock 0 fall. STG_N now swings to VDD from a
 kit inverter on the controller supply. That is safe because BOT and VIN never exceed VREF, and the
 NMOS gates, which still need VGB, charge at clock 13 rise while the refresh switch holds VGB at VREF.
+
+**The rail never started at ss_cold.** After the controls moved to kit inverters, conv at ss_cold
+started with KICK and REFRESH both high at the operating point and VGB low. The kick interlock runs
+from VGB, so kick_n could not rise to the driver's VREF, the driver held Ck's bottom at VREF, and
+the refresh interlock, which waits for that bottom to fall, never closed the switch. VGB never
+passed 0.89 V and code 3 read 202. The same lock can follow any power-up. A 20 um NMOS on Ck's
+bottom, gated by NOT KICK from VDD, now pulls the bottom down while KICK is low. It overpowers the
+driver only until VGB is refreshed. wake_vgb from VGB at 0 V now runs at ss_cold too.
 
 **Refresh dumped VGB into VREF.** The refresh switch closed a few ns before the un-kick finished, so
 VREF jumped 0.12 V at clock 13 rise and VGB came back 7 mV short. A 60 um refresh switch brings the
