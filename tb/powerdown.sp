@@ -44,7 +44,7 @@ Rch1 ch1_source ch1 100
 * sees every precharge switch open. Start the held nodes at VREF, as idle holds them.
 .ic v(xtop.xcore.t0)={vref} v(xtop.t1)={vref} v(xtop.t2)={vref} v(xtop.t3)={vref}
 .ic v(xtop.xcore.p)={vref} v(xtop.xcore.n)={vref} v(xtop.xcore.np)={vref} v(xtop.xcore.x)={vref}
-.tran 0.1n {t0+30*tclk+1n} 0 0.2n
+.tran 0.1n {t0+30*tclk+1n} 0 0.15n
 
 * power-down: four whole clocks from rise 8, after the nodes have settled
 .meas tran i_off_vdd avg par('-i(Vdd)') from={t0+8*tclk} to={t0+12*tclk}
