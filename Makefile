@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists check-netlists test signoff clean
+.PHONY: all netlists check-netlists test signoff crossings clean
 
 all: rtl
 	signoff sim signoff/ancad.toml conv --corner tt
@@ -30,6 +30,10 @@ test: rtl
 
 signoff: rtl
 	signoff run signoff/ancad.toml -j $(JOBS)
+
+# once, outside CI: block benches at the crossings of the ranges, into doc/crossings.md
+crossings: rtl
+	$(PYTHON) tb/crossings.py
 
 clean:
 	rm -rf build

@@ -54,6 +54,20 @@ def test_reset_mid_conversion(image):
     assert result["conversions"] >= 24
 
 
+def test_soc_held_through_conversions(image):
+    result = run(image, "soc_held")
+    assert result["failures"] == 0
+    assert result["starts"] == 8
+    assert result["conversions"] == 8
+
+
+def test_channel_change_during_conversion(image):
+    result = run(image, "channel")
+    assert result["failures"] == 0
+    assert result["starts"] == 16
+    assert result["conversions"] == 16
+
+
 def test_ctrl_inc_matches_its_script():
     spec = importlib.util.spec_from_file_location("ctrl_inc", ROOT / "tb/ctrl_inc.py")
     module = importlib.util.module_from_spec(spec)

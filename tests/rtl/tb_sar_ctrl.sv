@@ -1,4 +1,4 @@
-// sar_ctrl against an ideal array and comparator; select the test with +test=codes|phases|reset
+// sar_ctrl against an ideal array and comparator; select the test with +test=codes|phases|reset|soc_held|channel
 `timescale 1ns / 1ps
 
 module tb_sar_ctrl;
@@ -19,6 +19,8 @@ module tb_sar_ctrl;
   // results
   string test_name;
   int checks = 0, failures = 0, conversions = 0;
+  int converted[4] = '{0, 0, 0, 0};
+  int last_converted = -1;
 
   function automatic void check(input bit ok, input string what);
     checks++;
@@ -169,6 +171,8 @@ module tb_sar_ctrl;
       check(dout === vin[channel], $sformatf("channel %0d converted %0d to %0d", channel,
                                              vin[channel], dout));
       conversions++;
+      converted[channel]++;
+      last_converted = channel;
     end
   endtask
 
@@ -304,6 +308,57 @@ module tb_sar_ctrl;
     end
   endtask
 
+  // SOC held high through eight conversions: each starts 16 clocks after the last, and CH,
+  // changed at clock 7 of each, selects the next one
+  task automatic test_soc_held();
+    int started;
+    realtime start_time[8];
+
+    vin = '{37, 300, 655, 990};
+    power_up();
+    repeat (2) @(negedge clk);
+    started = starts;
+    ch = 2'd0;
+    soc = 1'b1;
+    for (int i = 0; i < 8; i++) begin
+      wait (starts == started + i + 1);
+      start_time[i] = $realtime;
+      if (i > 0)
+        check(start_time[i] - start_time[i - 1] > 16 * PERIOD - 0.01 &&
+              start_time[i] - start_time[i - 1] < 16 * PERIOD + 0.01,
+              $sformatf("conversion %0d started %0.1f ns after the one before", i,
+                        start_time[i] - start_time[i - 1]));
+      repeat (7) @(negedge clk);
+      ch = ch + 2'd1;
+    end
+    finish_conversion();
+    for (int k = 0; k < 4; k++)
+      check(converted[k] == 2, $sformatf("channel %0d converted %0d times, not 2", k, converted[k]));
+  endtask
+
+  // CH changed during a conversion, at both clock levels and just after a rise: the running
+  // conversion keeps the channel that it started with, and its code
+  task automatic test_channel_change();
+    int seed = 11;
+    int expected;
+
+    vin = '{120, 480, 777, 1001};
+    power_up();
+    for (int round = 0; round < 16; round++) begin
+      expected = round % 4;
+      convert(expected, 1'b0);
+      for (int half = 0; half < 28; half++) begin
+        if (half % 2) @(negedge clk);
+        else @(posedge clk);
+        #(1 + $unsigned($random(seed)) % 25);
+        ch = $unsigned($random(seed)) % 4;
+      end
+      finish_conversion();
+      check(last_converted == expected, $sformatf("conversion of channel %0d ended on channel %0d",
+                                                  expected, last_converted));
+    end
+  endtask
+
   initial begin
     if (!$value$plusargs("test=%s", test_name)) test_name = "codes";
     vin = '{0, 0, 0, 0};
@@ -311,6 +366,8 @@ module tb_sar_ctrl;
     if (test_name == "codes") test_codes();
     else if (test_name == "phases") test_phases();
     else if (test_name == "reset") test_reset();
+    else if (test_name == "soc_held") test_soc_held();
+    else if (test_name == "channel") test_channel_change();
     else begin
       $display("unknown test %s", test_name);
       failures++;

@@ -98,3 +98,22 @@ the code, and later conversions were exact. d_cosim's outputs are 0 at the opera
 LSB bottoms start at VREF and step to their idle levels after time 0, and X, held at VREF through
 PREX with a time constant near 50 ns, was still 6 mV low 150 ns later. The benches now give the
 held nodes 500 ns to settle before the first conversion or wake.
+
+## Inputs beyond the range and aborts
+
+**Conversion after an abort read 5 LSB high.** In abort at tt, EN fell 10 ns into clock 6 of a
+conversion of code 3 and rose 200 ns later, and the next conversion read 8. EN came back while CLK
+was high, so the first falling edge after EN, which arms the kick, came 31 ns before the sampling
+rise. That is the case of the wake failure above, with the kick drawing from VREF just before the
+hold. The wake bench raises EN only at a falling edge, where the first fall follows the sampling
+rise, and the RTL tests raise it only while CLK is low. A diagnostic rerun of the same deck with EN
+back 230 ns after its fall (CLK low) kicked at 1207 ns, after the hold at 1175 ns, and read 3. VREF
+at the hold was not measured in the 200 ns run. The fix belongs in the controller: arm the first
+kick at the first fall after the first rise that follows EN. It is not made yet, so abort_codes
+stands in `signoff/pending`.
+
+**Sampling NMOS at 1.66 V with an input below VSS.** In bad_input at tt, channel 0's sampling
+NMOS has VGB (1.556 V) on its gate while VIN0 sits 100 mV below VSS, so its gate-source voltage
+reaches 1.656 V, above the kit's 1.6 V. The codes are right (0, 341, 1023 and 682), and P peaks at
+1.554 V after the range shift of the low input. No fix is made yet. It is listed in
+`signoff/pending`.
