@@ -11,6 +11,7 @@ import datetime
 import json
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -63,7 +64,7 @@ def rows(folder):
     if not table.is_file() or not values.is_file():
         return []
     with values.open() as handle:
-        names = [line["row"] for line in csv.DictReader(handle)]
+        names = list(dict.fromkeys(line["row"] for line in csv.DictReader(handle)))
     found = []
     lines = [line for line in table.read_text().splitlines() if line.startswith("| ")][1:]
     for name, line in zip(names, lines):
@@ -75,10 +76,12 @@ def rows(folder):
 def figures(folder, bench, corner):
     """The figures line that signoff sim prints for the run."""
     log = folder / "sim.log"
-    prefix = f"{bench} {corner}: "
+    # the line begins "BENCH CORNER:", or "BENCH CORNER vgb_start=1.0:" with --at
+    pattern = re.compile(rf"{re.escape(bench)} {re.escape(corner)}(?: [^:]*)?: (.*)")
     for line in log.read_text().splitlines() if log.is_file() else []:
-        if line.startswith(prefix):
-            return line[len(prefix):].replace(", ", ", ").strip()
+        match = pattern.fullmatch(line.strip())
+        if match:
+            return match[1]
     return ""
 
 
@@ -120,6 +123,11 @@ def write_doc():
         for name, limit, figure, unit, status in judged:
             lines.append(f"| {record['bench']} | {record['corner']} | {name} | {limit} | {figure} | "
                          f"{unit} | {status} |")
+
+    statuses = [line.rsplit("|", 2)[1].strip() for line in lines if line.startswith("| ") and
+                line.count("|") == 8 and not line.startswith("| bench")]
+    met = sum(status.startswith("met") for status in statuses)
+    lines += ["", f"Of the {len(statuses)} rows that signoff judged, {met} were met."]
 
     lines += [
         "",

@@ -66,6 +66,21 @@ The design review's own rows, in the same run:
 | review_terminals_conv, review_terminals_wake | at most 1.6 V | 1.556 V and 1.559 V at ss_cold |
 | review_neighbour_edges, channel 0 at code 1020 with 1 V steps on the others | at most 3 LSB | 0 at every corner |
 
+Inputs beyond the range and an abort by EN were run bench by bench on the schematic with
+`signoff sim signoff/ancad.toml BENCH --corner C` (2026-12-24):
+
+| row | bench | limit | result | corners run |
+|---|---|---|---|---|
+| bad_input_low, bad_input_high | bad_input, VIN0 100 mV below VSS and VIN3 100 mV above VREF | exactly 0 and 1023 | 0 and 1023 | tt, ff_hot |
+| bad_input_neighbours | bad_input, codes 341 and 682 converted straight after | at most 1 LSB | 0 LSB | tt, ff_hot |
+| abort_codes | abort, code 3 after EN falls at clock 6 and returns 200 ns later | at most 3 LSB | 5 LSB, open | tt |
+| abort_terminals | abort | at most 1.6 V | 1.556 V | tt |
+
+bad_input also prints the highest voltage across a device (1.556 V at tt, 1.593 V at ff_hot, both
+on P) and the gate-source voltage of channel 0's sampling NMOS, 1.656 V at tt and 1.654 V at
+ff_hot, which is above the kit's 1.6 V and still open. The block benches at the crossings of the
+supply, temperature and passive ranges are recorded on the Crossings page (`make crossings`).
+
 The planted fault (`tests/faults/comparator_tail_length.patch`, the comparator's tail device typed
 ten times too long) is caught: comp_delay reads 15.55 ns at ss_cold. Everything still open is in
 `signoff/pending`.
@@ -123,6 +138,7 @@ row, and every row, cell and fault not built yet, listed in `signoff/pending`.
 | `make test` | the project's tests (measurements, RTL, generated files); CI runs it |
 | `make signoff` | the whole sign-off run |
 | `make netlists` | types out the regular netlists and decks again from their scripts |
+| `make crossings` | runs the block benches once at the crossings of the ranges, outside CI, and rewrites the Crossings page |
 
 `.ci/run` builds everything from source, runs the sign-off on every configuration in `signoff/`,
 prints `signoff/pending` and then runs `make test`.

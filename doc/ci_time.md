@@ -24,3 +24,7 @@ run, power at 881 s, and the wake runs set the wall time. wake runs eight times 
 row review_wake_vgb_start adds two starting levels of VGB at tt and ff_hot_low; those are the
 first runs to drop if time gets short, since the refresh switch sets VGB to VREF within
 nanoseconds of time 0 and they read the same codes as the plain wake.
+
+The benches bad_input and abort came after that run. Run alone with `signoff sim` on 2026-12-24,
+bad_input took 759 CPU s at tt and 667 at ff_hot, and abort 348 at tt, which adds about 30 CPU
+minutes to the sign-off.

@@ -114,6 +114,7 @@ stands in `signoff/pending`.
 
 **Sampling NMOS at 1.66 V with an input below VSS.** In bad_input at tt, channel 0's sampling
 NMOS has VGB (1.556 V) on its gate while VIN0 sits 100 mV below VSS, so its gate-source voltage
-reaches 1.656 V, above the kit's 1.6 V. The codes are right (0, 341, 1023 and 682), and P peaks at
-1.554 V after the range shift of the low input. No fix is made yet. It is listed in
-`signoff/pending`.
+reaches 1.656 V, above the kit's 1.6 V (1.654 V at ff_hot). The codes are right at both corners
+(0, 341, 1023 and 682). The range shift of the low input also lifts P to 1.554 V at tt and
+1.593 V at ff_hot, 39 mV above VGB there. No fix is made yet, and the gate-source figure is listed
+in `signoff/pending`.
