@@ -79,7 +79,8 @@ Inputs beyond the range and an abort by EN were run bench by bench on the schema
 bad_input also prints the highest voltage across a device (1.556 V at tt, 1.593 V at ff_hot, both
 on P) and the gate-source voltage of channel 0's sampling NMOS, 1.656 V at tt and 1.654 V at
 ff_hot, which is above the kit's 1.6 V and still open. The block benches at the crossings of the
-supply, temperature and passive ranges are recorded on the Crossings page (`make crossings`).
+supply, temperature and passive ranges are recorded on the Crossings page (`make crossings`), and
+every row of those benches was met at all four crossings.
 
 The planted fault (`tests/faults/comparator_tail_length.patch`, the comparator's tail device typed
 ten times too long) is caught: comp_delay reads 15.55 ns at ss_cold. Everything still open is in

@@ -104,11 +104,17 @@ held nodes 500 ns to settle before the first conversion or wake.
 **Conversion after an abort read 5 LSB high.** In abort at tt, EN fell 10 ns into clock 6 of a
 conversion of code 3 and rose 200 ns later, and the next conversion read 8. EN came back while CLK
 was high, so the first falling edge after EN, which arms the kick, came 31 ns before the sampling
-rise. That is the case of the wake failure above, with the kick drawing from VREF just before the
-hold. The wake bench raises EN only at a falling edge, where the first fall follows the sampling
-rise, and the RTL tests raise it only while CLK is low. A diagnostic rerun of the same deck with EN
-back 230 ns after its fall (CLK low) kicked at 1207 ns, after the hold at 1175 ns, and read 3. VREF
-at the hold was not measured in the 200 ns run. The fix belongs in the controller: arm the first
+rise. That is the case of the wake failure above. The wake bench raises EN only at a falling edge,
+where the first fall follows the sampling rise, and the RTL tests raise it only while CLK is low.
+Two diagnostic reruns of the deck at tt, with VREF and KICK measured, show the difference:
+
+| EN back after | kick | VREF at the hold (1175 ns) against one clock earlier | code of 3 |
+|---|---|---|---|
+| 200 ns (CLK high) | 1144 ns | 0.85 mV low | 8 |
+| 230 ns (CLK low) | 1207 ns | within 1 uV | 3 |
+
+The code moves more than VREF's own dip, as in the wake failure, where Tk and N' recovered from
+the kick at different rates (not measured here). The fix belongs in the controller: arm the first
 kick at the first fall after the first rise that follows EN. It is not made yet, so abort_codes
 stands in `signoff/pending`.
 
