@@ -55,3 +55,6 @@ The mismatch benches came after that run and are not in the table. From `signoff
 same machine, comp_cm takes about 20 s of CPU a run (21.5 s on average at ss_cold and 20.2 s at
 ff_hot, 60 runs and about 21 CPU minutes), and cap_weights 3 s a run (4 nominal runs and 30 dies at
 tt, under 2 CPU minutes).
+The benches bad_input and abort came after that run. Run alone with `signoff sim` on 2026-12-24,
+bad_input took 759 CPU s at tt and 667 at ff_hot, and abort 348 at tt, which adds about 30 CPU
+minutes to the sign-off.

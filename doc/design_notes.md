@@ -193,3 +193,28 @@ LSB. comp_cm sets reltol=1e-4 in its control block, and a run takes about 20 s o
 alone one ss_cold die (sample 9) stopped with timestep too small at a decision, also with itl4=50.
 abstol=1e-10 gets it through, and its offset stays within 0.15 LSB of runs with a 0.08 or 0.09 ns
 step.
+## Inputs beyond the range and aborts
+
+**Conversion after an abort read 5 LSB high.** In abort at tt, EN fell 10 ns into clock 6 of a
+conversion of code 3 and rose 200 ns later, and the next conversion read 8. EN came back while CLK
+was high, so the first falling edge after EN, which arms the kick, came 31 ns before the sampling
+rise. That is the case of the wake failure above. The wake bench raises EN only at a falling edge,
+where the first fall follows the sampling rise, and the RTL tests raise it only while CLK is low.
+Two diagnostic reruns of the deck at tt, with VREF and KICK measured, show the difference:
+
+| EN back after | kick | VREF at the hold (1175 ns) against one clock earlier | code of 3 |
+|---|---|---|---|
+| 200 ns (CLK high) | 1144 ns | 0.85 mV low | 8 |
+| 230 ns (CLK low) | 1207 ns | within 1 uV | 3 |
+
+The code moves more than VREF's own dip, as in the wake failure, where Tk and N' recovered from
+the kick at different rates (not measured here). The fix belongs in the controller: arm the first
+kick at the first fall after the first rise that follows EN. It is not made yet, so abort_codes
+stands in `signoff/pending`.
+
+**Sampling NMOS at 1.66 V with an input below VSS.** In bad_input at tt, channel 0's sampling
+NMOS has VGB (1.556 V) on its gate while VIN0 sits 100 mV below VSS, so its gate-source voltage
+reaches 1.656 V, above the kit's 1.6 V (1.654 V at ff_hot). The codes are right at both corners
+(0, 341, 1023 and 682). The range shift of the low input also lifts P to 1.554 V at tt and
+1.593 V at ff_hot, 39 mV above VGB there. No fix is made yet, and the gate-source figure is listed
+in `signoff/pending`.
