@@ -52,9 +52,4 @@ xcmp p n CLKC DP DN VDD VSS comparator
 * and the kit's 1.6 V. The ballast takes the jump to about a quarter; N gets the same.
 xcp p VSS cap_cmim w=16.2u l=16.2u
 xcn n VSS cap_cmim w=16.2u l=16.2u
-
-* estimated wire loads; the N bus is drawn as the P bus's twin
-cw_t0 t0 0 10f
-cw_p p 0 30f
-cw_n n 0 30f
 .ends ancad_core

@@ -31,14 +31,7 @@ def units(top, bottoms, weights, port, mark=""):
 def carray():
     ports = " ".join(f"B{j}" for j in range(10))
     lines = [header("carray"), f".subckt carray TOP {ports}", *units("TOP", BOTTOMS, WEIGHTS, "B")]
-    lines += [
-        "",
-        "* estimated wire loads",
-        "* top-plate route and fringe over the 32 units",
-        "cw_top TOP 0 10f",
-        *[f"cw_b{j} B{j} 0 {4 + WEIGHTS[j]}f" for j in range(10)],
-        ".ends carray",
-    ]
+    lines.append(".ends carray")
     return "\n".join(lines) + "\n"
 
 
@@ -57,11 +50,6 @@ def lsb_array():
         *[f"xcfix_r{n} NP FIXA {UNIT}" for n in range(15)],
         *[f"xcfix_s{n} NP FIXB {UNIT}" for n in range(15)],
         "xcfix_trim NP FIXB cap_cmim w=2.25u l=2.25u",
-        "",
-        "* estimated wire loads",
-        "cw_x X 0 10f",
-        "cw_np NP 0 10f",
-        *[f"cw_xb{j} XB{j} 0 {4 + LSB_WEIGHTS[j] // 2}f" for j in range(10)],
         ".ends lsb_array",
     ]
     return "\n".join(lines) + "\n"
@@ -132,6 +120,10 @@ def ancad_top():
 
     lines += ["", "* estimated wire loads"]
     lines += [f"cw_t{k} t{k} 0 10f" for k in range(1, 4)]
+    lines += ["* channels 1 to 3 are not drawn: their arrays' top-plate route and fringe over the 32",
+              "* units, and each bottom's route inside the array"]
+    lines += [f"cw_arr_t{k} t{k} 0 10f" for k in range(1, 4)]
+    lines += [f"cw_arr_b{k}_{j} b{k}_{j} 0 {4 + WEIGHTS[j]}f" for k in range(1, 4) for j in range(10)]
     lines += [f"cw_vin{k} VIN{k} 0 20f" for k in range(4)]
     lines += [f"cw_b{k}_{j} b{k}_{j} 0 5f" for k in range(4) for j in range(10)]
     lines += ["cw_vgb vgb 0 40f", "cw_clkc clkc 0 10f"]
