@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists check-netlists test signoff clean
+.PHONY: all netlists check-netlists layout test signoff clean
 
 all: rtl
 	signoff sim signoff/ancad.toml conv --corner tt
@@ -24,6 +24,10 @@ check-netlists:
 	$(PYTHON) tb/stg_deck.py
 	$(PYTHON) tb/gboost_deck.py
 	git diff --exit-code -- cells tb
+
+# the drawn core, for its sign-off and the macro's benches
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

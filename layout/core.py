@@ -1,0 +1,509 @@
+#!/usr/bin/env python3
+"""Ancad core layout: klayout -zz -r layout/core.py (writes build/layout/ancad_core.gds)."""
+
+import os
+import pathlib
+
+import pya
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build" / "layout" / "ancad_core.gds"
+
+# Device sizes
+UNIT = 10.0                 # C0, cap_cmim w = l
+TRIM = 2.25                 # Cfix trim
+BALLAST = 16.2              # P and N ballast
+INTEGRATION = 3.6           # comparator integration caps
+SEL_N = {"w": "1.2u", "l": "0.13u", "ng": "1"}
+SEL_P = {"w": "2.4u", "l": "0.13u", "ng": "2"}
+TOP_SWITCH = {"w": "2u", "l": "0.3u", "ng": "1"}
+FIX_SCALE = 15
+FIX_UP = {"w": f"{0.6 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
+FIX_DN = {"w": f"{0.3 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
+FIX_SN = {"w": f"{0.48 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
+FIX_SP = {"w": f"{1.2 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
+CMP_TAIL = {"w": "1u", "l": "1u", "ng": "1"}
+CMP_INPUT_HALF = {"w": "5u", "l": "0.52u", "ng": "1"}      # each input device is two halves
+CMP_CROSS_N = {"w": "2u", "l": "0.13u", "ng": "1"}
+CMP_CROSS_P = {"w": "2u", "l": "0.13u", "ng": "1"}
+CMP_RESET = {"w": "1u", "l": "0.13u", "ng": "1"}
+
+# Grid of the capacitor arrays and routing pitches
+PITCH = 14.0
+TRACK = 0.62
+WIRE = 0.29
+PAD = 0.38
+VIA = 0.19
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+}
+PORTS = ("B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 T1 T2 T3 XB0 XB1 XB2 XB3 XB4 XB5 XB6 XB7 XB8 XB9 CLKC DP DN "
+         "TP0_N PRE_N SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N VREF VGB VDD VSS").split()
+PROBES = ["p", "n", "t0", "np", "x"]
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("ancad_core")
+layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(name, x, y, size):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pcell(name, params, x, y):
+    """Places one kit PCell and returns its cell for reading its shapes."""
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    return cell
+
+
+def shapes_of(cell, name):
+    found = {}
+    for shape in cell.shapes(layer[name]).each():
+        found[str(shape.dbox)] = shape.dbox
+    return sorted(found.values(), key=lambda b: (b.left, b.bottom))
+
+
+# Vias between adjacent metals, with pads on both sides
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+def via_stack(x, y, low, high):
+    for lower in range(STACK.index(low), STACK.index(high)):
+        square(f"Via{lower + 1}", x, y, VIA)
+        square(STACK[lower], x, y, PAD)
+        square(STACK[lower + 1], x, y, PAD)
+
+
+# Channel routing: every terminal drops a Metal2 line to its net's Metal3 track in the channel
+# above the device row (sources, drains, taps, capacitor plates) or below it (gates).
+class Channel:
+    def __init__(self, base, step):
+        self.base, self.step = base, step
+        self.order = []
+        self.points = {}
+
+    def track(self, net):
+        if net not in self.order:
+            self.order.append(net)
+        return self.base + self.step * self.order.index(net)
+
+    def attach(self, net, x, y):
+        self.track(net)
+        self.points.setdefault(net, []).append((x, y))
+
+    def extend(self, net, x):
+        self.track(net)
+        self.points.setdefault(net, []).append((x, None))
+
+    def draw(self):
+        for net in self.order:
+            y = self.track(net)
+            xs = [x for x, _ in self.points[net]]
+            # a net of one terminal still needs the Metal3 minimum area
+            right = max(max(xs), min(xs) + 0.6)
+            box("Metal3", min(xs) - WIRE / 2, y - WIRE / 2, right + WIRE / 2, y + WIRE / 2)
+            for x, start in self.points[net]:
+                if start is None:
+                    continue
+                square("Via2", x, y, VIA)
+                reach = WIRE / 2 if y > start else -WIRE / 2
+                box("Metal2", x - WIRE / 2, start - reach, x + WIRE / 2, y + reach)
+
+
+# Device row
+row = []          # (kind, params or size, nets, body)
+GAP = 0.9
+GROUP_GAP = 3.0
+
+
+def mos(kind, params, drain, gate, source):
+    row.append(("mos", kind, params, (drain, gate, source)))
+
+
+def tap(kind, net):
+    row.append(("tap", kind, None, (net,)))
+
+
+def cap(size, top_net, bottom_net):
+    row.append(("cap", "cmim", size, (top_net, bottom_net)))
+
+
+def gap(width=GROUP_GAP):
+    row.append(("gap", None, width, ()))
+
+
+def well(net):
+    row.append(("well", None, None, (net,)))
+
+
+SELECTS = [("xdummy0_1", "t0", "VREF", "VSS", "VGB"), ("xdummy0_2", "t0", "VREF", "VSS", "VGB"),
+           ("xdummy0_3", "t0", "VREF", "VSS", "VGB")]
+for k in range(4):
+    SELECTS.append((f"xsel{k}", ["t0", "T1", "T2", "T3"][k], "p", f"SEL{k}", f"SEL{k}_N"))
+    SELECTS.append((f"xtwin{k}", "np", "n", f"SEL{k}", f"SEL{k}_N"))
+
+# select switch NMOS, each beside its twin
+tap("ptap1", "VSS")
+for index, (_, a, b, on, on_n) in enumerate(SELECTS):
+    mos("nmos", SEL_N, a, on, b)
+    if index % 4 == 3:
+        tap("ptap1", "VSS")
+tap("ptap1", "VSS")
+gap()
+
+# boosted PMOS in one VGB well: select switches, then TP0 beside TPN and PREP beside PREN
+well("VGB")
+tap("ntap1", "VGB")
+for index, (_, a, b, on, on_n) in enumerate(SELECTS):
+    mos("pmos", SEL_P, a, on_n, b)
+    if index % 4 == 3:
+        tap("ntap1", "VGB")
+for node, on_n in (("t0", "TP0_N"), ("np", "PRE_N"), ("p", "PRE_N"), ("n", "PRE_N"), ("x", "PRE_N")):
+    mos("pmos", TOP_SWITCH, node, on_n, "VREF")
+tap("ntap1", "VGB")
+well(None)
+gap()
+
+# Cfix driver twins: PMOS in a VREF well, then NMOS
+well("VREF")
+tap("ntap1", "VREF")
+for bottom, up_n in (("cfix_up", "VSS"), ("cfix_down", "VDD")):
+    mos("pmos", FIX_UP, bottom, up_n, "VREF")
+    tap("ntap1", "VREF")
+    mos("pmos", FIX_SP, bottom, "VGB", bottom)
+    tap("ntap1", "VREF")
+well(None)
+gap()
+tap("ptap1", "VSS")
+for bottom, dn in (("cfix_up", "VSS"), ("cfix_down", "VDD")):
+    mos("nmos", FIX_DN, bottom, dn, "VSS")
+    tap("ptap1", "VSS")
+    mos("nmos", FIX_SN, bottom, "VSS", bottom)
+    tap("ptap1", "VSS")
+gap()
+
+# comparator NMOS: tail, input pair as A B B A around one centre, cross pair
+tap("ptap1", "VSS")
+mos("nmos", CMP_TAIL, "cmp_tail", "CLKC", "VSS")
+tap("ptap1", "VSS")
+for drain, gate in (("cmp_x", "p"), ("cmp_y", "n"), ("cmp_y", "n"), ("cmp_x", "p")):
+    mos("nmos", CMP_INPUT_HALF, drain, gate, "cmp_tail")
+tap("ptap1", "VSS")
+mos("nmos", CMP_CROSS_N, "DP", "DN", "cmp_x")
+mos("nmos", CMP_CROSS_N, "DN", "DP", "cmp_y")
+tap("ptap1", "VSS")
+gap()
+
+# comparator PMOS in a VDD well
+well("VDD")
+tap("ntap1", "VDD")
+mos("pmos", CMP_RESET, "cmp_x", "CLKC", "VDD")
+mos("pmos", CMP_RESET, "DP", "CLKC", "VDD")
+mos("pmos", CMP_CROSS_P, "DP", "DN", "VDD")
+mos("pmos", CMP_CROSS_P, "DN", "DP", "VDD")
+mos("pmos", CMP_RESET, "DN", "CLKC", "VDD")
+mos("pmos", CMP_RESET, "cmp_y", "CLKC", "VDD")
+tap("ntap1", "VDD")
+well(None)
+gap()
+
+# integration caps, then the P and N ballast
+cap(INTEGRATION, "cmp_x", "VSS")
+cap(INTEGRATION, "cmp_y", "VSS")
+cap(BALLAST, "p", "VSS")
+cap(BALLAST, "n", "VSS")
+
+
+def mos_height(params):
+    return float(params["w"].rstrip("u")) / int(params["ng"])
+
+
+ROW_TOP = max([BALLAST, INTEGRATION] + [mos_height(p) for k, _, p, _ in row if k == "mos"])
+above = Channel(ROW_TOP + 1.5, TRACK)
+below = Channel(-1.6, -TRACK)
+
+# P and N tracks side by side in both channels
+for channel in (above, below):
+    channel.track("p")
+    channel.track("n")
+
+
+def cap_terminals(x, size, top_net, bottom_net):
+    """Top plate out through TopVia1 on the right, bottom plate through a tab on the left."""
+    centre = size / 2
+    cell = pcell("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, x, 0)
+    right = x + size + 1.15
+    plate = shapes_of(cell, "TopMetal1")[0]
+    box("TopMetal1", x + plate.right - 0.1, centre - 0.82, right + 0.63, centre + 0.82)
+    square("TopVia1", right, centre, 0.42)
+    square("Metal5", right, centre, 0.62)
+    via_stack(right, centre, "Metal2", "Metal5")
+    above.attach(top_net, right, centre)
+    left = x - 0.9
+    box("Metal5", x - 1.2, centre - 0.25, x - 0.6, centre + 0.25)
+    via_stack(left, centre, "Metal2", "Metal5")
+    above.attach(bottom_net, left, centre)
+    return cell
+
+
+x = 0.0
+well_start, well_height, wells = None, 0.0, []
+for kind, name, params, nets in row:
+    if kind == "gap":
+        x += params
+    elif kind == "well":
+        if nets[0] is None:
+            wells.append((well_start, x - GAP + 0.6, well_height + 0.31))
+        else:
+            well_start, well_height = x - 0.6, 1.0
+    elif kind == "tap":
+        size = "1u" if name == "ntap1" else "0.78u"
+        cell = pcell(name, {"w": size, "l": size}, x, 0)
+        metal = shapes_of(cell, "Metal1")[0]
+        cx, cy = x + metal.center().x, metal.center().y
+        square("Via1", cx, cy, VIA)
+        above.attach(nets[0], cx, cy)
+        x += cell.dbbox().width() + GAP
+    elif kind == "cap":
+        x += 1.2
+        cap_terminals(x, params, *nets)
+        x += params + 1.8 + 1.64 + 1.2
+    else:
+        cell = pcell(name, params, x, 0)
+        drain, gate, source = nets
+        height = mos_height(params)
+        well_height = max(well_height, height)
+        strips = [b for b in shapes_of(cell, "Metal1") if b.height() > 0.2]
+        for index, strip in enumerate(strips):
+            sx = x + strip.center().x
+            box("Metal1", sx - WIRE / 2, height - 0.1, sx + WIRE / 2, height + 0.28)
+            square("Via1", sx, height + 0.09, VIA)
+            above.attach(drain if index % 2 == 0 else source, sx, height + 0.09)
+        for poly in shapes_of(cell, "GatPoly"):
+            gx = x + poly.center().x
+            half = max(0.15, poly.width() / 2)
+            box("GatPoly", gx - half, -0.56, gx + half, -0.17)
+            square("Cont", gx, -0.41, 0.16)
+            box("Metal1", gx - WIRE / 2, -0.575, gx + WIRE / 2, -0.245)
+            square("Via1", gx, -0.41, VIA)
+            below.attach(gate, gx, -0.41)
+        x += cell.dbbox().right + GAP
+row_end = x
+
+for x1, x2, height in wells:
+    box("NWell", x1, -0.31, x2, height)
+
+
+# Capacitor arrays. Every slot holds a unit on the grid; its top plate (TopMetal1) joins its
+# neighbours of the same top net by straps, its bottom plate (Metal5) reaches its net's Metal3
+# track under the row through a tab on the left. Dummies are shorted and tied to VSS.
+def draw_array(origin_x, origin_y, grid, top_exits):
+    rows, cols = len(grid), len(grid[0])
+    tracks = []
+    for r in range(rows):
+        nets = []
+        for slot in grid[r]:
+            if slot and slot[1] not in nets:
+                nets.append(slot[1])
+        slots = [round(-0.35 + TRACK * k, 3) for k in range(18)]
+        slots = [s for s in slots if abs(s - UNIT / 2) > 0.5]
+        assert len(nets) <= len(slots), f"row {r} needs {len(nets)} tracks"
+        tracks.append({net: slots[k] for k, net in enumerate(nets)})
+
+    vias = {}
+    for r in range(rows):
+        for c in range(cols):
+            slot = grid[r][c]
+            if not slot:
+                continue
+            top_net, bottom_net, size = slot
+            x, y = origin_x + c * PITCH, origin_y + r * PITCH
+            offset = (UNIT - size) / 2
+            pcell("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, x + offset, y + offset)
+            xc, yc = x + UNIT / 2, y + UNIT / 2
+
+            ty = y + tracks[r][bottom_net]
+            plate_left, plate_bottom = x + offset - 0.6, y + offset - 0.6
+            box("Metal5", plate_left - 0.6, min(ty - 0.25, plate_bottom), plate_left,
+                max(ty + 0.25, plate_bottom + 0.5))
+            via_stack(plate_left - 0.3, ty, "Metal3", "Metal5")
+            vias.setdefault(bottom_net, []).append((plate_left - 0.3, ty))
+
+            if top_net == "short":
+                box("TopMetal1", x + UNIT, yc - 0.82, x + UNIT + 1.43, yc + 0.82)
+                box("Metal5", x + UNIT + 0.6, yc - 0.31, x + UNIT + 1.11, yc + 0.31)
+                square("TopVia1", x + UNIT + 0.8, yc, 0.42)
+                continue
+            half = min(size, UNIT) / 2 + 0.04
+            for dr, dc in ((0, 1), (1, 0)):
+                if r + dr < rows and c + dc < cols:
+                    other = grid[r + dr][c + dc]
+                    if other and other[0] == top_net:
+                        if dc:
+                            box("TopMetal1", xc, yc - half, xc + PITCH, yc + half)
+                        else:
+                            box("TopMetal1", xc - half, yc, xc + half, yc + PITCH)
+            if (r, c) in top_exits:
+                ex = x + UNIT + (PITCH - UNIT) / 2
+                square("TopVia1", ex, yc, 0.42)
+                square("Metal5", ex, yc, 0.62)
+                via_stack(ex, yc, "Metal3", "Metal5")
+                vias.setdefault(top_net, []).append((ex, yc))
+
+    # Metal3 tracks, one a net under each row, running out to the collectors on the right
+    right = origin_x + (cols - 1) * PITCH + UNIT + 3.0
+    collectors = {}
+    nets = sorted(vias, key=lambda n: (n != "VSS", n))
+    for k, net in enumerate(nets):
+        collectors[net] = right + k * 0.8
+    for r in range(rows):
+        ys = {}
+        for net, points in vias.items():
+            for vx, vy in points:
+                if origin_y + r * PITCH - 1 < vy < origin_y + (r + 1) * PITCH - 1:
+                    ys.setdefault((net, vy), []).append(vx)
+        for (net, vy), xs in ys.items():
+            cx = collectors[net]
+            box("Metal3", min(xs) - WIRE / 2, vy - WIRE / 2, cx + WIRE / 2, vy + WIRE / 2)
+            square("Via3", cx, vy, VIA)
+    return collectors
+
+
+def common_centroid(rows, cols, groups, reserved=()):
+    """Fills a rows x cols grid with groups (name, count) in point-symmetric pairs, the
+    smallest groups nearest the centre. A group of one takes one slot of a central pair."""
+    slots = [(r, c) for r in range(rows) for c in range(cols) if (r, c) not in reserved]
+    centre_r, centre_c = (rows - 1) / 2, (cols - 1) / 2
+    pairs, seen = [], set()
+    for r, c in sorted(slots, key=lambda s: ((s[0] - centre_r) ** 2 + (s[1] - centre_c) ** 2, s)):
+        if (r, c) in seen:
+            continue
+        mate = (rows - 1 - r, cols - 1 - c)
+        seen.update({(r, c), mate})
+        pairs.append(((r, c), mate))
+    fill = {}
+    singles = [name for name, count in groups if count % 2]
+    for k in range(0, len(singles), 2):
+        a, b = pairs.pop(0)
+        fill[a] = singles[k]
+        if k + 1 < len(singles):
+            fill[b] = singles[k + 1]
+    # interleave the paired groups from the smallest outwards
+    queue = []
+    remaining = {name: count // 2 for name, count in groups}
+    while any(remaining.values()):
+        for name, _ in sorted(groups, key=lambda g: g[1]):
+            if remaining[name]:
+                queue.append(name)
+                remaining[name] -= 1
+    for name, (a, b) in zip(queue, pairs):
+        fill[a] = fill[b] = name
+    return fill
+
+
+def with_ring(inner):
+    rows, cols = len(inner) + 2, len(inner[0]) + 2
+    grid = [[("short", "VSS", UNIT) for _ in range(cols)] for _ in range(rows)]
+    for r, line in enumerate(inner):
+        for c, slot in enumerate(line):
+            grid[r + 1][c + 1] = slot
+    return grid
+
+
+# channel 0 array, 4 x 8 units
+CHANNEL_GROUPS = [("B0", 8), ("B1", 4), ("B2", 2), ("B3", 1), ("B4", 1),
+                  ("B5", 8), ("B6", 4), ("B7", 2), ("B8", 1), ("B9", 1)]
+fill = common_centroid(4, 8, CHANNEL_GROUPS)
+channel_inner = [[("t0", fill[(r, c)], UNIT) for c in range(8)] for r in range(4)]
+
+# LSB array, 8 x 12: U' and D' halves on X in columns 0 to 7 with Catt at their edge, Cfix on N'
+# in columns 8 to 11
+catt = {(3, 7), (4, 7)}
+LSB_GROUPS = [("XB0", 16), ("XB1", 8), ("XB2", 4), ("XB3", 2), ("XB4", 1),
+              ("XB5", 16), ("XB6", 8), ("XB7", 4), ("XB8", 2), ("XB9", 1)]
+lsb_fill = common_centroid(8, 8, [g for g in LSB_GROUPS if g[1] > 1], reserved=catt | {(3, 0), (4, 0)})
+lsb_fill[(3, 0)], lsb_fill[(4, 0)] = "XB4", "XB9"
+fix_fill = common_centroid(8, 4, [("cfix_up", 15), ("cfix_down", 15)], reserved={(7, 0), (0, 3)})
+fix_fill[(0, 3)] = "trim"
+lsb_inner = []
+for r in range(8):
+    line = []
+    for c in range(8):
+        line.append(("np", "x", UNIT) if (r, c) in catt else ("x", lsb_fill[(r, c)], UNIT))
+    for c in range(4):
+        name = fix_fill.get((r, c))
+        if name is None:
+            line.append(None)
+        elif name == "trim":
+            line.append(("np", "cfix_down", TRIM))
+        else:
+            line.append(("np", name, UNIT))
+    lsb_inner.append(line)
+
+array_y = above.base + 40 * TRACK
+channel_collectors = draw_array(0.0, array_y, with_ring(channel_inner), {(2, 4)})
+lsb_x = max(channel_collectors.values()) + 8.0
+lsb_collectors = draw_array(lsb_x, array_y, with_ring(lsb_inner), {(4, 4), (2, 10)})
+
+# array nets down to the transistor channel, or labelled where they end
+labels = {}
+for collectors, rows in ((channel_collectors, 6), (lsb_collectors, 10)):
+    for net, cx in collectors.items():
+        top_y = array_y + (rows - 1) * PITCH + UNIT
+        if net in above.points or net in ("VSS", "t0", "x", "np", "cfix_up", "cfix_down"):
+            bottom_y = above.track(net)
+            above.extend(net, cx)
+            square("Via3", cx, bottom_y, VIA)
+        else:
+            bottom_y = array_y - 1.0
+        box("Metal4", cx - WIRE / 2, bottom_y - WIRE / 2, cx + WIRE / 2, top_y)
+        labels.setdefault(net, ("Metal4", cx, bottom_y + 0.5))
+
+# nets in both channels meet through Metal4 jumpers left of the row
+jumpers = [net for net in below.order if net in above.order]
+for k, net in enumerate(jumpers):
+    jx = -3.0 - k * 0.8
+    above.extend(net, jx)
+    below.extend(net, jx)
+    square("Via3", jx, above.track(net), VIA)
+    square("Via3", jx, below.track(net), VIA)
+    box("Metal4", jx - WIRE / 2, below.track(net) - WIRE / 2, jx + WIRE / 2, above.track(net) + WIRE / 2)
+
+# P and N tracks drawn as twins, over the same span
+for channel in (above, below):
+    xs = [x for net in ("p", "n") for x, _ in channel.points[net]]
+    for net in ("p", "n"):
+        channel.extend(net, min(xs))
+        channel.extend(net, max(xs))
+above.draw()
+below.draw()
+
+# labels on the tracks, or on the collectors
+for net in PORTS + PROBES:
+    if net in above.order:
+        xs = [x for x, _ in above.points[net]]
+        labels[net] = ("Metal3", min(xs), above.track(net))
+    elif net in below.order:
+        xs = [x for x, _ in below.points[net]]
+        labels[net] = ("Metal3", min(xs), below.track(net))
+for net in PORTS + PROBES:
+    metal, lx, ly = labels[net]
+    if net in PORTS:
+        square(f"{metal}.pin", lx, ly, WIRE)
+    top.shapes(layer[f"{metal}.text"]).insert(pya.DText(net, pya.DTrans(lx, ly)))
+
+OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(OUTPUT))
+print(f"wrote {OUTPUT.relative_to(ROOT)}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
