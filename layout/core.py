@@ -22,7 +22,7 @@ FIX_UP = {"w": f"{0.6 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
 FIX_DN = {"w": f"{0.3 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
 FIX_SN = {"w": f"{0.48 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
 FIX_SP = {"w": f"{1.2 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
-CMP_TAIL = {"w": "1u", "l": "1u", "ng": "1"}
+CMP_TAIL_HALF = {"w": "0.5u", "l": "1u", "ng": "1"}        # the tail is two halves
 CMP_INPUT_HALF = {"w": "5u", "l": "0.52u", "ng": "1"}      # each input device is two halves
 CMP_CROSS_N = {"w": "2u", "l": "0.13u", "ng": "1"}
 CMP_CROSS_P = {"w": "2u", "l": "0.13u", "ng": "1"}
@@ -61,10 +61,15 @@ def square(name, x, y, size):
     box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def pcell(name, params, x, y):
-    """Places one kit PCell and returns its cell for reading its shapes."""
+def pcell(name, params, x, y, mirror=False):
+    """Places one kit PCell, mirrored left to right in its own box if asked, and returns its cell."""
     cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    if mirror:
+        extent = cell.dbbox()
+        trans = pya.DTrans(pya.DTrans.M90, pya.DVector(x + extent.left + extent.right, y))
+    else:
+        trans = pya.DTrans(x, y)
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     return cell
 
 
@@ -91,35 +96,67 @@ def via_stack(x, y, low, high):
 class Channel:
     def __init__(self, base, step):
         self.base, self.step = base, step
-        self.order = []
+        self.fixed = []
+        self.partner = {}
         self.points = {}
-
-    def track(self, net):
-        if net not in self.order:
-            self.order.append(net)
-        return self.base + self.step * self.order.index(net)
+        self.slot = {}
 
     def attach(self, net, x, y):
-        self.track(net)
         self.points.setdefault(net, []).append((x, y))
 
     def extend(self, net, x):
-        self.track(net)
         self.points.setdefault(net, []).append((x, None))
 
+    def span(self, net):
+        xs = [x for x, _ in self.points[net]]
+        # a net of one terminal still needs the Metal3 minimum area
+        return min(xs), max(max(xs), min(xs) + 0.6)
+
+    def assign(self):
+        """Fixed nets take the first tracks; the others share tracks where their spans allow."""
+        self.slot = {net: k for k, net in enumerate(self.fixed)}
+        ends = {}
+        for net in sorted((n for n in self.points if n not in self.slot), key=lambda n: self.span(n)):
+            left, right = self.span(net)
+            k = len(self.fixed)
+            while ends.get(k, -1e9) > left - 1.0:
+                k += 1
+            self.slot[net], ends[k] = k, right
+
+    def track(self, net):
+        return self.base + self.step * self.slot[net]
+
+    def count(self):
+        return max(self.slot.values()) + 1
+
     def draw(self):
-        for net in self.order:
+        for net in self.points:
             y = self.track(net)
-            xs = [x for x, _ in self.points[net]]
-            # a net of one terminal still needs the Metal3 minimum area
-            right = max(max(xs), min(xs) + 0.6)
-            box("Metal3", min(xs) - WIRE / 2, y - WIRE / 2, right + WIRE / 2, y + WIRE / 2)
+            left, right = self.span(net)
+            box("Metal3", left - WIRE / 2, y - WIRE / 2, right + WIRE / 2, y + WIRE / 2)
             for x, start in self.points[net]:
                 if start is None:
                     continue
                 square("Via2", x, y, VIA)
+                # a pair's lines all run to the farther of its two tracks, so both see the same
+                # length of Metal2
+                end = y
+                if net in self.partner:
+                    other = self.track(self.partner[net])
+                    end = max(y, other) if y > start else min(y, other)
                 reach = WIRE / 2 if y > start else -WIRE / 2
-                box("Metal2", x - WIRE / 2, start - reach, x + WIRE / 2, y + reach)
+                box("Metal2", x - WIRE / 2, start - reach, x + WIRE / 2, end + reach)
+
+
+# Metal4 columns: collectors, jumpers and shield spines, each clear of the others
+columns = []
+
+
+def column(x, low, high):
+    while any(abs(x - other) < 0.55 and low < top and bottom < high for other, bottom, top in columns):
+        x -= 0.55
+    columns.append((x, low, high))
+    return x
 
 
 # Device row
@@ -128,16 +165,12 @@ GAP = 0.9
 GROUP_GAP = 3.0
 
 
-def mos(kind, params, drain, gate, source):
-    row.append(("mos", kind, params, (drain, gate, source)))
+def mos(kind, params, drain, gate, source, mirror=False):
+    row.append(("mos", kind, params, (drain, gate, source, mirror)))
 
 
 def tap(kind, net):
     row.append(("tap", kind, None, (net,)))
-
-
-def cap(size, top_net, bottom_net):
-    row.append(("cap", "cmim", size, (top_net, bottom_net)))
 
 
 def gap(width=GROUP_GAP):
@@ -194,67 +227,71 @@ for bottom, dn in (("cfix_up", "VSS"), ("cfix_down", "VDD")):
     tap("ptap1", "VSS")
 gap()
 
-# comparator NMOS: tail, input pair as A B B A around one centre, cross pair
-tap("ptap1", "VSS")
-mos("nmos", CMP_TAIL, "cmp_tail", "CLKC", "VSS")
-tap("ptap1", "VSS")
-for drain, gate in (("cmp_x", "p"), ("cmp_y", "n"), ("cmp_y", "n"), ("cmp_x", "p")):
-    mos("nmos", CMP_INPUT_HALF, drain, gate, "cmp_tail")
+# comparator NMOS between its integration caps, the right half mirrored: cross pair, input
+# pair as A B B A around the split tail. X and Y then see the same neighbours.
+row.append(("cap", False, INTEGRATION, ("cmp_x", "VSS")))
 tap("ptap1", "VSS")
 mos("nmos", CMP_CROSS_N, "DP", "DN", "cmp_x")
-mos("nmos", CMP_CROSS_N, "DN", "DP", "cmp_y")
+mos("nmos", CMP_INPUT_HALF, "cmp_tail", "p", "cmp_x")
+mos("nmos", CMP_INPUT_HALF, "cmp_y", "n", "cmp_tail")
+mos("nmos", CMP_TAIL_HALF, "cmp_tail", "CLKC", "VSS")
+mos("nmos", CMP_TAIL_HALF, "cmp_tail", "CLKC", "VSS", mirror=True)
+mos("nmos", CMP_INPUT_HALF, "cmp_y", "n", "cmp_tail", mirror=True)
+mos("nmos", CMP_INPUT_HALF, "cmp_tail", "p", "cmp_x", mirror=True)
+mos("nmos", CMP_CROSS_N, "DN", "DP", "cmp_y", mirror=True)
 tap("ptap1", "VSS")
+row.append(("cap", True, INTEGRATION, ("cmp_y", "VSS")))
 gap()
 
-# comparator PMOS in a VDD well
+# comparator PMOS in a VDD well, mirrored likewise
 well("VDD")
 tap("ntap1", "VDD")
 mos("pmos", CMP_RESET, "cmp_x", "CLKC", "VDD")
 mos("pmos", CMP_RESET, "DP", "CLKC", "VDD")
 mos("pmos", CMP_CROSS_P, "DP", "DN", "VDD")
-mos("pmos", CMP_CROSS_P, "DN", "DP", "VDD")
-mos("pmos", CMP_RESET, "DN", "CLKC", "VDD")
-mos("pmos", CMP_RESET, "cmp_y", "CLKC", "VDD")
+mos("pmos", CMP_CROSS_P, "DN", "DP", "VDD", mirror=True)
+mos("pmos", CMP_RESET, "DN", "CLKC", "VDD", mirror=True)
+mos("pmos", CMP_RESET, "cmp_y", "CLKC", "VDD", mirror=True)
 tap("ntap1", "VDD")
 well(None)
-gap()
 
-# integration caps, then the P and N ballast
-cap(INTEGRATION, "cmp_x", "VSS")
-cap(INTEGRATION, "cmp_y", "VSS")
-cap(BALLAST, "p", "VSS")
-cap(BALLAST, "n", "VSS")
+# P and N ballast, under the gate channel
+CAPS = [(BALLAST, "p", "VSS"), (BALLAST, "n", "VSS")]
 
 
 def mos_height(params):
     return float(params["w"].rstrip("u")) / int(params["ng"])
 
 
-ROW_TOP = max([BALLAST, INTEGRATION] + [mos_height(p) for k, _, p, _ in row if k == "mos"])
+ROW_TOP = max(mos_height(p) for k, _, p, _ in row if k == "mos")
 above = Channel(ROW_TOP + 1.5, TRACK)
 below = Channel(-1.6, -TRACK)
 
-# P and N tracks side by side in both channels
-for channel in (above, below):
-    channel.track("p")
-    channel.track("n")
+# P and N side by side in both channels, then the comparator's integration nodes and outputs,
+# every one between VSS shields so that each of a pair sees the same neighbours and not the other
+PAIRS = [("p", "n"), ("cmp_x", "cmp_y"), ("DP", "DN")]
+SHIELDS = [f"VSS~{k}" for k in range(7)]
 
 
-def cap_terminals(x, size, top_net, bottom_net):
-    """Top plate out through TopVia1 on the right, bottom plate through a tab on the left."""
-    centre = size / 2
-    cell = pcell("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, x, 0)
-    right = x + size + 1.15
+def cap_terminals(channel, x, y, size, top_net, bottom_net, mirror=False):
+    """Top plate out through TopVia1 on the right, bottom plate through a tab on the left, or
+    the other way round when mirrored."""
+    centre = y + size / 2
+    cell = pcell("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, x, y)
     plate = shapes_of(cell, "TopMetal1")[0]
-    box("TopMetal1", x + plate.right - 0.1, centre - 0.82, right + 0.63, centre + 0.82)
-    square("TopVia1", right, centre, 0.42)
-    square("Metal5", right, centre, 0.62)
-    via_stack(right, centre, "Metal2", "Metal5")
-    above.attach(top_net, right, centre)
-    left = x - 0.9
-    box("Metal5", x - 1.2, centre - 0.25, x - 0.6, centre + 0.25)
-    via_stack(left, centre, "Metal2", "Metal5")
-    above.attach(bottom_net, left, centre)
+    if mirror:
+        exit_x, tab_x = x - 1.15, x + size + 0.9
+        box("TopMetal1", exit_x - 0.63, centre - 0.82, x + plate.left + 0.1, centre + 0.82)
+    else:
+        exit_x, tab_x = x + size + 1.15, x - 0.9
+        box("TopMetal1", x + plate.right - 0.1, centre - 0.82, exit_x + 0.63, centre + 0.82)
+    square("TopVia1", exit_x, centre, 0.42)
+    square("Metal5", exit_x, centre, 0.62)
+    via_stack(exit_x, centre, "Metal2", "Metal5")
+    channel.attach(top_net, exit_x, centre)
+    box("Metal5", tab_x - 0.3, centre - 0.25, tab_x + 0.3, centre + 0.25)
+    via_stack(tab_x, centre, "Metal2", "Metal5")
+    channel.attach(bottom_net, tab_x, centre)
     return cell
 
 
@@ -268,6 +305,11 @@ for kind, name, params, nets in row:
             wells.append((well_start, x - GAP + 0.6, well_height + 0.31))
         else:
             well_start, well_height = x - 0.6, 1.0
+    elif kind == "cap":
+        mirror = name
+        x += 2.1 if mirror else 1.2
+        cap_terminals(above, x, 0.0, params, *nets, mirror=mirror)
+        x += params + (1.2 if mirror else 1.78) + GAP
     elif kind == "tap":
         size = "1u" if name == "ntap1" else "0.78u"
         cell = pcell(name, {"w": size, "l": size}, x, 0)
@@ -276,23 +318,24 @@ for kind, name, params, nets in row:
         square("Via1", cx, cy, VIA)
         above.attach(nets[0], cx, cy)
         x += cell.dbbox().width() + GAP
-    elif kind == "cap":
-        x += 1.2
-        cap_terminals(x, params, *nets)
-        x += params + 1.8 + 1.64 + 1.2
     else:
-        cell = pcell(name, params, x, 0)
-        drain, gate, source = nets
+        drain, gate, source, mirror = nets
+        cell = pcell(name, params, x, 0, mirror)
+        extent = cell.dbbox()
+
+        def placed(local):
+            return x + (extent.left + extent.right - local if mirror else local)
+
         height = mos_height(params)
         well_height = max(well_height, height)
         strips = [b for b in shapes_of(cell, "Metal1") if b.height() > 0.2]
         for index, strip in enumerate(strips):
-            sx = x + strip.center().x
+            sx = placed(strip.center().x)
             box("Metal1", sx - WIRE / 2, height - 0.1, sx + WIRE / 2, height + 0.28)
             square("Via1", sx, height + 0.09, VIA)
             above.attach(drain if index % 2 == 0 else source, sx, height + 0.09)
         for poly in shapes_of(cell, "GatPoly"):
-            gx = x + poly.center().x
+            gx = placed(poly.center().x)
             half = max(0.15, poly.width() / 2)
             box("GatPoly", gx - half, -0.56, gx + half, -0.17)
             square("Cont", gx, -0.41, 0.16)
@@ -301,6 +344,20 @@ for kind, name, params, nets in row:
             below.attach(gate, gx, -0.41)
         x += cell.dbbox().right + GAP
 row_end = x
+for channel in (above, below):
+    shields = iter(SHIELDS)
+    channel.fixed = [next(shields)]
+    for a, b in PAIRS:
+        if a in channel.points:
+            channel.fixed += [a, next(shields), b, next(shields)]
+            channel.partner.update({a: b, b: a})
+
+# the caps hang under the gate channel right of the row, clear of the gates' Metal2
+cap_top = below.base - TRACK * (len(below.fixed) + len(set(below.points)) + 2) - 2.0
+x = row_end
+for size, top_net, bottom_net in CAPS:
+    cap_terminals(below, x + 1.2, cap_top - size, size, top_net, bottom_net)
+    x += size + 6.0
 
 for x1, x2, height in wells:
     box("NWell", x1, -0.31, x2, height)
@@ -458,46 +515,79 @@ lsb_x = max(channel_collectors.values()) + 8.0
 lsb_collectors = draw_array(lsb_x, array_y, with_ring(lsb_inner), {(4, 4), (2, 10)})
 
 # array nets down to the transistor channel, or labelled where they end
-labels = {}
-for collectors, rows in ((channel_collectors, 6), (lsb_collectors, 10)):
-    for net, cx in collectors.items():
+CHANNEL_BAND = (below.base - 60 * TRACK, above.base + 60 * TRACK)
+labels, collectors = {}, []
+for found, rows in ((channel_collectors, 6), (lsb_collectors, 10)):
+    for net, cx in found.items():
         top_y = array_y + (rows - 1) * PITCH + UNIT
-        if net in above.points or net in ("VSS", "t0", "x", "np", "cfix_up", "cfix_down"):
-            bottom_y = above.track(net)
+        joined = net in above.points
+        if joined:
             above.extend(net, cx)
-            square("Via3", cx, bottom_y, VIA)
-        else:
-            bottom_y = array_y - 1.0
-        box("Metal4", cx - WIRE / 2, bottom_y - WIRE / 2, cx + WIRE / 2, top_y)
-        labels.setdefault(net, ("Metal4", cx, bottom_y + 0.5))
+        columns.append((cx, CHANNEL_BAND[0] if joined else array_y - 1.5, top_y))
+        collectors.append((net, cx, joined, top_y))
 
-# nets in both channels meet through Metal4 jumpers left of the row
-jumpers = [net for net in below.order if net in above.order]
-for k, net in enumerate(jumpers):
-    jx = -3.0 - k * 0.8
-    above.extend(net, jx)
-    below.extend(net, jx)
-    square("Via3", jx, above.track(net), VIA)
-    square("Via3", jx, below.track(net), VIA)
-    box("Metal4", jx - WIRE / 2, below.track(net) - WIRE / 2, jx + WIRE / 2, above.track(net) + WIRE / 2)
+# nets in both channels meet through a Metal4 jumper at one of their gates
+jumpers = []
+for net in below.points:
+    if net in above.points:
+        jx = column(below.points[net][0][0], *CHANNEL_BAND)
+        above.extend(net, jx)
+        below.extend(net, jx)
+        jumpers.append((net, jx))
 
-# P and N tracks drawn as twins, over the same span
+# P and N, and the comparator's pairs, drawn as twins over the same span
 for channel in (above, below):
-    xs = [x for net in ("p", "n") for x, _ in channel.points[net]]
-    for net in ("p", "n"):
-        channel.extend(net, min(xs))
-        channel.extend(net, max(xs))
+    for pair in PAIRS:
+        if all(net in channel.points for net in pair):
+            left = min(channel.span(net)[0] for net in pair)
+            right = max(channel.span(net)[1] for net in pair)
+            for net in pair:
+                channel.extend(net, left)
+                channel.extend(net, right)
+
+# shields span every pair and meet the channel's VSS track on a spine at their left
+spines = []
+for channel in (above, below):
+    members = [n for n in channel.fixed if n not in SHIELDS and n in channel.points]
+    left = min(channel.span(n)[0] for n in members)
+    right = max(channel.span(n)[1] for n in members)
+    sx = column(left - 0.8, *CHANNEL_BAND)
+    shields = [n for n in channel.fixed if n in SHIELDS]
+    for net in shields + ["VSS"]:
+        channel.extend(net, sx)
+    for net in shields:
+        channel.extend(net, right)
+    spines.append((channel, shields, sx))
+
+above.assign()
+below.assign()
+assert above.count() < 38, "the transistor channel reaches the arrays"
+
+for net, cx, joined, top_y in collectors:
+    bottom_y = above.track(net) if joined else array_y - 1.0
+    if joined:
+        square("Via3", cx, bottom_y, VIA)
+    box("Metal4", cx - WIRE / 2, bottom_y - WIRE / 2, cx + WIRE / 2, top_y)
+    labels.setdefault(net, ("Metal4", cx, bottom_y + 0.5))
+for net, jx in jumpers:
+    low, high = below.track(net), above.track(net)
+    square("Via3", jx, low, VIA)
+    square("Via3", jx, high, VIA)
+    box("Metal4", jx - WIRE / 2, low - WIRE / 2, jx + WIRE / 2, high + WIRE / 2)
+for channel, group, sx in spines:
+    ys = [channel.track(net) for net in group + ["VSS"]]
+    for y in ys:
+        square("Via3", sx, y, VIA)
+    box("Metal4", sx - WIRE / 2, min(ys) - WIRE / 2, sx + WIRE / 2, max(ys) + WIRE / 2)
 above.draw()
 below.draw()
 
 # labels on the tracks, or on the collectors
 for net in PORTS + PROBES:
-    if net in above.order:
-        xs = [x for x, _ in above.points[net]]
-        labels[net] = ("Metal3", min(xs), above.track(net))
-    elif net in below.order:
-        xs = [x for x, _ in below.points[net]]
-        labels[net] = ("Metal3", min(xs), below.track(net))
+    for channel in (above, below):
+        if net in channel.points:
+            labels[net] = ("Metal3", channel.span(net)[0], channel.track(net))
+            break
 for net in PORTS + PROBES:
     metal, lx, ly = labels[net]
     if net in PORTS:
