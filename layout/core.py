@@ -296,52 +296,54 @@ def cap_terminals(channel, x, y, size, top_net, bottom_net, mirror=False):
 
 
 x = 0.0
-well_start, well_height, wells = None, 0.0, []
+well_start, well_bottom, wells = None, 0.0, []
 for kind, name, params, nets in row:
     if kind == "gap":
         x += params
     elif kind == "well":
         if nets[0] is None:
-            wells.append((well_start, x - GAP + 0.6, well_height + 0.31))
+            wells.append((well_start, x - GAP + 0.6, well_bottom - 0.31))
         else:
-            well_start, well_height = x - 0.6, 1.0
+            well_start, well_bottom = x - 0.6, ROW_TOP - 1.0
     elif kind == "cap":
         mirror = name
         x += 2.1 if mirror else 1.2
-        cap_terminals(above, x, 0.0, params, *nets, mirror=mirror)
+        cap_terminals(above, x, ROW_TOP - params - 0.6, params, *nets, mirror=mirror)
         x += params + (1.2 if mirror else 1.78) + GAP
     elif kind == "tap":
-        size = "1u" if name == "ntap1" else "0.78u"
-        cell = pcell(name, {"w": size, "l": size}, x, 0)
+        size = 1.0 if name == "ntap1" else 0.78
+        cell = pcell(name, {"w": f"{size:g}u", "l": f"{size:g}u"}, x, ROW_TOP - size)
         metal = shapes_of(cell, "Metal1")[0]
-        cx, cy = x + metal.center().x, metal.center().y
+        cx, cy = x + metal.center().x, ROW_TOP - size + metal.center().y
         square("Via1", cx, cy, VIA)
         above.attach(nets[0], cx, cy)
         x += cell.dbbox().width() + GAP
     else:
         drain, gate, source, mirror = nets
-        cell = pcell(name, params, x, 0, mirror)
+        # tops in line under the channel, so that sources and drains reach it on short lines
+        height = mos_height(params)
+        bottom = ROW_TOP - height
+        well_bottom = min(well_bottom, bottom)
+        cell = pcell(name, params, x, bottom, mirror)
         extent = cell.dbbox()
 
         def placed(local):
             return x + (extent.left + extent.right - local if mirror else local)
 
-        height = mos_height(params)
-        well_height = max(well_height, height)
         strips = [b for b in shapes_of(cell, "Metal1") if b.height() > 0.2]
         for index, strip in enumerate(strips):
             sx = placed(strip.center().x)
-            box("Metal1", sx - WIRE / 2, height - 0.1, sx + WIRE / 2, height + 0.28)
-            square("Via1", sx, height + 0.09, VIA)
-            above.attach(drain if index % 2 == 0 else source, sx, height + 0.09)
+            box("Metal1", sx - WIRE / 2, ROW_TOP - 0.1, sx + WIRE / 2, ROW_TOP + 0.28)
+            square("Via1", sx, ROW_TOP + 0.09, VIA)
+            above.attach(drain if index % 2 == 0 else source, sx, ROW_TOP + 0.09)
         for poly in shapes_of(cell, "GatPoly"):
             gx = placed(poly.center().x)
             half = max(0.15, poly.width() / 2)
-            box("GatPoly", gx - half, -0.56, gx + half, -0.17)
-            square("Cont", gx, -0.41, 0.16)
-            box("Metal1", gx - WIRE / 2, -0.575, gx + WIRE / 2, -0.245)
-            square("Via1", gx, -0.41, VIA)
-            below.attach(gate, gx, -0.41)
+            box("GatPoly", gx - half, bottom - 0.56, gx + half, bottom - 0.17)
+            square("Cont", gx, bottom - 0.41, 0.16)
+            box("Metal1", gx - WIRE / 2, bottom - 0.575, gx + WIRE / 2, bottom - 0.245)
+            square("Via1", gx, bottom - 0.41, VIA)
+            below.attach(gate, gx, bottom - 0.41)
         x += cell.dbbox().right + GAP
 row_end = x
 for channel in (above, below):
@@ -359,8 +361,8 @@ for size, top_net, bottom_net in CAPS:
     cap_terminals(below, x + 1.2, cap_top - size, size, top_net, bottom_net)
     x += size + 6.0
 
-for x1, x2, height in wells:
-    box("NWell", x1, -0.31, x2, height)
+for x1, x2, bottom in wells:
+    box("NWell", x1, bottom, x2, ROW_TOP + 0.31)
 
 
 # Capacitor arrays. Every slot holds a unit on the grid; its top plate (TopMetal1) joins its
