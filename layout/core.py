@@ -528,11 +528,12 @@ for found, rows in ((channel_collectors, 6), (lsb_collectors, 10)):
         columns.append((cx, CHANNEL_BAND[0] if joined else array_y - 1.5, top_y))
         collectors.append((net, cx, joined, top_y))
 
-# nets in both channels meet through a Metal4 jumper at one of their gates
+# nets in both channels meet through a Metal4 jumper at their first gate, P and N at their
+# ballast caps, away from the comparator
 jumpers = []
 for net in below.points:
     if net in above.points:
-        jx = column(below.points[net][0][0], *CHANNEL_BAND)
+        jx = column(below.points[net][-1 if net in ("p", "n") else 0][0], *CHANNEL_BAND)
         above.extend(net, jx)
         below.extend(net, jx)
         jumpers.append((net, jx))
@@ -575,6 +576,10 @@ for net, jx in jumpers:
     low, high = below.track(net), above.track(net)
     square("Via3", jx, low, VIA)
     square("Via3", jx, high, VIA)
+    # a pair's jumpers both span the pair's outer tracks
+    if net in below.partner and net in above.partner:
+        low = min(low, below.track(below.partner[net]))
+        high = max(high, above.track(above.partner[net]))
     box("Metal4", jx - WIRE / 2, low - WIRE / 2, jx + WIRE / 2, high + WIRE / 2)
 for channel, group, sx in spines:
     ys = [channel.track(net) for net in group + ["VSS"]]

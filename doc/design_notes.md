@@ -69,6 +69,35 @@ catches up. With the driver's gate at VDD that put 1.74 V from gate to drain at 
 drivers now have an input stage from VREF, so their output gates swing 0..VREF and the worst case
 stays near 1.55 V.
 
+## Layout
+
+Figures in this section come from `signoff extract signoff/core.toml ancad_core` (Magic,
+capacitance only) of the drawn core, and from `signoff sim signoff/ancad.toml comp_offset
+--corner tt` on that extracted netlist, unless a note says schematic.
+
+**Ballast plates left open.** LVS found P and N without their ballast caps. The 16.2 um cap_cmim
+PCell draws its TopMetal1 0.54 um inside the MIM, where the 10 um unit overhangs it by 0.04 um, so
+the strap drawn from the MIM edge missed the plate. The strap now starts from the PCell's own
+TopMetal1 box.
+
+**Metal3 below its minimum area.** A gate net with one terminal (TP0_N) got a track as short as
+its via. Every track is now at least 0.6 um long.
+
+**Comparator decided 1 at every input of the ramp.** The first routed core gave the same
+decision over the whole comp_offset ramp, and a hand run at +/-10 mV put the offset between -1 and
+-0.4 mV. The comparator's nets ran on the row's long tracks with their jumpers at the far left,
+so X and Y carried 22 and 30 fF of wiring plus 62 fF between them, and DP and DN 142 and 126 fF.
+The comparator is now routed locally: its integration caps sit in the row beside the NMOS, the
+right half is the mirror image of the left, the input pair is A B B A around the split tail, and
+P and N, X and Y, DP and DN each run on a pair of tracks between VSS shields, with every line of a
+pair drawn to the farther of its two tracks. X and Y now carry 22.5 and 22.4 fF, DP and DN 33.7 and
+34.2 fF, P and N 99.7 and 99.8 fF.
+
+**P loaded by the other channels' tops.** The source and drain lines of the select switches ran
+5 um side by side up to the channel, so P carried 5.4 fF to each of T1 to T3, which the bench holds
+at VREF, while N's matching coupling goes to N', which the closed twin shorts to N. Every device
+now has its top under the channel, and the coupling fell to 2.9 fF each.
+
 ## Controller and co-simulation
 
 **ngspice hung with a 114-bit output port.** The Icarus shim of d_cosim keeps each port in one
