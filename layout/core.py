@@ -346,12 +346,15 @@ for kind, name, params, nets in row:
             below.attach(gate, gx, bottom - 0.41)
         x += cell.dbbox().right + GAP
 row_end = x
+# each pair goes in one order above the row and the other below, so what the second track of a
+# pair gains in one channel its partner gains in the other
 for channel in (above, below):
     shields = iter(SHIELDS)
     channel.fixed = [next(shields)]
     for a, b in PAIRS:
         if a in channel.points:
-            channel.fixed += [a, next(shields), b, next(shields)]
+            first, second = (a, b) if channel is above else (b, a)
+            channel.fixed += [first, next(shields), second, next(shields)]
             channel.partner.update({a: b, b: a})
 
 # the caps hang under the gate channel right of the row, clear of the gates' Metal2
@@ -528,12 +531,12 @@ for found, rows in ((channel_collectors, 6), (lsb_collectors, 10)):
         columns.append((cx, CHANNEL_BAND[0] if joined else array_y - 1.5, top_y))
         collectors.append((net, cx, joined, top_y))
 
-# nets in both channels meet through a Metal4 jumper at their first gate, P and N at their
-# ballast caps, away from the comparator
+# nets in both channels meet through a Metal4 jumper at their last gate (DP and DN at the
+# comparator's PMOS pair), P and N at their ballast caps
 jumpers = []
 for net in below.points:
     if net in above.points:
-        jx = column(below.points[net][-1 if net in ("p", "n") else 0][0], *CHANNEL_BAND)
+        jx = column(below.points[net][-1][0], *CHANNEL_BAND)
         above.extend(net, jx)
         below.extend(net, jx)
         jumpers.append((net, jx))

@@ -109,6 +109,41 @@ the gate-boost cell the kick waits for the refresh switch to open.
 | SOC, CH[1:0] | in | a conversion of channel CH starts at the first CLK rise with EN and SOC high while idle |
 | DOUT[9:0], DONE | out | the code, valid from DONE |
 
+## Layout
+
+The core (channel 0's array, the select switches and their twins, the precharge switches, the LSB
+array with Catt and Cfix, the Cfix driver twins and the comparator with its ballast) is drawn by
+`layout/core.py` from the kit's PCells, and `make layout` writes `build/layout/ancad_core.gds`.
+Channels 1 to 3, the drivers, the gate boost and the controller are not drawn yet and keep their
+estimated wire loads in `ancad_top`.
+
+![Ancad core](doc/core_layout.png)
+
+The two capacitor arrays sit at the top, each inside a ring of dummy units whose plates are
+shorted and tied to VSS. Channel 0's 32 units (4 x 8) are placed in point-symmetric pairs, the
+single units of U and D at the centre. The LSB array holds U' and D' on X (8 x 8, with the two Catt
+units at the edge facing Cfix) and Cfix's two halves and trim on N' (8 x 4). Top plates are joined
+by TopMetal1 straps, and each bottom reaches its own Metal3 track under the row and a Metal4
+collector on the array's right, where B0 to B9 and XB0 to XB9 are labelled.
+
+Below the arrays every transistor stands in one row with its top under a Metal3 channel for
+sources, drains, taps and caps, and a second channel under the row takes the gates. The select
+switches stand beside their twins, TP0 beside TPN and PREP beside PREN. The comparator's right half
+mirrors its left, with the input pair as A B B A around the split tail and the integration caps at
+either end. P and N, X and Y, and DP and DN each run on a pair of tracks between VSS shields, and
+the P and N ballast hang under the gate channel.
+
+| figure | value | from |
+|---|---|---|
+| core area | 74,951 um2 (363.3 x 206.3 um) | ancad_core.area_um2, `signoff run signoff/core.toml` |
+| comp_offset at tt | 0.240 LSB (-0.213 mV) | extracted core, `signoff sim signoff/ancad.toml comp_offset --corner tt` |
+
+`signoff/core.toml` runs DRC (the kit's KLayout deck, with the latch-up and wide-metal rules), LVS
+and the extraction on the core, and its comp_offset row on the extracted netlist. In
+`signoff/ancad.toml` the core carries its layout, so every bench that includes `ancad_core`
+simulates the extracted netlist. Build the picture with
+`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_core.py`.
+
 ## Tools and set-up
 
 The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Python 3 with pytest,
