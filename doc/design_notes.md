@@ -98,6 +98,20 @@ pair drawn to the farther of its two tracks. X and Y now carry 22.5 and 22.4 fF,
 at VREF, while N's matching coupling goes to N', which the closed twin shorts to N. Every device
 now has its top under the channel, and the coupling fell to 2.9 fF each.
 
+**DP and DN 0.4 fF apart.** With the jumpers of DP and DN at the NMOS cross pair, at the two ends
+of the comparator, DN carried 0.4 fF more than DP and comp_offset read -0.21 mV at tt. In a hand
+run of the comp_offset deck on the extracted netlist, 0.5 fF more on DP moved the offset by
++0.75 mV, so the outputs must match to a tenth of a femtofarad. Their jumpers now stand at the
+PMOS cross pair in the comparator's middle, the two nets carry 34.2 fF each, and comp_offset reads
+0.163 mV (0.184 LSB) at tt.
+
+**Every decision leaves P about 0.05 mV above N.** comp_delay at ss_cold on the extracted core
+decides in 4.42 and 4.12 ns, but after the first decision the overdrive reads +0.541 and -0.435 mV
+instead of 0.5, so its figure is refused. The first step reads -0.495 mV, so the shift builds up
+with the decisions whatever their sign. A likely cause is the select switches' lines: P carries
+2.9 fF to each of T1 to T3, which stay put, while N's matching coupling goes to N', which the closed
+twin shorts to N, so the reset's common-mode kick leaves more charge on N's side. Not fixed yet.
+
 ## Controller and co-simulation
 
 **ngspice hung with a 114-bit output port.** The Icarus shim of d_cosim keeps each port in one
