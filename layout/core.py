@@ -270,7 +270,7 @@ below = Channel(-1.6, -TRACK)
 # P and N side by side in both channels, then the comparator's integration nodes and outputs,
 # every one between VSS shields so that each of a pair sees the same neighbours and not the other
 PAIRS = [("p", "n"), ("cmp_x", "cmp_y"), ("DP", "DN")]
-SHIELDS = [f"VSS~{k}" for k in range(7)]
+SHIELDS = [f"VSS~{k}" for k in range(9)]
 
 
 def cap_terminals(channel, x, y, size, top_net, bottom_net, mirror=False):
@@ -356,6 +356,9 @@ for channel in (above, below):
             first, second = (a, b) if channel is above else (b, a)
             channel.fixed += [first, next(shields), second, next(shields)]
             channel.partner.update({a: b, b: a})
+    # X between shields too: its coupling to N' would add to Catt
+    if "x" in channel.points:
+        channel.fixed += ["x", next(shields)]
 
 # the caps hang under the gate channel right of the row, clear of the gates' Metal2
 cap_top = below.base - TRACK * (len(below.fixed) + len(set(below.points)) + 2) - 2.0
@@ -371,7 +374,7 @@ for x1, x2, bottom in wells:
 # Capacitor arrays. Every slot holds a unit on the grid; its top plate (TopMetal1) joins its
 # neighbours of the same top net by straps, its bottom plate (Metal5) reaches its net's Metal3
 # track under the row through a tab on the left. Dummies are shorted and tied to VSS.
-def draw_array(origin_x, origin_y, grid, top_exits):
+def draw_array(origin_x, origin_y, grid, top_exits, side="right"):
     rows, cols = len(grid), len(grid[0])
     tracks = []
     for r in range(rows):
@@ -425,11 +428,15 @@ def draw_array(origin_x, origin_y, grid, top_exits):
                 vias.setdefault(top_net, []).append((ex, yc))
 
     # Metal3 tracks, one a net under each row, running out to the collectors on the right
-    right = origin_x + (cols - 1) * PITCH + UNIT + 3.0
+    if side == "right":
+        start, step = origin_x + (cols - 1) * PITCH + UNIT + 3.0, 0.8
+    else:
+        start, step = origin_x - 3.0, -0.8
     collectors = {}
-    nets = sorted(vias, key=lambda n: (n != "VSS", n))
+    # X innermost with VSS beside it, so that no other collector runs along X
+    nets = sorted(vias, key=lambda n: (n != "x", n != "VSS", n))
     for k, net in enumerate(nets):
-        collectors[net] = right + k * 0.8
+        collectors[net] = start + k * step
     for r in range(rows):
         ys = {}
         for net, points in vias.items():
@@ -438,7 +445,8 @@ def draw_array(origin_x, origin_y, grid, top_exits):
                     ys.setdefault((net, vy), []).append(vx)
         for (net, vy), xs in ys.items():
             cx = collectors[net]
-            box("Metal3", min(xs) - WIRE / 2, vy - WIRE / 2, cx + WIRE / 2, vy + WIRE / 2)
+            box("Metal3", min(xs + [cx]) - WIRE / 2, vy - WIRE / 2, max(xs + [cx]) + WIRE / 2,
+                vy + WIRE / 2)
             square("Via3", cx, vy, VIA)
     return collectors
 
@@ -516,8 +524,10 @@ for r in range(8):
 
 array_y = above.base + 40 * TRACK
 channel_collectors = draw_array(0.0, array_y, with_ring(channel_inner), {(2, 4)})
-lsb_x = max(channel_collectors.values()) + 8.0
-lsb_collectors = draw_array(lsb_x, array_y, with_ring(lsb_inner), {(4, 4), (2, 10)})
+# the LSB array's collectors on its left, so that N', X and the Cfix bottoms reach the
+# transistors on tracks about as long as T0's
+lsb_x = max(channel_collectors.values()) + 8.0 + 16 * 0.8
+lsb_collectors = draw_array(lsb_x, array_y, with_ring(lsb_inner), {(4, 4), (2, 10)}, side="left")
 
 # array nets down to the transistor channel, or labelled where they end
 CHANNEL_BAND = (below.base - 60 * TRACK, above.base + 60 * TRACK)

@@ -108,9 +108,10 @@ PMOS cross pair in the comparator's middle, the two nets carry 34.2 fF each, and
 **Every decision leaves P about 0.05 mV above N.** comp_delay at ss_cold on the extracted core
 decides in 4.42 and 4.12 ns, but after the first decision the overdrive reads +0.541 and -0.435 mV
 instead of 0.5, so its figure is refused. The first step reads -0.495 mV, so the shift builds up
-with the decisions whatever their sign. A likely cause is the select switches' lines: P carries
-2.9 fF to each of T1 to T3, which stay put, while N's matching coupling goes to N', which the closed
-twin shorts to N, so the reset's common-mode kick leaves more charge on N's side. Not fixed yet.
+with the decisions whatever their sign. P carries 2.9 fF to each of T1 to T3, which stay put,
+while N's matching coupling goes to N', which the closed twin shorts to N. 8.7 fF more from N to
+VSS in a hand run of the same deck left the shift unchanged, so that difference is not the cause.
+The cause is still open.
 
 ## Controller and co-simulation
 
