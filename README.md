@@ -124,19 +124,26 @@ shorted and tied to VSS. Channel 0's 32 units (4 x 8) are placed in point-symmet
 single units of U and D at the centre. The LSB array holds U' and D' on X (8 x 8, with the two Catt
 units at the edge facing Cfix) and Cfix's two halves and trim on N' (8 x 4). Top plates are joined
 by TopMetal1 straps, and each bottom reaches its own Metal3 track under the row and a Metal4
-collector on the array's right, where B0 to B9 and XB0 to XB9 are labelled.
+collector beside the array (channel 0's on its right, the LSB array's on its left), where B0 to B9
+and XB0 to XB9 are labelled. X runs between VSS shields, because its coupling to N' adds to Catt.
 
 Below the arrays every transistor stands in one row with its top under a Metal3 channel for
 sources, drains, taps and caps, and a second channel under the row takes the gates. The select
 switches stand beside their twins, TP0 beside TPN and PREP beside PREN. The comparator's right half
 mirrors its left, with the input pair as A B B A around the split tail and the integration caps at
-either end. P and N, X and Y, and DP and DN each run on a pair of tracks between VSS shields, and
-the P and N ballast hang under the gate channel.
+either end. P and N, the comparator's integration nodes, and DP and DN each run on a pair of
+tracks between VSS shields, and the P and N ballast hang under the gate channel.
 
 | figure | value | from |
 |---|---|---|
-| core area | 74,951 um2 (363.3 x 206.3 um) | ancad_core.area_um2, `signoff run signoff/core.toml` |
-| comp_offset at tt | 0.240 LSB (-0.213 mV) | extracted core, `signoff sim signoff/ancad.toml comp_offset --corner tt` |
+| core area | 74,927 um2 (363.2 x 206.3 um) | ancad_core.area_um2, `signoff run signoff/core.toml`, 2026-12-24 |
+| wiring capacitance | 2,769 fF | ancad_core.wiring_fF, same run |
+| comp_offset at tt | 0.273 LSB (0.242 mV, limit 0.3 LSB) | extracted core, same run and `signoff sim signoff/ancad.toml comp_offset --corner tt` |
+| conv at tt, codes 3, 341, 682, 1020 | 3, 341, 683, 1021 (1 LSB) | extracted core, `signoff sim signoff/ancad.toml conv --corner tt` |
+| comp_delay at ss_cold | decisions in 4.42 and 4.12 ns, figure refused (overdrive +0.541 and -0.435 mV) | extracted core, `signoff sim signoff/ancad.toml comp_delay --corner ss_cold` |
+
+Every other bench of the macro, and conv at the other corners, has not been run on the extracted
+core yet.
 
 `signoff/core.toml` runs DRC (the kit's KLayout deck, with the latch-up and wide-metal rules), LVS
 and the extraction on the core, and its comp_offset row on the extracted netlist. In

@@ -105,6 +105,15 @@ run of the comp_offset deck on the extracted netlist, 0.5 fF more on DP moved th
 PMOS cross pair in the comparator's middle, the two nets carry 34.2 fF each, and comp_offset reads
 0.163 mV (0.184 LSB) at tt.
 
+**X coupled to N' by 60 fF.** conv at tt on the extracted core read codes 7, 342, 681 and 1017 for
+3, 341, 682 and 1020 (4 LSB). Extraction put 60 fF between X and N', in parallel with Catt (300 fF),
+mostly where the two nets' collectors ran side by side down the LSB array and their tracks side by
+side along the row. X now runs between VSS shields with its collector beside the VSS one, and the
+LSB array's collectors stand on its left, so N' reaches the twins on a track about as long as
+T0's. X to N' is now 7.4 fF, N' carries 207 fF of wiring against T0's 192 fF, and conv at tt
+reads 3, 341, 683 and 1021 (1 LSB). The same change moved comp_offset at tt from 0.184 to
+0.273 LSB.
+
 **Every decision leaves P about 0.05 mV above N.** comp_delay at ss_cold on the extracted core
 decides in 4.42 and 4.12 ns, but after the first decision the overdrive reads +0.541 and -0.435 mV
 instead of 0.5, so its figure is refused. The first step reads -0.495 mV, so the shift builds up
