@@ -140,7 +140,7 @@ tracks between VSS shields, and the P and N ballast hang under the gate channel.
 | wiring capacitance | 2,769 fF | ancad_core.wiring_fF, same run |
 | comp_offset at tt | 0.273 LSB (0.242 mV, limit 0.3 LSB) | extracted core, same run and `signoff sim signoff/ancad.toml comp_offset --corner tt` |
 | conv at tt, codes 3, 341, 682, 1020 | 3, 341, 683, 1021 (1 LSB) | extracted core, `signoff sim signoff/ancad.toml conv --corner tt` |
-| comp_delay at ss_cold | decisions in 4.42 and 4.12 ns, figure refused (overdrive +0.541 and -0.435 mV) | extracted core, `signoff sim signoff/ancad.toml comp_delay --corner ss_cold` |
+| comp_delay at ss_cold, 0.5 mV | 4.66 ns (limit 15; 2.97 ns on the schematic) | extracted core, `signoff sim signoff/ancad.toml comp_delay --corner ss_cold` |
 
 Every other bench of the macro, and conv at the other corners, has not been run on the extracted
 core yet.

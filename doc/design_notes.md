@@ -114,13 +114,13 @@ T0's. X to N' is now 7.4 fF, N' carries 207 fF of wiring against T0's 192 fF, an
 reads 3, 341, 683 and 1021 (1 LSB). The same change moved comp_offset at tt from 0.184 to
 0.273 LSB.
 
-**Every decision leaves P about 0.05 mV above N.** comp_delay at ss_cold on the extracted core
-decides in 4.42 and 4.12 ns, but after the first decision the overdrive reads +0.541 and -0.435 mV
-instead of 0.5, so its figure is refused. The first step reads -0.495 mV, so the shift builds up
-with the decisions whatever their sign. P carries 2.9 fF to each of T1 to T3, which stay put,
-while N's matching coupling goes to N', which the closed twin shorts to N. 8.7 fF more from N to
-VSS in a hand run of the same deck left the shift unchanged, so that difference is not the cause.
-The cause is still open.
+**Every decision left P about 0.05 mV above N.** Before the X change above, comp_delay at ss_cold
+on the extracted core decided in 4.42 and 4.12 ns, but after the first decision the overdrive read
++0.541 and -0.435 mV instead of 0.5, so the bench refused its figure. The first step read
+-0.495 mV, so the shift built up with the decisions whatever their sign. In hand runs of that deck,
+8.7 fF more from N to VSS (to match P's coupling to T1 to T3) and 0.15 fF more from CLKC to P (to
+match N's) left the shift unchanged. With X shielded it is gone: the overdrives read -0.496,
++0.479 and -0.496 mV, and the decision takes 4.66 ns (2.97 ns on the schematic).
 
 ## Controller and co-simulation
 
