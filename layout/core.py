@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Ancad core layout: klayout -zz -r layout/core.py (writes build/layout/ancad_core.gds)."""
 
-import os
 import pathlib
 
 import pya
@@ -160,7 +159,7 @@ def column(x, low, high):
 
 
 # Device row
-row = []          # (kind, params or size, nets, body)
+row = []          # (kind, name, params or size, nets)
 GAP = 0.9
 GROUP_GAP = 3.0
 
@@ -228,7 +227,7 @@ for bottom, dn in (("cfix_up", "VSS"), ("cfix_down", "VDD")):
 gap()
 
 # comparator NMOS between its integration caps, the right half mirrored: cross pair, input
-# pair as A B B A around the split tail. X and Y then see the same neighbours.
+# pair as A B B A around the split tail. The integration nodes then see the same neighbours.
 row.append(("cap", False, INTEGRATION, ("cmp_x", "VSS")))
 tap("ptap1", "VSS")
 mos("nmos", CMP_CROSS_N, "DP", "DN", "cmp_x")
@@ -427,7 +426,7 @@ def draw_array(origin_x, origin_y, grid, top_exits, side="right"):
                 via_stack(ex, yc, "Metal3", "Metal5")
                 vias.setdefault(top_net, []).append((ex, yc))
 
-    # Metal3 tracks, one a net under each row, running out to the collectors on the right
+    # Metal3 tracks, one a net under each row, running out to the collectors
     if side == "right":
         start, step = origin_x + (cols - 1) * PITCH + UNIT + 3.0, 0.8
     else:
