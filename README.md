@@ -149,6 +149,47 @@ SOC, CH and EN are synchronous to CLK: they change after a rising edge and are s
 following falling edge, where the controller looks at SOC to decide on an idle kick.
 
 INPUT_RANGE_PLACEHOLDER
+## Layout
+
+The core (channel 0's array, the select switches and their twins, the precharge switches, the LSB
+array with Catt and Cfix, the Cfix driver twins and the comparator with its ballast) is drawn by
+`layout/core.py` from the kit's PCells, and `make layout` writes `build/layout/ancad_core.gds`.
+Channels 1 to 3, the drivers, the gate boost and the controller are not drawn yet and keep their
+estimated wire loads in `ancad_top`.
+
+![Ancad core](doc/core_layout.png)
+
+The two capacitor arrays sit at the top, each inside a ring of dummy units whose plates are
+shorted and tied to VSS. Channel 0's 32 units (4 x 8) are placed in point-symmetric pairs, the
+single units of U and D at the centre. The LSB array holds U' and D' on X (8 x 8, with the two Catt
+units at the edge facing Cfix) and Cfix's two halves and trim on N' (8 x 4). Top plates are joined
+by TopMetal1 straps, and each bottom reaches its own Metal3 track under the row and a Metal4
+collector beside the array (channel 0's on its right, the LSB array's on its left), where B0 to B9
+and XB0 to XB9 are labelled. X runs between VSS shields, because its coupling to N' adds to Catt.
+
+Below the arrays every transistor stands in one row with its top under a Metal3 channel for
+sources, drains, taps and caps, and a second channel under the row takes the gates. The select
+switches stand beside their twins, TP0 beside TPN and PREP beside PREN. The comparator's right half
+mirrors its left, with the input pair as A B B A around the split tail and the integration caps at
+either end. P and N, the comparator's integration nodes, and DP and DN each run on a pair of
+tracks between VSS shields, and the P and N ballast hang under the gate channel.
+
+| figure | value | from |
+|---|---|---|
+| core area | 74,927 um2 (363.2 x 206.3 um) | ancad_core.area_um2, `signoff run signoff/core.toml`, 2026-12-24 |
+| wiring capacitance | 2,769 fF | ancad_core.wiring_fF, same run |
+| comp_offset at tt | 0.273 LSB (0.242 mV, limit 0.3 LSB) | extracted core, same run and `signoff sim signoff/ancad.toml comp_offset --corner tt` |
+| conv at tt, codes 3, 341, 682, 1020 | 3, 341, 683, 1021 (1 LSB) | extracted core, `signoff sim signoff/ancad.toml conv --corner tt` |
+| comp_delay at ss_cold, 0.5 mV | 4.66 ns (limit 15; 2.97 ns on the schematic) | extracted core, `signoff sim signoff/ancad.toml comp_delay --corner ss_cold` |
+
+Every other bench of the macro, and conv at the other corners, has not been run on the extracted
+core yet.
+
+`signoff/core.toml` runs DRC (the kit's KLayout deck, with the latch-up and wide-metal rules), LVS
+and the extraction on the core, and its comp_offset row on the extracted netlist. In
+`signoff/ancad.toml` the core carries its layout, so every bench that includes `ancad_core`
+simulates the extracted netlist. Build the picture with
+`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_core.py`.
 
 ## Tools and set-up
 

@@ -133,6 +133,59 @@ catches up. With the driver's gate at VDD that put 1.74 V from gate to drain at 
 drivers now have an input stage from VREF, so their output gates swing 0..VREF and the worst case
 stays near 1.55 V.
 
+## Layout
+
+Figures in this section come from `signoff extract signoff/core.toml ancad_core` (Magic,
+capacitance only) of the drawn core, and from `signoff sim signoff/ancad.toml comp_offset
+--corner tt` on that extracted netlist, unless a note says schematic.
+
+**Ballast plates left open.** LVS found P and N without their ballast caps. The 16.2 um cap_cmim
+PCell draws its TopMetal1 0.54 um inside the MIM, where the 10 um unit overhangs it by 0.04 um, so
+the strap drawn from the MIM edge missed the plate. The strap now starts from the PCell's own
+TopMetal1 box.
+
+**Metal3 below its minimum area.** A gate net with one terminal (TP0_N) got a track as short as
+its via. Every track is now at least 0.6 um long.
+
+**Comparator decided 1 at every input of the ramp.** The first routed core gave the same
+decision over the whole comp_offset ramp, and a hand run at +/-10 mV put the offset between -1 and
+-0.4 mV. The comparator's nets ran on the row's long tracks with their jumpers at the far left,
+so X and Y carried 22 and 30 fF of wiring plus 62 fF between them, and DP and DN 142 and 126 fF.
+The comparator is now routed locally: its integration caps sit in the row beside the NMOS, the
+right half is the mirror image of the left, the input pair is A B B A around the split tail, and
+P and N, X and Y, DP and DN each run on a pair of tracks between VSS shields, with every line of a
+pair drawn to the farther of its two tracks. X and Y now carry 22.5 and 22.4 fF, DP and DN 33.7 and
+34.2 fF, P and N 99.7 and 99.8 fF.
+
+**P loaded by the other channels' tops.** The source and drain lines of the select switches ran
+5 um side by side up to the channel, so P carried 5.4 fF to each of T1 to T3, which the bench holds
+at VREF, while N's matching coupling goes to N', which the closed twin shorts to N. Every device
+now has its top under the channel, and the coupling fell to 2.9 fF each.
+
+**DP and DN 0.4 fF apart.** With the jumpers of DP and DN at the NMOS cross pair, at the two ends
+of the comparator, DN carried 0.4 fF more than DP and comp_offset read -0.21 mV at tt. In a hand
+run of the comp_offset deck on the extracted netlist, 0.5 fF more on DP moved the offset by
++0.75 mV, so the outputs must match to a tenth of a femtofarad. Their jumpers now stand at the
+PMOS cross pair in the comparator's middle, the two nets carry 34.2 fF each, and comp_offset reads
+0.163 mV (0.184 LSB) at tt.
+
+**X coupled to N' by 60 fF.** conv at tt on the extracted core read codes 7, 342, 681 and 1017 for
+3, 341, 682 and 1020 (4 LSB). Extraction put 60 fF between X and N', in parallel with Catt (300 fF),
+mostly where the two nets' collectors ran side by side down the LSB array and their tracks side by
+side along the row. X now runs between VSS shields with its collector beside the VSS one, and the
+LSB array's collectors stand on its left, so N' reaches the twins on a track about as long as
+T0's. X to N' is now 7.4 fF, N' carries 207 fF of wiring against T0's 192 fF, and conv at tt
+reads 3, 341, 683 and 1021 (1 LSB). The same change moved comp_offset at tt from 0.184 to
+0.273 LSB.
+
+**Every decision left P about 0.05 mV above N.** Before the X change above, comp_delay at ss_cold
+on the extracted core decided in 4.42 and 4.12 ns, but after the first decision the overdrive read
++0.541 and -0.435 mV instead of 0.5, so the bench refused its figure. The first step read
+-0.495 mV, so the shift built up with the decisions whatever their sign. In hand runs of that deck,
+8.7 fF more from N to VSS (to match P's coupling to T1 to T3) and 0.15 fF more from CLKC to P (to
+match N's) left the shift unchanged. With X shielded it is gone: the overdrives read -0.496,
++0.479 and -0.496 mV, and the decision takes 4.66 ns (2.97 ns on the schematic).
+
 ## Controller and co-simulation
 
 **Kit buffers held half of the macro's transistors.** Every control went to the analog cells
