@@ -12,10 +12,11 @@ OUTPUT = ROOT / "build" / "layout" / "ancad_core.gds"
 UNIT = 10.0                 # C0, cap_cmim w = l
 TRIM = 2.25                 # Cfix trim
 BALLAST = 16.2              # P and N ballast
-INTEGRATION = 3.6           # comparator integration caps
+INTEGRATION = 7.2           # comparator integration caps
 SEL_N = {"w": "1.2u", "l": "0.13u", "ng": "1"}
 SEL_P = {"w": "2.4u", "l": "0.13u", "ng": "2"}
 TOP_SWITCH = {"w": "2u", "l": "0.3u", "ng": "1"}
+TOP_SWITCH_4 = {"w": "8u", "l": "0.3u", "ng": "4"}    # TP0, TPN and PREX
 FIX_SCALE = 15
 FIX_UP = {"w": f"{0.6 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
 FIX_DN = {"w": f"{0.3 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
@@ -23,8 +24,8 @@ FIX_SN = {"w": f"{0.48 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
 FIX_SP = {"w": f"{1.2 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
 CMP_TAIL_HALF = {"w": "0.5u", "l": "1u", "ng": "1"}        # the tail is two halves
 CMP_INPUT_HALF = {"w": "5u", "l": "0.52u", "ng": "1"}      # each input device is two halves
-CMP_CROSS_N = {"w": "2u", "l": "0.13u", "ng": "1"}
-CMP_CROSS_P = {"w": "2u", "l": "0.13u", "ng": "1"}
+CMP_CROSS_N = {"w": "4u", "l": "0.4u", "ng": "2"}
+CMP_CROSS_P = {"w": "4u", "l": "0.4u", "ng": "2"}
 CMP_RESET = {"w": "1u", "l": "0.13u", "ng": "1"}
 
 # Grid of the capacitor arrays and routing pitches
@@ -202,8 +203,10 @@ for index, (_, a, b, on, on_n) in enumerate(SELECTS):
     mos("pmos", SEL_P, a, on_n, b)
     if index % 4 == 3:
         tap("ntap1", "VGB")
-for node, on_n in (("t0", "TP0_N"), ("np", "PRE_N"), ("p", "PRE_N"), ("n", "PRE_N"), ("x", "PRE_N")):
-    mos("pmos", TOP_SWITCH, node, on_n, "VREF")
+for node, on_n, size in (("t0", "TP0_N", TOP_SWITCH_4), ("np", "PRE_N", TOP_SWITCH_4),
+                          ("p", "PRE_N", TOP_SWITCH), ("n", "PRE_N", TOP_SWITCH),
+                          ("x", "PRE_N", TOP_SWITCH_4)):
+    mos("pmos", size, node, on_n, "VREF")
 tap("ntap1", "VGB")
 well(None)
 gap()
