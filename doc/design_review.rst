@@ -212,7 +212,8 @@ its row or test stays in the configuration. The figures are from the schematic.
      - The benches took 136 CPU minutes, 99 % of them in the full-macro transients.
      - medium
      - The controls pass kit inverters instead of buffers, and the full-macro benches take a
-       0.2 ns maximum step, proven on conv at tt and ss_cold.
+       0.15 ns maximum step, proven on conv at tt, ss_cold, ff_hot and ff_hot_low (0.2 ns passed at
+       tt and ss_cold but changed decisions at ff_hot_low).
      - ``doc/ci_time.md``.
    * - 8
      - Nothing measured the macro powered down or idle, which a battery-powered microcontroller

@@ -424,6 +424,11 @@ def draw_array(origin_x, origin_y, grid, top_exits, side="right"):
                             box("TopMetal1", xc - half, yc, xc + half, yc + PITCH)
             if (r, c) in top_exits:
                 ex = x + UNIT + (PITCH - UNIT) / 2
+                right = grid[r][c + 1] if c + 1 < cols else None
+                if not (right and right[0] == top_net):
+                    # no strap on the right to land on: a stub of the top plate, as at the ballast
+                    ex = x + offset + size + 1.15
+                    box("TopMetal1", xc, yc - 0.82, ex + 0.63, yc + 0.82)
                 square("TopVia1", ex, yc, 0.42)
                 square("Metal5", ex, yc, 0.62)
                 via_stack(ex, yc, "Metal3", "Metal5")
@@ -435,8 +440,9 @@ def draw_array(origin_x, origin_y, grid, top_exits, side="right"):
     else:
         start, step = origin_x - 3.0, -0.8
     collectors = {}
-    # X innermost with VSS beside it, so that no other collector runs along X
-    nets = sorted(vias, key=lambda n: (n != "x", n != "VSS", n))
+    # The top net innermost with VSS beside it, so that no bottom's collector runs along it. With
+    # T0 outermost, D1S's collector ran beside it and took 10 fF of T0, a unit 7 % too heavy.
+    nets = sorted(vias, key=lambda n: (n not in ("x", "t0"), n != "VSS", n))
     for k, net in enumerate(nets):
         collectors[net] = start + k * step
     for r in range(rows):
@@ -525,7 +531,10 @@ for r in range(8):
     lsb_inner.append(line)
 
 array_y = above.base + 40 * TRACK
-channel_collectors = draw_array(0.0, array_y, with_ring(channel_inner), {(2, 4)})
+# T0 leaves from the last units of the two middle rows, so that its Metal3 line to the collector
+# passes only the ring. Each unit's bottom tab that the line ran past took about 1 fF of T0: from
+# a unit in the middle the line passed D units alone, which made code 511 1.1 LSB narrow.
+channel_collectors = draw_array(0.0, array_y, with_ring(channel_inner), {(2, 8), (3, 8)})
 # the LSB array's collectors on its left, so that N', X and the Cfix bottoms reach the
 # transistors on tracks about as long as T0's
 lsb_x = max(channel_collectors.values()) + 8.0 + 16 * 0.8

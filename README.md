@@ -10,9 +10,12 @@ Systems" (Cho et al.), sections II and III. The circuits are hand-written SPICE 
 sg13_lv MOS and cap_cmim, the controller is SystemVerilog, and it runs inside ngspice through
 d_cosim and Icarus Verilog.
 
-This is the first cut: every block is transistors and the whole macro converts with its controller
-acting, but no block is drawn yet, and the model, the forced-code test mode and the controller's
-flow are still to come. Every figure below is from the schematic.
+Every block is transistors and the whole macro converts with its controller acting. The core
+(channel 0's array, the select switches, the LSB array and the comparator) is drawn by script,
+extracted and simulated as extracted in every bench that includes it, and the other blocks are
+simulated from their schematics with estimated wire loads. Mismatch, inputs beyond the range and
+the crossings of the specification's ranges have their benches. The model, the forced-code test
+mode and the controller's flow are still to come.
 
 ## Block diagram
 
@@ -24,7 +27,7 @@ flow are still to come. Every figure below is from the schematic.
          VREF -[PREP]- P -----(+) StrongARM -> SR latch -> sar_ctrl (SystemVerilog, d_cosim)
          VREF -[PREN]- N -----(-)     ^ CLKC                 |  DOUT, DONE
                                |      clock gate              v
-                   [SEL twins x4]                     kit buffers -> drivers, level shifters
+                   [SEL twins x4]                     kit inverters -> drivers, level shifters
                                |N' -[TPN]- VREF
       Cfix 30 C0 on N' through driver twins, Catt 2 C0 from N' to X, X -[PREX]- VREF
       X: LSB halves U' and D' (16 8 4 2 1) <- LSB drivers from VREF
@@ -148,7 +151,25 @@ for the refresh switch to open.
 SOC, CH and EN are synchronous to CLK: they change after a rising edge and are settled by the
 following falling edge, where the controller looks at SOC to decide on an idle kick.
 
-INPUT_RANGE_PLACEHOLDER
+Each input converts from 0 to VREF. Levels from VSS - 100 mV to VREF + 100 mV, through at least
+1 kOhm, clip to code 0 or 1023 and leave the other channels' codes alone (bad_input below). Below
+VSS - 30 mV, however, the sampling NMOS of that channel has more than the kit's 1.6 V from gate to
+source while the rail is kicked (1.66 V at VSS - 100 mV), so the macro tolerates such an
+undershoot only as a fault condition, and the continuous range is VSS - 30 mV to VREF + 100 mV.
+
+## Power-down and idle
+
+With EN low the controller holds every switch idle, the comparator's clock is gated off and the
+refresh switch holds VGB at VREF, so only leakage flows, even with CLK running. With EN high and
+no conversion the rail is still refreshed and kicked every 16 clocks, so that the next start
+samples at once, and the kick's charge from VREF is nearly all of that power. A conversion after
+EN rises samples on the first clock, so an integrator that waits more than a few conversions
+should drop EN rather than idle.
+
+The limits suit a battery-powered microcontroller. Powered down, the macro may take at most 1 uA
+from VDD, VDDD and VREF together at every corner, a small share of a sleep budget of a few uA at
+85 C. Idle may cost at most 15 uW, half of the conversion power limit.
+
 ## Layout
 
 The core (channel 0's array, the select switches and their twins, the precharge switches, the LSB

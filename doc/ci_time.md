@@ -47,9 +47,24 @@ runs sharing eight cores, so the CPU seconds carry some noise.
 | 0.15 ns | 544 | 33,331 | 3, 341, 682, 1020 | 0.002 LSB | not run | | |
 
 At 0.25 ns the decision c9 of code 341 at tt, taken at +0.36 mV on P - N in both runs, went the
-other way, so the last P - N differs by a DAC step. The full-macro benches (conv, conv_edges, wake,
-wake_vgb, power, powerdown and the bad-input benches) now run with `.tran 0.1n STOP 0 0.2n`, which
-keeps the 0.1 ns output step and takes 0.56 times the time points. The block benches keep their own
+other way, so the last P - N differs by a DAC step.
+
+0.2 ns passed at tt and ss_cold, but the same comparison on the present circuit (kit inverters,
+four-finger TPk, start after an idle refresh, conv started at rise 13) at the fast corners showed
+that it does not hold there, so the benches take 0.15 ns. These runs took the deck that
+`signoff sim signoff/ancad.toml conv` left and changed only the maximum step; CPU seconds are
+again from a shared machine.
+
+| corner | 0.1 ns codes | CPU s | 0.2 ns codes | worst P - N change | 0.15 ns codes | worst P - N change | CPU s |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low | 4, 341, 682, 1020 | 544 | 2, 340, 681, 1019 | 4.0 LSB (decisions changed) | 4, 341, 682, 1020 | 0.008 LSB | 398 |
+| ff_hot | 4, 341, 682, 1020 | 555 | not run | | 4, 341, 682, 1020 | 0.005 LSB | 405 |
+| ss_cold | 3, 341, 682, 1020 | 510 | | | 3, 341, 682, 1020 | 0.005 LSB | 397 |
+
+At ff_hot_low the 0.2 ns run already differed by 0.02 mV at the first decision, and from c8 of the
+first conversion on the decisions parted. The full-macro benches (conv, conv_edges, wake,
+wake_vgb, power, powerdown, bad_input and abort) run with `.tran 0.1n STOP 0 0.15n`, which keeps the
+0.1 ns output step and saves about a quarter of the CPU time. The block benches keep their own
 steps.
 The mismatch benches came after that run and are not in the table. From `signoff sim` runs on the
 same machine, comp_cm takes about 20 s of CPU a run (21.5 s on average at ss_cold and 20.2 s at

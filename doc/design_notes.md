@@ -186,6 +186,23 @@ on the extracted core decided in 4.42 and 4.12 ns, but after the first decision 
 match N's) left the shift unchanged. With X shielded it is gone: the overdrives read -0.496,
 +0.479 and -0.496 mV, and the decision takes 4.66 ns (2.97 ns on the schematic).
 
+**Code 511 1.1 LSB narrow on the extracted core.** cap_weights on the extracted core at tt read
+D1S at 33.6 LSB against 32 and the D half 0.5 LSB heavier than the U half, which put 1.09 LSB on
+the step at code 511 (0.034 on the schematic). Every bottom couples to T0 through the array's
+routing, and what matters is that coupling per unit. We took three steps, each checked with
+`signoff extract signoff/core.toml ancad_core` and `signoff sim signoff/ancad.toml cap_weights`:
+
+| change | coupling to T0 per unit (8-unit groups, 4-unit, single) | step at 511, tt |
+|---|---|---|
+| as drawn first | 1.9 to 2.1, 2.4 to 2.7, 2.5 to 10.3 fF | 1.09 LSB |
+| T0's collector innermost, VSS beside it (D1S's collector ran beside T0's) | 1.9 to 2.1, 2.4 to 2.7, 2.4 to 3.1 fF | 1.09 LSB |
+| T0 out of two point-symmetric units, so its Metal3 line passes U units in one row and D units in the other | 2.08, 2.74, 2.48 to 3.11 fF | 0.87 LSB |
+| T0 out of the last units of the middle rows through a top-plate stub, so its line passes only the ring | 2.01, 2.40, 2.44 fF | 0.50 LSB |
+
+Its Metal3 line had run under the bottom plates of the units it passed, about 1 fF each. What is
+left follows the rows: units in the two middle rows, where straps from the row below cross their
+bottom tracks, take about 0.4 fF more than those in the outer rows. The row stays open.
+
 ## Controller and co-simulation
 
 **Kit buffers held half of the macro's transistors.** Every control went to the analog cells
@@ -220,6 +237,11 @@ terminal voltages above 1.6 V for every Newton iterate, also rejected ones, at u
 count said nothing about the circuit and filled the logs. conv and wake now measure the highest
 voltage across the devices that see the largest swings instead: VGB and P against VSS, and the
 LSB bottoms, which follow X's steps below VSS and above VREF until their drivers catch up.
+
+**A 0.2 ns step held at tt and ss_cold only.** A 0.2 ns maximum step kept conv's codes and every
+P - N before a decision within 0.005 LSB at tt and ss_cold, but at ff_hot_low it read 2, 340, 681
+and 1019 where 0.1 ns read 4, 341, 682 and 1020. The full-macro benches take 0.15 ns, which
+matched 0.1 ns within 0.008 LSB at ss_cold, ff_hot and ff_hot_low (`doc/ci_time.md`).
 
 **Timestep too small at a clock edge.** conv stopped at 2.08 us at tt with every solver setting
 tried, with trouble at the ideal VDDD source's branch current. The supplies now come through
