@@ -4,11 +4,9 @@ Run as a bench's post script: python3 -m ancad.inputs BENCH reads $SIGNOFF_DIR/r
 'name = value' lines, or stops with an error when a measure is missing or failed.
 """
 
-import os
-import pathlib
 import sys
 
-from ancad.measure import MeasureError, code_error, need, read_measures, terminal_peak
+from ancad.measure import MeasureError, code_error, from_measures, need, post, terminal_peak
 
 
 def published(measures, before, after):
@@ -50,20 +48,7 @@ BENCHES = {"bad_input": bad_input, "abort": abort}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m ancad.inputs {'|'.join(BENCHES)}", file=sys.stderr)
-        return 2
-    log = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    try:
-        if not log.is_file():
-            raise MeasureError(f"{log} is missing")
-        figures = BENCHES[argv[1]](read_measures(log.read_text(errors="replace")))
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post("ancad.inputs", {name: from_measures(bench) for name, bench in BENCHES.items()}, argv)
 
 
 if __name__ == "__main__":

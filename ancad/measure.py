@@ -212,27 +212,42 @@ BENCHES = {"conv": conv, "conv_edges": conv_edges, "wake": wake, "wake_vgb": wak
 TERMINALS = ("conv", "conv_edges", "wake", "wake_vgb")
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in [*BENCHES, "comp_offset"]:
-        print(f"usage: python3 -m ancad.measure {'|'.join([*BENCHES, 'comp_offset'])}", file=sys.stderr)
+def post(module, benches, argv):
+    """A bench's post script: reads $SIGNOFF_DIR/run.log, hands its text to the bench's function and
+    prints the figures as 'name = value' lines. A missing log or measure exits with 1."""
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m {module} {'|'.join(benches)}", file=sys.stderr)
         return 2
     log = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:
         if not log.is_file():
             raise MeasureError(f"{log} is missing")
-        text = log.read_text(errors="replace")
-        if argv[1] == "comp_offset":
-            figures = comp_offset(text)
-        else:
-            figures = BENCHES[argv[1]](read_measures(text))
-        if argv[1] in TERMINALS:
-            figures["terminal_peak_v"] = terminal_peak(read_measures(text))
+        figures = benches[argv[1]](log.read_text(errors="replace"))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def from_measures(bench):
+    """A bench function of the measures, as one of the log's text."""
+    return lambda text: bench(read_measures(text))
+
+
+def with_terminals(bench):
+    def figures(text):
+        measures = read_measures(text)
+        return bench(measures) | {"terminal_peak_v": terminal_peak(measures)}
+    return figures
+
+
+def main(argv):
+    benches = {name: with_terminals(bench) if name in TERMINALS else from_measures(bench)
+               for name, bench in BENCHES.items()}
+    benches["comp_offset"] = comp_offset
+    return post("ancad.measure", benches, argv)
 
 
 if __name__ == "__main__":

@@ -4,11 +4,9 @@ Run as a bench's post script: python3 -m ancad.mismatch BENCH reads $SIGNOFF_DIR
 'name = value' lines. A missing, failed or implausible figure stops it with an error.
 """
 
-import os
-import pathlib
 import sys
 
-from ancad.measure import LSB_AT_P, MeasureError, need, read_measures
+from ancad.measure import LSB_AT_P, MeasureError, from_measures, need, post
 
 # Channel array halves, then the LSB array's, in the bottom order of the core's ports
 CHANNEL = ["u8", "u4", "u2", "u1", "u1s", "d8", "d4", "d2", "d1", "d1s"]
@@ -121,20 +119,7 @@ BENCHES = {"cap_weights": cap_weights, "comp_cm": comp_cm}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m ancad.mismatch {'|'.join(BENCHES)}", file=sys.stderr)
-        return 2
-    log = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    try:
-        if not log.is_file():
-            raise MeasureError(f"{log} is missing")
-        figures = BENCHES[argv[1]](read_measures(log.read_text(errors="replace")))
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post("ancad.mismatch", {name: from_measures(bench) for name, bench in BENCHES.items()}, argv)
 
 
 if __name__ == "__main__":

@@ -180,9 +180,11 @@ its row or test stays in the configuration. The figures are from the schematic.
      - With VGB at 1.56 V on the STG NMOS gates, an input below -41 mV puts more than 1.6 V from
        gate to source.
      - medium
-     - The tolerated input range is stated in the README's pin table, and bad_input holds the
-       macro to it.
-     - ``bad_input`` at tt and ff_hot.
+     - Confirmed: 1.66 V at -100 mV. The README's pin section states the continuous range as
+       VSS - 30 mV to VREF + 100 mV and an undershoot to VSS - 100 mV as a fault condition that
+       still clips cleanly. The overstress itself is not fixed (*bad_input_vgs*).
+     - ``bad_input`` at tt and ff_hot (rows bad_input_low, bad_input_high, bad_input_neighbours;
+       it prints vgs_sample_v).
    * - 4
      - Three rows could not fail: review_vgb_step read P and N while they were held, the VGB start
        level of review_wake_vgb_start was restored long before EN rose, and the terminal figure
@@ -192,8 +194,8 @@ its row or test stays in the configuration. The figures are from the schematic.
        its hold, with the next conversion of the same input. ``wake_vgb`` raises EN 1 ns after
        time 0 with VGB still at its start level. ``tb/terminals.inc`` watches the D' bottoms below
        VSS, the U' bottoms above VREF, and the tops.
-     - ``wake`` (review_vgb_step), ``wake_vgb`` (review_wake_vgb_start), and the terminal rows of
-       conv, conv_edges and wake.
+     - ``wake`` (review_vgb_step, which now reads 0.13 to 0.21 LSB against 0.1 and is open),
+       ``wake_vgb`` (review_wake_vgb_start), and the terminal rows of conv, conv_edges and wake.
    * - 5
      - A start on the rise that would refresh the idle rail skips that refresh, so kicks come 29
        clocks apart. With the four-finger TPk and TPN the droop reached 19.4 mV at ff_hot.
@@ -221,3 +223,29 @@ its row or test stays in the configuration. The figures are from the schematic.
      - medium
      - New bench with two rows of the configuration, limits stated in the README.
      - ``powerdown`` at every corner (rows powerdown_current and idle_power).
+   * - 9
+     - Found on the way: an abort whose EN returns while CLK is high was kicked 31 ns before the
+       next sampling edge and read code 3 as 8.
+     - high
+     - The same fix as case 1: the first kick after EN waits for a rise and then a fall.
+     - ``abort`` at tt (rows abort_codes, abort_terminals).
+   * - 10
+     - Found on the way: with VGB low at power-up, the kick interlock could not release Ck's bottom
+       and the refresh interlock never closed the switch. conv at ss_cold never kicked.
+     - high
+     - A start-up NMOS on Ck's bottom, gated by NOT KICK from VDD.
+     - ``wake_vgb`` from VGB at 0 V, now also at ss_cold (row review_wake_vgb_start).
+   * - 11
+     - Found by comp_cm: the comparator's offset moves with the common mode by far more than the
+       plan's 0.15 LSB, because the input pair has little room at VREF and 1.08 V and the latch's
+       mismatch reaches the input.
+     - high
+     - Latch devices 4u x 0.4u and 80 fF integration took the change from 47 to 1.8 LSB at 3 sigma
+       over six dies at ss_cold. Not closed; it needs the input pair off VREF or a preamplifier.
+     - ``comp_cm`` (row mismatch_offset_cm, open).
+   * - 12
+     - Found by cap_weights on the extracted core: the bottoms couple to T0 through the array's
+       routing unevenly per unit, and code 511 was 1.1 LSB narrow.
+     - high
+     - T0 leaves the array at its edge with its collector beside VSS: 0.50 LSB. Not closed.
+     - ``cap_weights`` (rows mismatch_carry_step and mismatch_array_dnl, open).
