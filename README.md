@@ -37,69 +37,65 @@ mode and the controller's flow are still to come.
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), from the sign-off run that `.ci/run`
-makes (`signoff run signoff/ancad.toml -j 8`, 2026-12-24), with nominal devices. Corners: tt
-(1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C), ff_hot_low (ff, 1.08 V,
-85 C), VREF 1.0 V through 100 Ohm.
+The figures below come from the sign-off run that `.ci/run` makes on a clean clone
+(`signoff run signoff/ancad.toml -j 8` and `signoff run signoff/core.toml`, 2026-12-24), with
+nominal devices unless a row names dies. Every bench that includes the core simulates its
+extracted netlist (Magic, capacitance only); everything else is schematic with estimated wire
+loads. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C),
+ff_hot_low (ff, 1.08 V, 85 C), VREF 1.0 V through 100 Ohm. The verdict is SIGNOFF OPEN for the
+macro, with every open row in `signoff/pending`, and SIGNOFF PASS for the core.
 
 | row | bench | limit | result | corners run |
 |---|---|---|---|---|
-| codes_typ | conv, codes 3, 341, 682, 1020 in turn | at most 2 LSB | 0 LSB | tt |
-| codes | conv | at most 3 LSB | 0 LSB at every corner | all four |
-| wake_codes | wake, first conversion at codes 3 and 1020 | at most 3 LSB | 0 LSB at every corner | all four |
+| codes_typ | conv, codes 3, 341, 682, 1020 in turn, the first right after an idle refresh | at most 2 LSB | 1 LSB (1020 reads 1021) | tt |
+| codes | conv | at most 3 LSB | 1 LSB at every corner | all four |
+| wake_codes | wake, codes 3 and 1020, EN rising while CLK is low and while it is high | at most 3 LSB | 0 LSB at ss_cold, 1 at the others | all four |
 | wake_start | wake | sampling on the first rise after EN | 1 | all four |
-| comp_delay | comp_delay, 0.5 mV on the core | at most 15 ns | 2.97 ns | ss_cold |
-| comp_noise | comp_noise, a .noise estimate | at most 0.5 mV rms | 0.08 to 0.20 mV (worst ff_hot) | all four |
-| power | power, VDD and VREF pins at 1 MS/s | at most 30 uW (stretch 20) | 15.0 uW | tt |
+| comp_delay | comp_delay, 0.5 mV on the core | at most 15 ns | 4.66 ns | ss_cold |
+| comp_noise | comp_noise, a .noise estimate of the comparator | at most 0.5 mV rms | 0.07 to 0.15 mV (worst ff_hot) | all four |
+| power | power, VDD and VREF pins at 1 MS/s | at most 30 uW (stretch 20) | 21.5 uW (VDD 6.7, VREF 14.8); the stretch row is missed | tt |
+| powerdown_current | powerdown, VDD, VDDD and VREF with EN low | at most 1000 nA | 12.8 nA at tt, 620 nA at ff_hot (VDDD 354 nA of it) | all four |
+| idle_power | powerdown, EN high, no conversion | at most 15 uW | 8.0 to 9.3 uW (ss_cold) | all four |
 | dnl, inl, sndr, model_agree | model, agree | | not built yet | |
 | logic, tester, flow rows | logic, tester, flow | | not built yet | |
+
+VDDD, which feeds the controller's output inverters, takes 0.46 uW at 1 MS/s and tt; the
+controller's own logic runs in Icarus and is not counted. The kick takes about 8 pJ from VREF a
+conversion, most of what the power row grew by since the first cut (15.0 uW).
 
 The design review's own rows, in the same run:
 
 | row | limit | result |
 |---|---|---|
 | review_stg_ron_flat, STG on-resistance spread of a channel | at most 110 Ohm | 95 Ohm at ss_cold, 45 at tt |
-| review_comp_offset, systematic offset on the core | at most 0.3 LSB | 0.009 LSB at tt |
-| review_vgb_step, P - N across the VGB edges | at most 0.1 LSB | 0 at tt |
-| review_vref_hold, VREF at the hold against 30 ns earlier | at most 0.1 mV | 0.014 mV at tt |
-| review_wake_vgb_start, wake from VGB at 0 and 0.9 V | at most 3 LSB | 0 at tt and ff_hot_low |
-| review_vgb_max, review_vgb_min | 1.53 to 1.57 V | 1.539 to 1.559 V |
-| review_vgb_droop | at most 15 mV a conversion | 14.5 mV at ff_hot |
-| review_vgb_margin, lowest VGB over the peaks of P and X | at least 0 V | 0.054 V at ff_hot |
-| review_terminals_conv, review_terminals_wake | at most 1.6 V | 1.556 V and 1.559 V at ss_cold |
+| review_comp_offset, systematic offset on the core | at most 0.3 LSB | 0.14 LSB at tt |
+| review_vgb_step, residue left by the wake kick that follows the hold | at most 0.1 LSB | 0.16 at tt (open) |
+| review_vref_hold, VREF at the hold against 30 ns earlier | at most 0.1 mV | 0.0008 mV at tt |
+| review_wake_vgb_start, wake with VGB at 0 and 0.9 V as EN rises | at most 3 LSB | 0 at tt and ss_cold, 1 at ff_hot_low |
+| review_vgb_max, review_vgb_min | 1.53 to 1.57 V | 1.540 to 1.561 V |
+| review_vgb_droop, over the longest gap between kicks (29 clocks) | at most 15 mV | 14.0 mV at ff_hot |
+| review_vgb_margin, lowest VGB over the peaks of P and X | at least 0 V | 0.055 V at ff_hot |
+| review_terminals_conv, _wake, _edges | at most 1.6 V | 1.560 V at ss_cold |
 | review_neighbour_edges, channel 0 at code 1020 with 1 V steps on the others | at most 3 LSB | 0 at every corner |
 
-The mismatch benches were run with `signoff sim signoff/ancad.toml BENCH` (2026-12-24, schematic,
-30 fixed seeds where a row has samples). cap_weights gives the weight of every capacitor on P - N
-in LSB and the DNL that the weights alone set, and comp_cm the comparator offset on the core at
-N = VREF and VREF +/- 30 mV.
+Mismatch, inputs beyond the range and aborts, in the same run (comp_cm and cap_weights include the
+extracted core; 30 fixed seeds where a row has dies):
 
 | row | limit | result |
 |---|---|---|
-| mismatch_carry_step, step error at codes 32m - 1, nominal devices | at most 0.16 LSB | 0.033 at ss_cold to 0.035 at ff_hot_low |
-| mismatch_array_dnl, DNL from the weights at 3 sigma | at most 0.53 LSB | 0.31 at tt |
-| mismatch_major_carry, DNL of code 511, sigma | at most 0.12 LSB | 0.10 at tt |
-| mismatch_offset_cm, offset change over the three levels at 3 sigma | at most 0.25 LSB | 34.9 at ss_cold, 1.84 at ff_hot (open) |
-| mismatch_offset, offset at VREF, sigma over the dies | reported | 15.2 LSB at ss_cold, 4.5 at ff_hot |
-Inputs beyond the range and an abort by EN were run bench by bench on the schematic with
-`signoff sim signoff/ancad.toml BENCH --corner C` (2026-12-24):
+| mismatch_offset_cm, comparator offset change over N at VREF and +/-30 mV, 3 sigma | at most 0.25 LSB | 1.23 at ss_cold, 0.34 at ff_hot (open; one die at ff_hot stops with a timestep error) |
+| mismatch_offset, offset at VREF | reported | about 2.7 LSB sigma at both corners |
+| mismatch_carry_step, step error at codes 32m - 1, nominal devices | at most 0.16 LSB | 0.46 to 0.55 (open; 0.034 on the schematic) |
+| mismatch_array_dnl, DNL from the weights at 3 sigma | at most 0.53 LSB | 0.90 at tt (open) |
+| mismatch_major_carry, DNL of code 511, sigma | at most 0.12 LSB | 0.115 at tt |
+| bad_input_low, bad_input_high, VIN0 at VSS - 100 mV and VIN3 at VREF + 100 mV | exactly 0 and 1023 | 0 and 1023 at tt and ff_hot |
+| bad_input_neighbours, channels 1 and 2 right after them | at most 1 LSB | 0 |
+| abort_codes, abort_terminals, EN low from clock 6 for 200 ns | 3 LSB, 1.6 V | 0 LSB, 1.559 V at tt |
 
-| row | bench | limit | result | corners run |
-|---|---|---|---|---|
-| bad_input_low, bad_input_high | bad_input, VIN0 100 mV below VSS and VIN3 100 mV above VREF | exactly 0 and 1023 | 0 and 1023 | tt, ff_hot |
-| bad_input_neighbours | bad_input, codes 341 and 682 converted straight after | at most 1 LSB | 0 LSB | tt, ff_hot |
-| abort_codes | abort, code 3 after EN falls at clock 6 and returns 200 ns later | at most 3 LSB | 5 LSB, open | tt |
-| abort_terminals | abort | at most 1.6 V | 1.556 V | tt |
-
-bad_input also prints the highest voltage across a device (1.556 V at tt, 1.593 V at ff_hot, both
-on P) and the gate-source voltage of channel 0's sampling NMOS, 1.656 V at tt and 1.654 V at
-ff_hot, which is above the kit's 1.6 V and still open. The block benches at the crossings of the
-supply, temperature and passive ranges are recorded on the Crossings page (`make crossings`), and
-every row of those benches was met at all four crossings.
-
-The planted fault (`tests/faults/comparator_tail_length.patch`, the comparator's tail device typed
-ten times too long) is caught: comp_delay reads 15.55 ns at ss_cold. Everything still open is in
-`signoff/pending`.
+The planted faults are caught: the comparator's tail typed ten times too long (in the schematic
+and the drawn core) takes comp_delay over 15 ns at ss_cold, and a comparator drawn without its
+substrate ties fails the core's DRC on the latch-up rule. Each block's shortest bench was also run
+at the crossings of the ranges (`make crossings`, `doc/crossings.md`).
 
 ## Conversion
 
@@ -152,7 +148,7 @@ SOC, CH and EN are synchronous to CLK: they change after a rising edge and are s
 following falling edge, where the controller looks at SOC to decide on an idle kick.
 
 Each input converts from 0 to VREF. Levels from VSS - 100 mV to VREF + 100 mV, through at least
-1 kOhm, clip to code 0 or 1023 and leave the other channels' codes alone (bad_input below). Below
+1 kOhm, clip to code 0 or 1023 and leave the other channels' codes alone (bad_input in Results). Below
 VSS - 30 mV, however, the sampling NMOS of that channel has more than the kit's 1.6 V from gate to
 source while the rail is kicked (1.66 V at VSS - 100 mV), so the macro tolerates such an
 undershoot only as a fault condition, and the continuous range is VSS - 30 mV to VREF + 100 mV.
@@ -197,14 +193,14 @@ tracks between VSS shields, and the P and N ballast hang under the gate channel.
 
 | figure | value | from |
 |---|---|---|
-| core area | 74,927 um2 (363.2 x 206.3 um) | ancad_core.area_um2, `signoff run signoff/core.toml`, 2026-12-24 |
-| wiring capacitance | 2,769 fF | ancad_core.wiring_fF, same run |
-| comp_offset at tt | 0.273 LSB (0.242 mV, limit 0.3 LSB) | extracted core, same run and `signoff sim signoff/ancad.toml comp_offset --corner tt` |
-| conv at tt, codes 3, 341, 682, 1020 | 3, 341, 683, 1021 (1 LSB) | extracted core, `signoff sim signoff/ancad.toml conv --corner tt` |
-| comp_delay at ss_cold, 0.5 mV | 4.66 ns (limit 15; 2.97 ns on the schematic) | extracted core, `signoff sim signoff/ancad.toml comp_delay --corner ss_cold` |
+| core area | 74,927 um2 (363.2 x 206.3 um) | ancad_core.area_um2, `signoff run signoff/core.toml` in `.ci/run`, 2026-12-24 |
+| wiring capacitance | 2,826 fF | ancad_core.wiring_fF, same run |
+| comp_offset at tt | 0.143 LSB (0.127 mV, limit 0.3 LSB) | extracted core, same run |
 
-Every other bench of the macro, and conv at the other corners, has not been run on the extracted
-core yet.
+Every bench of the macro that includes the core ran on the extracted core in the same sign-off (see
+Results). T0 leaves the channel array from the last units of its middle rows, with its collector
+beside VSS, because the line had coupled to the bottoms it passed and made code 511 1.1 LSB narrow;
+what is left (0.5 LSB) is listed in `signoff/pending`.
 
 `signoff/core.toml` runs DRC (the kit's KLayout deck, with the latch-up and wide-metal rules), LVS
 and the extraction on the core, and its comp_offset row on the extracted netlist. In
@@ -217,8 +213,10 @@ simulates the extracted netlist. Build the picture with
 The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Python 3 with pytest,
 the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
 project's machines. `signoff run signoff/ancad.toml` judges every row of the specification; only
-its last line SIGNOFF PASS means signed off. The first cut ends in SIGNOFF OPEN, with every unmet
-row, and every row, cell and fault not built yet, listed in `signoff/pending`.
+its last line SIGNOFF PASS means signed off. The macro ends in SIGNOFF OPEN, with every unmet
+row, and every row, cell and fault not built yet, listed in `signoff/pending`; the core's own
+configuration, `signoff/core.toml`, ends in SIGNOFF PASS. `make layout` builds the core's GDS,
+which both configurations read, and needs KLayout with the kit's PCells.
 
 | command | what it does |
 |---|---|
@@ -226,6 +224,7 @@ row, and every row, cell and fault not built yet, listed in `signoff/pending`.
 | `make test` | the project's tests (measurements, RTL, generated files); CI runs it |
 | `make signoff` | the whole sign-off run |
 | `make netlists` | types out the regular netlists and decks again from their scripts |
+| `make layout` | draws the core into `build/layout/ancad_core.gds` |
 | `make crossings` | runs the block benches once at the crossings of the ranges, outside CI, and rewrites the Crossings page |
 
 `.ci/run` builds everything from source, runs the sign-off on every configuration in `signoff/`,
@@ -238,7 +237,8 @@ prints `signoff/pending` and then runs `make test`.
 | cells/ | one SPICE subcircuit a file; `netlists.py` types out carray, lsb_array and ancad_top |
 | tb/ | ngspice benches; `ctrl.inc`, `stg.sp` and `gboost.sp` are typed out by their scripts |
 | rtl/ | the controller `sar_ctrl.sv` and its d_cosim wrapper |
+| layout/ | `core.py`, which draws the core, and `plot_core.py`, which makes its picture |
 | ancad/ | Python: the benches' figures from their logs |
-| signoff/ | the configuration, the locked limits and the open list |
+| signoff/ | the macro's configuration, the core's, the locked limits and the open list |
 | tests/ | pytest tests, their cases, the RTL testbench and the planted faults |
-| doc/ | design notes, the review table, CI timing |
+| doc/ | design notes, the review table, CI timing, the crossings, the core's picture |

@@ -1,29 +1,39 @@
 # CI time
 
-`.ci/run` on a clean clone with 8 cores took 1364 s of wall time on 2026-12-24, of which the
-sign-off's spec check took 1332 s and its fault check 28 s. The table is the CPU time of each
-bench in that run, as `python3 -m ancad.cpu_time` prints it at the end of CI (one ngspice thread a
-run, so a run's span from deck to last log line is its CPU time).
+`.ci/run` on a clean clone with 8 cores took 1736 s of wall time on 2026-12-24, with the core drawn
+and extracted. The table is the CPU time of each bench of `signoff/ancad.toml` in that run, as
+`python3 -m ancad.cpu_time` prints it at the end of CI (one ngspice thread a run, so a run's span
+from deck to last log line is its CPU time; eight runs shared eight cores, so comp_cm's runs, at
+about 20 s alone, read about 44 s here). `signoff/core.toml` (DRC, LVS, extraction, its comp_offset
+row and its fault) took about 2 minutes more, and the comparator fault reran comp_delay in 52 s.
 
 | bench | runs | CPU s | longest run s |
 |---|---|---|---|
-| wake | 8 | 3497 | 462 |
-| conv | 4 | 2781 | 723 |
-| power | 1 | 881 | 881 |
-| conv_edges | 4 | 859 | 216 |
-| gboost | 4 | 80 | 23 |
-| comp_offset | 1 | 44 | 44 |
-| comp_delay | 1 | 27 | 27 |
-| comp_noise | 4 | 10 | 3 |
-| stg | 2 | 7 | 4 |
-| all | 29 | 8185 | 881 |
+| comp_cm | 60 | 2652 | 60 |
+| conv | 4 | 2032 | 538 |
+| wake | 4 | 1528 | 402 |
+| bad_input | 2 | 871 | 444 |
+| wake_vgb | 6 | 658 | 117 |
+| conv_edges | 4 | 645 | 170 |
+| powerdown | 4 | 639 | 164 |
+| power | 1 | 581 | 581 |
+| abort | 1 | 197 | 197 |
+| cap_weights | 34 | 195 | 8 |
+| gboost | 4 | 104 | 27 |
+| comp_offset | 1 | 97 | 97 |
+| comp_delay | 1 | 54 | 54 |
+| comp_noise | 4 | 8 | 2 |
+| stg | 2 | 5 | 2 |
+| all | 132 | 10266 | 581 |
 
-The runs add up to about 136 CPU minutes, so a machine with 2 cores needs about 70 minutes for the
-sign-off, more than the 30 minutes CI aims at and within its 120. On 8 cores the longest single
-run, power at 881 s, and the wake runs set the wall time. wake runs eight times because the review
-row review_wake_vgb_start adds two starting levels of VGB at tt and ff_hot_low; those are the
-first runs to drop if time gets short, since the refresh switch sets VGB to VREF within
-nanoseconds of time 0 and they read the same codes as the plain wake.
+The benches add up to 171 CPU minutes as measured, or about 150 with comp_cm at its unshared 20 s,
+against the 110 CPU minutes aimed at, so the aim is missed. The full-macro transients dropped from
+about 134 CPU minutes in the first cut to 119 although they now cover more (conv four clocks
+longer, wake with a second wake and a repeat, wake_vgb, powerdown, bad_input and abort are new):
+the kit inverters and the 0.15 ns step each saved about a quarter. On 8 cores the sign-off ran in
+29 minutes; a machine with 2 cores would need about 90 minutes, inside CI's 120 but far over the 30
+aimed at. The next cuts, in order: comp_cm's 60 runs (a shorter search), the two VGB start levels of
+wake_vgb, and bad_input's four conversions.
 
 ## Maximum time step of the full-macro benches
 
@@ -66,10 +76,3 @@ first conversion on the decisions parted. The full-macro benches (conv, conv_edg
 wake_vgb, power, powerdown, bad_input and abort) run with `.tran 0.1n STOP 0 0.15n`, which keeps the
 0.1 ns output step and saves about a quarter of the CPU time. The block benches keep their own
 steps.
-The mismatch benches came after that run and are not in the table. From `signoff sim` runs on the
-same machine, comp_cm takes about 20 s of CPU a run (21.5 s on average at ss_cold and 20.2 s at
-ff_hot, 60 runs and about 21 CPU minutes), and cap_weights 3 s a run (4 nominal runs and 30 dies at
-tt, under 2 CPU minutes).
-The benches bad_input and abort came after that run. Run alone with `signoff sim` on 2026-12-24,
-bad_input took 759 CPU s at tt and 667 at ff_hot, and abort 348 at tt, which adds about 30 CPU
-minutes to the sign-off.
