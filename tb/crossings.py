@@ -29,8 +29,7 @@ CORNERS = {
     "ff_rc_wcs": "ff, 1.2 V, 27 C, passives wcs",
 }
 
-# The review row sweeps the starting VGB at its own two corners; here wake runs once, from rest.
-EXTRA = {"wake": ["--at", "vgb_start=1.0"]}
+EXTRA = {}
 
 
 def command(bench, corner):
@@ -76,7 +75,7 @@ def rows(folder):
 def figures(folder, bench, corner):
     """The figures line that signoff sim prints for the run."""
     log = folder / "sim.log"
-    # the line begins "BENCH CORNER:", or "BENCH CORNER vgb_start=1.0:" with --at
+    # the line begins "BENCH CORNER:", or "BENCH CORNER NAME=VALUE:" with --at
     pattern = re.compile(rf"{re.escape(bench)} {re.escape(corner)}(?: [^:]*)?: (.*)")
     for line in log.read_text().splitlines() if log.is_file() else []:
         match = pattern.fullmatch(line.strip())
@@ -98,12 +97,12 @@ def write_doc():
         "# Crossings",
         "",
         "Each block's shortest bench was run once at the crossings that the specification's ranges",
-        "allow, outside CI, on the schematic with nominal devices. The corners are in",
+        "allow, outside CI, with nominal devices and the core extracted. The corners are in",
         "`tb/crossings.toml`, which includes the sign-off configuration and adds the two corners that",
         "cross the passives with the transistors. `make crossings` (`python3 tb/crossings.py`) runs",
         "one `signoff sim` for each bench and corner, two at a time, and writes this page. Every",
         "row of a bench is judged at each crossing, also those that the sign-off holds at fewer",
-        "corners. wake runs once a corner, from VGB at rest.",
+        "corners.",
         "",
         "| corner | process, supply, temperature, passives |",
         "|---|---|",
@@ -137,8 +136,7 @@ def write_doc():
         "`--out` folder under build/crossings and `-j 1`. The CPU time is that of signoff and its",
         "ngspice run.",
         "",
-        f"The runs date from {min(dates, default='-')} to {max(dates, default='-')}. wake adds",
-        "`--at vgb_start=1.0`, which holds the review row's sweep of the starting VGB at rest.",
+        f"The runs date from {min(dates, default='-')} to {max(dates, default='-')}.",
         "",
         "| bench | corner | date | exit | CPU s | figures |",
         "|---|---|---|---|---|---|",

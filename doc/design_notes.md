@@ -283,13 +283,14 @@ Two diagnostic reruns of the deck at tt, with VREF and KICK measured, show the d
 | 230 ns (CLK low) | 1207 ns | within 1 uV | 3 |
 
 The code moves more than VREF's own dip, as in the wake failure, where Tk and N' recovered from
-the kick at different rates (not measured here). The fix belongs in the controller: arm the first
-kick at the first fall after the first rise that follows EN. It is not made yet, so abort_codes
-stands in `signoff/pending`.
+the kick at different rates (not measured here). The controller now arms the first kick at the
+first fall after a rise that follows EN, and abort at tt reads code 3 again (0 LSB, sign-off run
+of 2026-12-24, extracted core).
 
 **Sampling NMOS at 1.66 V with an input below VSS.** In bad_input at tt, channel 0's sampling
 NMOS has VGB (1.556 V) on its gate while VIN0 sits 100 mV below VSS, so its gate-source voltage
 reaches 1.656 V, above the kit's 1.6 V (1.654 V at ff_hot). The codes are right at both corners
 (0, 341, 1023 and 682). The range shift of the low input also lifts P to 1.554 V at tt and
-1.593 V at ff_hot, 39 mV above VGB there. No fix is made yet, and the gate-source figure is listed
-in `signoff/pending`.
+1.593 V at ff_hot, 39 mV above VGB there. No fix is made yet: the README states the continuous
+input range as VSS - 30 mV to VREF + 100 mV, and the gate-source figure is listed in
+`signoff/pending` as bad_input_vgs.
