@@ -127,6 +127,8 @@ def write_doc():
                 line.count("|") == 8 and not line.startswith("| bench")]
     met = sum(status.startswith("met") for status in statuses)
     lines += ["", f"Of the {len(statuses)} rows that signoff judged, {met} were met."]
+    if met < len(statuses):
+        lines += ["Each missed row is open in signoff/pending, with its reason."]
 
     lines += [
         "",

@@ -1,12 +1,12 @@
 # Crossings
 
 Each block's shortest bench was run once at the crossings that the specification's ranges
-allow, outside CI, on the schematic with nominal devices. The corners are in
+allow, outside CI, with nominal devices and the core extracted. The corners are in
 `tb/crossings.toml`, which includes the sign-off configuration and adds the two corners that
 cross the passives with the transistors. `make crossings` (`python3 tb/crossings.py`) runs
 one `signoff sim` for each bench and corner, two at a time, and writes this page. Every
 row of a bench is judged at each crossing, also those that the sign-off holds at fewer
-corners. wake runs once a corner, from VGB at rest.
+corners.
 
 | corner | process, supply, temperature, passives |
 |---|---|
@@ -47,12 +47,25 @@ corners. wake runs once a corner, from VGB at rest.
 | gboost | ff_rc_wcs | review_vgb_min | at least 1.53 | 1.5483 | V | met on the schematic |
 | gboost | ff_rc_wcs | review_vgb_droop | at most 15 | 6.596 | mV | met on the schematic |
 | gboost | ff_rc_wcs | review_vgb_margin | at least 0 | 0.06327 | V | met on the schematic |
-| wake | ss_cold | | | | | run failed (exit 2) |
-| wake | ff_hot_low | | | | | run failed (exit 2) |
-| wake | ss_rc_bcs | | | | | run failed (exit 2) |
-| wake | ff_rc_wcs | | | | | run failed (exit 2) |
+| wake | ss_cold | wake_codes | at most 3 | 0 | LSB | met on the schematic |
+| wake | ss_cold | wake_start | at least 1, at most 1 | 1 | clock | met on the schematic |
+| wake | ss_cold | review_vgb_step | at most 0.1 | 0.12884 | LSB | missed on the schematic |
+| wake | ss_cold | review_terminals_wake | at most 1.6 | 1.5597 | V | met on the schematic |
+| wake | ff_hot_low | wake_codes | at most 3 | 1 | LSB | met on the schematic |
+| wake | ff_hot_low | wake_start | at least 1, at most 1 | 1 | clock | met on the schematic |
+| wake | ff_hot_low | review_vgb_step | at most 0.1 | 0.19646 | LSB | missed on the schematic |
+| wake | ff_hot_low | review_terminals_wake | at most 1.6 | 1.5579 | V | met on the schematic |
+| wake | ss_rc_bcs | wake_codes | at most 3 | 1 | LSB | met on the schematic |
+| wake | ss_rc_bcs | wake_start | at least 1, at most 1 | 1 | clock | met on the schematic |
+| wake | ss_rc_bcs | review_vgb_step | at most 0.1 | 0.16168 | LSB | missed on the schematic |
+| wake | ss_rc_bcs | review_terminals_wake | at most 1.6 | 1.5583 | V | met on the schematic |
+| wake | ff_rc_wcs | wake_codes | at most 3 | 1 | LSB | met on the schematic |
+| wake | ff_rc_wcs | wake_start | at least 1, at most 1 | 1 | clock | met on the schematic |
+| wake | ff_rc_wcs | review_vgb_step | at most 0.1 | 1.7703 | LSB | missed on the schematic |
+| wake | ff_rc_wcs | review_terminals_wake | at most 1.6 | 1.5597 | V | met on the schematic |
 
-Of the 32 rows that signoff judged, 28 were met.
+Of the 44 rows that signoff judged, 40 were met.
+Each missed row is open in signoff/pending, with its reason.
 
 ## Runs
 
@@ -60,8 +73,7 @@ Each run's command is `signoff sim tb/crossings.toml BENCH --corner CORNER` with
 `--out` folder under build/crossings and `-j 1`. The CPU time is that of signoff and its
 ngspice run.
 
-The runs date from 2026-12-24 17:56 UTC to 2026-12-24 18:03 UTC. wake adds
-`--at vgb_start=1.0`, which holds the review row's sweep of the starting VGB at rest.
+The runs date from 2026-12-24 17:56 UTC to 2026-12-24 18:16 UTC.
 
 | bench | corner | date | exit | CPU s | figures |
 |---|---|---|---|---|---|
@@ -85,7 +97,7 @@ The runs date from 2026-12-24 17:56 UTC to 2026-12-24 18:03 UTC. wake adds
 | gboost | ff_hot_low | 2026-12-24 18:02 UTC | 0 | 26.0 | vgb_rest=0.99999, vgb_max_v=1.5589, vgb_min0=1.5437, vgb_kick0=1.5574, vgb_end0=1.5462, vgb_min1=1.5407, vgb_kick1=1.5566, vgb_end1=1.5432, vgb_kick2=1.5565, vgb_min_v=1.5407, droop_mv=13.477, margin_v=0.055682, vref_charge=-8.3877e-12, kick_energy_pj=8.3877, vref_pre=0.99999, vref_hi=1.0003, vref_lo=0.98817, vref_jump_mv=11.815 |
 | gboost | ss_rc_bcs | 2026-12-24 18:02 UTC | 0 | 28.0 | vgb_rest=1, vgb_max_v=1.5594, vgb_min0=1.5491, vgb_kick0=1.5552, vgb_end0=1.5514, vgb_min1=1.5483, vgb_kick1=1.5543, vgb_end1=1.5505, vgb_kick2=1.5543, vgb_min_v=1.5482, droop_mv=3.818, margin_v=0.063252, vref_charge=-7.9657e-12, kick_energy_pj=7.9657, vref_pre=1, vref_hi=1, vref_lo=0.98987, vref_jump_mv=10.126 |
 | gboost | ff_rc_wcs | 2026-12-24 18:03 UTC | 0 | 25.4 | vgb_rest=1, vgb_max_v=1.5602, vgb_min0=1.5495, vgb_kick0=1.5578, vgb_end0=1.5516, vgb_min1=1.5483, vgb_kick1=1.5569, vgb_end1=1.5503, vgb_kick2=1.5569, vgb_min_v=1.5483, droop_mv=6.596, margin_v=0.06327, vref_charge=-9.7661e-12, kick_energy_pj=9.7661, vref_pre=1, vref_hi=1, vref_lo=0.99003, vref_jump_mv=9.9703 |
-| wake | ss_cold | 2026-12-24 18:03 UTC | 2 | 1.5 |  |
-| wake | ff_hot_low | 2026-12-24 18:03 UTC | 2 | 1.4 |  |
-| wake | ss_rc_bcs | 2026-12-24 18:03 UTC | 2 | 1.4 |  |
-| wake | ff_rc_wcs | 2026-12-24 18:03 UTC | 2 | 1.5 |  |
+| wake | ss_cold | 2026-12-24 18:10 UTC | 1 | 342.9 | t_en1=6.4425e-07, t_en2=2.623e-06, t_hold1=6.7639e-07, t_hold2=2.6764e-06, vgb_hold1=0.99829, vgb_hold2=0.99828, code_a=3, code_again=3, code_b=1020, pn_first=-0.00061651, pn_again=-0.00050235, vref_level=1, vgb_peak=1.5597, p_peak=1.4414, top_high=1.441, top_low=0.49833, xb_low=-0.20218, xb_high=1.0587, code_err_lsb=0, start_clock=1, vgb_hold_v=0.99828, vgb_step_lsb=0.12884, terminal_peak_v=1.5597 |
+| wake | ff_hot_low | 2026-12-24 18:10 UTC | 1 | 356.7 | t_en1=6.4425e-07, t_en2=2.623e-06, t_hold1=6.7613e-07, t_hold2=2.6761e-06, vgb_hold1=0.99763, vgb_hold2=0.9976, code_a=4, code_again=4, code_b=1020, pn_first=0.00069192, pn_again=0.00086598, vref_level=1, vgb_peak=1.5579, p_peak=1.4378, top_high=1.4372, top_low=0.53875, xb_low=-0.22146, xb_high=1.0721, code_err_lsb=1, start_clock=1, vgb_hold_v=0.9976, vgb_step_lsb=0.19646, terminal_peak_v=1.5579 |
+| wake | ss_rc_bcs | 2026-12-24 18:16 UTC | 1 | 397.5 | t_en1=6.4425e-07, t_en2=2.623e-06, t_hold1=6.7652e-07, t_hold2=2.6765e-06, vgb_hold1=0.99805, vgb_hold2=0.99804, code_a=3, code_again=3, code_b=1021, pn_first=-0.00065637, pn_again=-0.00051312, vref_level=1, vgb_peak=1.5583, p_peak=1.438, top_high=1.4375, top_low=0.4152, xb_low=-0.20331, xb_high=1.0623, code_err_lsb=1, start_clock=1, vgb_hold_v=0.99804, vgb_step_lsb=0.16168, terminal_peak_v=1.5583 |
+| wake | ff_rc_wcs | 2026-12-24 18:16 UTC | 1 | 379.4 | t_en1=6.4425e-07, t_en2=2.623e-06, t_hold1=6.7618e-07, t_hold2=2.6762e-06, vgb_hold1=0.99806, vgb_hold2=0.99803, code_a=4, code_again=3, code_b=1020, pn_first=0.00089145, pn_again=-0.00067699, vref_level=1, vgb_peak=1.5597, p_peak=1.4418, top_high=1.4413, top_low=0.46802, xb_low=-0.23251, xb_high=1.0683, code_err_lsb=1, start_clock=1, vgb_hold_v=0.99803, vgb_step_lsb=1.7703, terminal_peak_v=1.5597 |
