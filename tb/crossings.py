@@ -29,12 +29,9 @@ CORNERS = {
     "ff_rc_wcs": "ff, 1.2 V, 27 C, passives wcs",
 }
 
-EXTRA = {}
-
-
 def command(bench, corner):
     return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(OUT / bench / corner),
-            "-j", "1", *EXTRA.get(bench, [])]
+            "-j", "1"]
 
 
 def simulate(bench, corner):
@@ -50,7 +47,7 @@ def simulate(bench, corner):
     record = {"bench": bench, "corner": corner, "returncode": process.returncode,
               "cpu_s": round(usage.ru_utime + usage.ru_stime, 1),
               "date": started.strftime("%Y-%m-%d %H:%M UTC"),
-              "command": " ".join(command(bench, corner)[:6] + EXTRA.get(bench, []))}
+              "command": " ".join(command(bench, corner)[:6])}
     (folder / "run.json").write_text(json.dumps(record, indent=1))
     print(f"{bench} {corner}: exit {process.returncode}, {record['cpu_s']} CPU s", flush=True)
     return record
@@ -75,8 +72,7 @@ def rows(folder):
 def figures(folder, bench, corner):
     """The figures line that signoff sim prints for the run."""
     log = folder / "sim.log"
-    # the line begins "BENCH CORNER:", or "BENCH CORNER NAME=VALUE:" with --at
-    pattern = re.compile(rf"{re.escape(bench)} {re.escape(corner)}(?: [^:]*)?: (.*)")
+    pattern = re.compile(rf"{re.escape(bench)} {re.escape(corner)}: (.*)")
     for line in log.read_text().splitlines() if log.is_file() else []:
         match = pattern.fullmatch(line.strip())
         if match:
