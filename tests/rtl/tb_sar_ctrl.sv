@@ -334,6 +334,7 @@ module tb_sar_ctrl;
     vin = '{37, 300, 655, 990};
     power_up();
     repeat (2) @(negedge clk);
+    #1;
     started = starts;
     ch = 2'd0;
     soc = 1'b1;
