@@ -1,37 +1,37 @@
 # CI time
 
-`.ci/run` on a clean clone with 8 cores took 1736 s of wall time on 2026-12-24, with the core drawn
-and extracted. The table is the CPU time of each bench of `signoff/ancad.toml` in that run, as
+`.ci/run` on a clean clone with 8 cores took 1773 s of wall time on 2026-12-24, the last run on the
+submitted sources, with the core drawn and extracted. The table is the CPU time of each bench of `signoff/ancad.toml` in that run, as
 `python3 -m ancad.cpu_time` prints it at the end of CI (one ngspice thread a run, so a run's span
 from deck to last log line is its CPU time; eight runs shared eight cores, so comp_cm's runs, at
-about 20 s alone, read about 44 s here). `signoff/core.toml` (DRC, LVS, extraction, its comp_offset
-row and its fault) took about 2 minutes more, and the comparator fault reran comp_delay in 52 s.
+about 20 s alone, read about 41 s here). `signoff/core.toml` (DRC, LVS, extraction, its comp_offset
+row and its fault) took about 2 minutes more, and the comparator fault reran comp_delay in 58 s.
 
 | bench | runs | CPU s | longest run s |
 |---|---|---|---|
-| comp_cm | 60 | 2652 | 60 |
-| conv | 4 | 2032 | 538 |
-| wake | 4 | 1528 | 402 |
-| bad_input | 2 | 871 | 444 |
-| wake_vgb | 6 | 658 | 117 |
-| conv_edges | 4 | 645 | 170 |
-| powerdown | 4 | 639 | 164 |
-| power | 1 | 581 | 581 |
-| abort | 1 | 197 | 197 |
-| cap_weights | 34 | 195 | 8 |
-| gboost | 4 | 104 | 27 |
-| comp_offset | 1 | 97 | 97 |
-| comp_delay | 1 | 54 | 54 |
+| comp_cm | 60 | 2443 | 48 |
+| conv | 4 | 1922 | 487 |
+| wake | 4 | 1319 | 335 |
+| bad_input | 2 | 930 | 473 |
+| wake_vgb | 6 | 810 | 144 |
+| powerdown | 4 | 733 | 191 |
+| conv_edges | 4 | 659 | 169 |
+| power | 1 | 620 | 620 |
+| abort | 1 | 205 | 205 |
+| cap_weights | 34 | 188 | 8 |
+| comp_offset | 1 | 112 | 112 |
+| gboost | 4 | 112 | 30 |
+| comp_delay | 1 | 60 | 60 |
 | comp_noise | 4 | 8 | 2 |
-| stg | 2 | 5 | 2 |
-| all | 132 | 10266 | 581 |
+| stg | 2 | 7 | 3 |
+| all | 132 | 10128 | 620 |
 
-The benches add up to 171 CPU minutes as measured, or about 150 with comp_cm at its unshared 20 s,
+The benches add up to 169 CPU minutes as measured, or about 150 with comp_cm at its unshared 20 s,
 against the 110 CPU minutes aimed at, so the aim is missed. The full-macro transients dropped from
-about 134 CPU minutes in the first cut to 119 although they now cover more (conv four clocks
+about 134 CPU minutes in the first cut to 120 although they now cover more (conv four clocks
 longer, wake with a second wake and a repeat, wake_vgb, powerdown, bad_input and abort are new):
-the kit inverters and the 0.15 ns step each saved about a quarter. On 8 cores the sign-off ran in
-29 minutes; a machine with 2 cores would need about 90 minutes, inside CI's 120 but far over the 30
+the kit inverters and the 0.15 ns step each saved about a quarter. On 8 cores the whole CI ran in
+30 minutes; a machine with 2 cores would need about 90 minutes, inside CI's 120 but far over the 30
 aimed at. The next cuts, in order: comp_cm's 60 runs (a shorter search), the two VGB start levels of
 wake_vgb, and bad_input's four conversions.
 
