@@ -58,9 +58,15 @@ def code_error(codes, expected):
     if not codes or len(codes) != len(expected):
         raise MeasureError("codes and ideal codes differ in number")
     for code in codes:
-        if code != round(code) or not 0 <= code <= 1023:
-            raise MeasureError(f"code {code} is not a 10-bit code")
+        ten_bit_code(code)
     return max(abs(code - ideal) for code, ideal in zip(codes, expected))
+
+
+def ten_bit_code(code):
+    """The code as an int, or an error where it is no 10-bit code."""
+    if code != round(code) or not 0 <= code <= 1023:
+        raise MeasureError(f"code {code} is not a 10-bit code")
+    return int(round(code))
 
 
 def clock_index(time):
@@ -117,8 +123,15 @@ def wake(measures):
         "code_err_lsb": code_error([code_a, code_b], [3, 1020]),
         "start_clock": max(start_clock(enable_a, hold_a), start_clock(enable_b, hold_b)),
         "vgb_hold_v": min(vgb_a, vgb_b),
-        "vgb_step_lsb": abs(first - again) / LSB_AT_P,
+        "vgb_step_lsb": abs(sample_at_last_decision(code_a, first) - sample_at_last_decision(code_again, again)),
     }
+
+
+def sample_at_last_decision(code, pn):
+    """The input in LSB that P - N before the last decision of a conversion to code shows. That
+    decision compares at the threshold (code with bit 0 cleared) + 1, and P - N is (threshold - input)
+    LSB_AT_P, positive when the input lies below the threshold (the comparator then gives 1)."""
+    return (ten_bit_code(code) & ~1) + 1 - pn / LSB_AT_P
 
 
 def wake_vgb(measures):

@@ -65,6 +65,21 @@ def test_wake_step_is_the_late_kick_against_the_repeat_in_either_sign():
         measure.wake({key: value for key, value in WAKE.items() if key != "pn_again"} | {"code_a": 3, "code_b": 1020})
 
 
+def test_wake_step_refers_each_residue_to_its_own_last_threshold():
+    # the wake tt run of 2026-12-24: code 4 (last threshold 5) and code 3 (threshold 3), whose
+    # samples lie 0.233 LSB apart, not the 1.77 LSB between the two P - N
+    lsb = 0.886e-3
+    case = WAKE | {"code_b": 1020, "code_a": 4, "pn_first": 1.035 * lsb, "code_again": 3, "pn_again": -0.732 * lsb}
+    assert measure.wake(case)["vgb_step_lsb"] == pytest.approx(0.233, abs=1e-9)
+    swapped = WAKE | {"code_b": 1020, "code_a": 3, "pn_first": -0.732 * lsb, "code_again": 4, "pn_again": 1.035 * lsb}
+    assert measure.wake(swapped)["vgb_step_lsb"] == pytest.approx(0.233, abs=1e-9)
+    # a sign slip in the threshold's reference would read 2 - 0.233 or 2 + 0.233
+    assert measure.sample_at_last_decision(4, 1.035 * lsb) == pytest.approx(3.965)
+    assert measure.sample_at_last_decision(3, -0.732 * lsb) == pytest.approx(3.732)
+    with pytest.raises(measure.MeasureError):
+        measure.wake(case | {"code_again": 3.5})
+
+
 def test_wake_vgb_reads_one_conversion_and_the_start_level():
     figures = measure.wake_vgb({"code_a": 5, "vgb_en": 0.02, "vgb_hold1": 1.0})
     assert figures["code_err_lsb"] == 2
