@@ -1,12 +1,12 @@
-"""Figures of the mismatch benches: capacitor weights on P - N and comparator offset against common mode.
+"""Capacitor weights on P - N and the comparator's switching point, as the model bench measures them.
 
-Run as a bench's post script: python3 -m ancad.mismatch BENCH reads $SIGNOFF_DIR/run.log and prints
-'name = value' lines. A missing, failed or implausible figure stops it with an error.
+Also the post script of the cap_weights bench: python3 -m ancad.mismatch cap_weights reads
+$SIGNOFF_DIR/run.log and prints 'name = value' lines.
 """
 
 import sys
 
-from ancad.measure import LSB_AT_P, MeasureError, from_measures, need, post
+from ancad.measure import MeasureError, from_measures, need, post
 
 # Channel array halves, then the LSB array's, in the bottom order of the core's ports
 CHANNEL = ["u8", "u4", "u2", "u1", "u1s", "d8", "d4", "d2", "d1", "d1s"]
@@ -77,10 +77,6 @@ def cap_weights(measures):
     return figures
 
 
-# Decisions of comp_cm at each common-mode level, and the name of its N level against VREF
-LEVELS = {"mid": (range(0, 11), "cm_mid"), "high": (range(12, 22), "cm_high"), "low": (range(23, 33), "cm_low")}
-
-
 def switching_point(rows):
     """P - N at which a search's decisions change: between the highest P - N decided 0 (P below N)
     and the lowest decided 1. A search never decides against an earlier one in a noiseless run, so a
@@ -98,28 +94,8 @@ def switching_point(rows):
     return (low + high) / 2
 
 
-def comp_cm(measures):
-    figures = {}
-    offsets = {}
-    for name, (decisions, level) in LEVELS.items():
-        rows = list(zip(need(measures, *(f"pn{k}" for k in decisions)),
-                        need(measures, *(f"decision{k}" for k in decisions))))
-        offsets[name] = switching_point(rows)
-        figures[f"cm_{name}_mv"] = need(measures, level)[0] * 1e3
-    if not figures["cm_low_mv"] + 20 < figures["cm_mid_mv"] < figures["cm_high_mv"] - 20:
-        raise MeasureError("N does not step by the common-mode levels")
-    for name, offset in offsets.items():
-        figures[f"offset_{name}_lsb"] = offset / LSB_AT_P
-    figures["offset_lsb"] = figures["offset_mid_lsb"]
-    figures["offset_change_lsb"] = (max(offsets.values()) - min(offsets.values())) / LSB_AT_P
-    return figures
-
-
-BENCHES = {"cap_weights": cap_weights, "comp_cm": comp_cm}
-
-
 def main(argv):
-    return post("ancad.mismatch", {name: from_measures(bench) for name, bench in BENCHES.items()}, argv)
+    return post("ancad.mismatch", {"cap_weights": from_measures(cap_weights)}, argv)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ Ancad comparator: input-referred noise estimate
 * An estimate only: ngspice has no periodic noise analysis. The input-referred density comes
 * from .noise with the comparator frozen in its integration state, and is weighted with the
 * integration window |sinc(pi f T_int)|^2, which for white noise is a bandwidth of 1/(2 T_int).
-* T_int comes from a transient of a second, free copy at zero input: CLKC 50 % to DP having
+* T_int comes from a transient of a second, free copy at zero input: CLKC 50 % to DP or DN having
 * fallen by one PMOS threshold, where the PMOS pair takes over and regeneration starts.
 * Noise below 10 kHz is left out. It moves the offset from one conversion to the next rather
 * than within a decision.
@@ -72,7 +72,9 @@ let vthp = v(vdd)[0] - v(pth)[0]
 let half = vddv / 2
 let vend = vddv - vthp
 meas tran t_clkc when v(clkc_free)=$&half rise=1
-meas tran t_end when v(dp_free)=$&vend fall=1
+* whichever output falls first: with mismatch the free copy may decide either way at zero input
+let first_down = (v(dp_free) + v(dn_free) - abs(v(dp_free) - v(dn_free))) / 2
+meas tran t_end when first_down=$&vend fall=1
 let t_int = t_end - t_clkc
 let t_int_ns = t_int * 1e9
 let vthp_mv = vthp * 1e3

@@ -1,8 +1,6 @@
 """Known answers for the mismatch figures of ancad.mismatch."""
 
 import pathlib
-import subprocess
-import sys
 
 import pytest
 
@@ -10,7 +8,6 @@ from ancad import measure, mismatch
 from ancad.measure import MeasureError
 
 CASES = pathlib.Path(__file__).parent / "cases"
-ROOT = pathlib.Path(__file__).parent.parent
 
 UNITS = [8, 4, 2, 1, 1, 8, 4, 2, 1, 1]
 LSB_UNITS = [16, 8, 4, 2, 1, 16, 8, 4, 2, 1]
@@ -91,83 +88,27 @@ def test_missing_garbled_or_wrong_signed_weights_fail():
 
 
 def search(point, start, first, count):
-    """P - N and decisions of a noiseless successive approximation of a switching point, and where
-    it leaves P - N."""
+    """P - N and decisions of a noiseless successive approximation of a switching point."""
     rows, level, step = [], start, first
     for _ in range(count):
         decision = 1.0 if level > point else 0.0
         rows.append((level, decision))
         level += -step if decision else step
         step /= 2
-    return rows, level
+    return rows
 
 
-def search_measures(mid, high, low):
-    """Each search starts where the one before left off, as on the bench."""
-    measures = {"cm_mid": 0.6e-3, "cm_high": 30.6e-3, "cm_low": -29.4e-3}
-    level = 0.0
-    for point, first, (decisions, _) in zip((mid, high, low), (8e-3, 4e-3, 4e-3), mismatch.LEVELS.values()):
-        rows, level = search(point, level, first, len(decisions))
-        for k, (value, decision) in zip(decisions, rows):
-            measures[f"pn{k}"] = value
-            measures[f"decision{k}"] = decision
-    return measures
-
-
-def test_offsets_and_change_at_three_levels():
-    figures = mismatch.comp_cm(search_measures(2.0e-3, 2.1e-3, 1.95e-3))
-    lsb = measure.LSB_AT_P
-    assert figures["offset_mid_lsb"] == pytest.approx(2.0e-3 / lsb, abs=0.01)
-    assert figures["offset_high_lsb"] == pytest.approx(2.1e-3 / lsb, abs=0.015)
-    assert figures["offset_low_lsb"] == pytest.approx(1.95e-3 / lsb, abs=0.015)
-    assert figures["offset_lsb"] == figures["offset_mid_lsb"]
-    assert figures["offset_change_lsb"] == pytest.approx(0.15e-3 / lsb, abs=0.03)
-
-
-def test_offset_change_takes_the_widest_pair_in_either_order():
-    lsb = measure.LSB_AT_P
-    rising = mismatch.comp_cm(search_measures(-3.0e-3, -2.8e-3, -3.2e-3))
-    falling = mismatch.comp_cm(search_measures(-3.0e-3, -3.2e-3, -2.8e-3))
-    assert rising["offset_lsb"] < 0
-    assert rising["offset_change_lsb"] == pytest.approx(0.4e-3 / lsb, abs=0.03)
-    assert falling["offset_change_lsb"] == pytest.approx(0.4e-3 / lsb, abs=0.03)
-
-
-def test_offset_from_the_tt_run():
-    figures = mismatch.comp_cm(measure.read_measures((CASES / "comp_cm_tt.log").read_text()))
-    assert figures["offset_mid_lsb"] == pytest.approx(0.0205, abs=0.0005)
-    assert figures["offset_change_lsb"] == pytest.approx(0.0220, abs=0.0005)
-    assert figures["cm_high_mv"] == pytest.approx(30.65, abs=0.01)
+def test_switching_point_of_a_search_either_side():
+    # seven decisions from a 4 mV step close the bracket to within the last step, 62.5 uV
+    assert mismatch.switching_point(search(2.03e-3, 0.0, 4e-3, 7)) == pytest.approx(2.03e-3, abs=63e-6)
+    assert mismatch.switching_point(search(-3.1e-3, 0.0, 4e-3, 7)) == pytest.approx(-3.1e-3, abs=63e-6)
 
 
 def test_searches_that_miss_or_contradict_fail():
-    measures = search_measures(2.0e-3, 2.1e-3, 1.95e-3)
-    # offset beyond the range of the search at VREF
+    rows = search(2.0e-3, 0.0, 4e-3, 7)
     with pytest.raises(MeasureError):
-        mismatch.comp_cm(search_measures(20e-3, 20e-3, 20e-3))
+        mismatch.switching_point(search(20e-3, 0.0, 4e-3, 7))
     with pytest.raises(MeasureError):
-        mismatch.comp_cm({name: value for name, value in measures.items() if name != "decision13"})
+        mismatch.switching_point([(level, 0.5) if k == 3 else (level, decision) for k, (level, decision) in enumerate(rows)])
     with pytest.raises(MeasureError):
-        mismatch.comp_cm(measures | {"decision3": 0.5})
-    with pytest.raises(MeasureError):
-        mismatch.comp_cm(measures | {"decision1": 1 - measures["decision1"]})
-    with pytest.raises(MeasureError):
-        mismatch.comp_cm(measures | {"cm_high": 0.6e-3})
-
-
-def run_post(bench, folder):
-    return subprocess.run([sys.executable, "-m", "ancad.mismatch", bench], cwd=ROOT,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
-
-
-def test_command_line_fails_on_a_missing_or_wrong_log(tmp_path):
-    assert run_post("cap_weights", tmp_path).returncode != 0
-    (tmp_path / "run.log").write_text((CASES / "comp_cm_tt.log").read_text())
-    assert run_post("cap_weights", tmp_path).returncode != 0
-    done = run_post("comp_cm", tmp_path)
-    assert done.returncode == 0
-    assert "offset_change_lsb = 0.0220" in done.stdout
-    (tmp_path / "run.log").write_text((CASES / "cap_weights_tt.log").read_text())
-    done = run_post("cap_weights", tmp_path)
-    assert done.returncode == 0
-    assert "carry_step_lsb = 0.0343" in done.stdout
+        mismatch.switching_point([(level, 1 - decision) if k == 1 else (level, decision) for k, (level, decision) in enumerate(rows)])
