@@ -3,12 +3,12 @@
 
 from pathlib import Path
 
-# analog inputs in the order of sar_cosim's in[5:0], from in[0] up
-INPUTS = ["clk", "en", "soc", "ch0", "ch1", "cmpq"]
+# analog inputs in the order of sar_cosim's in[16:0], from in[0] up
+INPUTS = ["clk", "en", "soc", "ch0", "ch1", "cmpq", "tm"] + [f"fcode{i}" for i in range(10)]
 
 
 def outputs():
-    """Analog output nodes in the order of sar_cosim's out[113:0], from out[0] up."""
+    """Analog output nodes in the order of sar_cosim's out[114:0], from out[0] up."""
     names = [f"d_dout{i}" for i in range(10)]
     names.append("d_done")
     names += [f"d_tp{i}" for i in range(4)]
@@ -18,8 +18,8 @@ def outputs():
     names += [f"d_upn_{k}_{j}" for k in range(4) for j in range(10)]
     names += [f"d_dn_{k}_{j}" for k in range(4) for j in range(10)]
     names += [f"d_xbn{i}" for i in range(10)]
-    names += ["d_kick", "d_refresh", "d_cmpen"]
-    assert len(names) == 114
+    names += ["d_kick", "d_refresh", "d_cmpen", "d_cmpo"]
+    assert len(names) == 115
     return names
 
 
@@ -37,8 +37,8 @@ def render():
 *
 * ivlng takes the top module's ports in declaration order, inputs into the first list and outputs
 * into the second, and gives a port's most significant bit the first place. It carries a port in
-* one 32-bit word, so sar_cosim sends its 114 outputs as out3[17:0], out2, out1 and out0, and both
-* lists below run from the top bit down: in[5] to in[0], out[113] to out[0].
+* one 32-bit word, so sar_cosim sends its 115 outputs as out3[18:0], out2, out1 and out0, and both
+* lists below run from the top bit down: in[16] to in[0], out[114] to out[0].
 
 * Equal thresholds keep X off the inputs, because Verilog would take 0 to X as a rising edge.
 .model ctrl_in_bridge adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=0.1n fall_delay=0.1n

@@ -68,6 +68,15 @@ def test_channel_change_during_conversion(image):
     assert result["conversions"] == 16
 
 
+def test_forced_code_frames(image):
+    # 2048 frames over every FCODE, 8 long holds, 36 frames left by TM falling, and 1 + 36 + 8
+    # normal conversions around them
+    result = run(image, "forced")
+    assert result["failures"] == 0
+    assert result["starts"] == 2137
+    assert result["conversions"] == 45
+
+
 def test_ctrl_inc_matches_its_script():
     spec = importlib.util.spec_from_file_location("ctrl_inc", ROOT / "tb/ctrl_inc.py")
     module = importlib.util.module_from_spec(spec)

@@ -1,16 +1,17 @@
-// sar_ctrl against an ideal array and comparator; select the test with +test=codes|phases|reset|soc_held|channel
+// sar_ctrl against an ideal array and comparator; select the test with +test=codes|phases|reset|soc_held|channel|forced
 `timescale 1ns / 1ps
 
 module tb_sar_ctrl;
 
   localparam real PERIOD = 62.5;
 
-  logic        clk = 1'b0, en = 1'b0, soc = 1'b0, cmp = 1'b0;
+  logic        clk = 1'b0, en = 1'b0, soc = 1'b0, cmp = 1'b0, tm = 1'b0;
   logic [1:0]  ch = 2'd0;
+  logic [9:0]  fcode = 10'd0;
   logic [9:0]  dout, xb_n;
   logic [3:0]  tp, sel;
   logic [39:0] up_n, dn;
-  logic        done, pre, stg, kick, refresh, cmp_en;
+  logic        done, cmpo, pre, stg, kick, refresh, cmp_en;
 
   sar_ctrl dut (.*);
 
@@ -21,6 +22,7 @@ module tb_sar_ctrl;
   int checks = 0, failures = 0, conversions = 0;
   int converted[4] = '{0, 0, 0, 0};
   int last_converted = -1;
+  logic [9:0] last_code = 10'd0;
 
   function automatic void check(input bit ok, input string what);
     checks++;
@@ -38,6 +40,11 @@ module tb_sar_ctrl;
   bit  busy = 1'b0, done_expected = 1'b0;
   bit [9:0] bits;
   bit [15:0] idle_phases = '0;
+
+  // forced frames: the transition taken at the start, and the decisions seen
+  bit  forced = 1'b0;
+  int  transition = 0, forced_decisions = 0;
+  bit  fired = 1'b0, decision = 1'b0, cmpo_expected = 1'b0;
 
   // The gate-boost rail is first kicked at the first fall after a rise after EN rises, and an
   // idle refresh whose fall finds SOC high goes on until the next fall. Stimulus changes 1 ns
@@ -71,13 +78,17 @@ module tb_sar_ctrl;
         phase = 0;
         busy = 1'b1;
         channel = ch;
+        forced = tm;
+        transition = fcode == 0 ? 512 : fcode;
         starts++;
-      end else begin
+      end else if (busy && forced && phase <= 10 && (!tm || (soc && phase >= 2))) begin
+        phase = 11;
+      end else if (!(busy && forced && phase == 10)) begin
         phase = (phase + 1) % 16;
         if (phase == 0) busy = 1'b0;
       end
       if (phase == 0) done_expected = 1'b0;
-      if (busy && phase == 12) done_expected = 1'b1;
+      if (busy && !forced && phase == 12) done_expected = 1'b1;
     end
   end
 
@@ -122,11 +133,53 @@ module tb_sar_ctrl;
     if (en && cmp_en) begin
       check(busy && phase >= 2 && phase <= 11, $sformatf("comparator fired in phase %0d", phase));
       cmp = decide();
-      if (phase >= 2 && phase <= 11) bits[11 - phase] = !cmp;
+      if (busy && forced) begin
+        check(cmp == (vin[channel] < transition),
+              $sformatf("input code %0d decided %0d at transition %0d", vin[channel], cmp,
+                        transition));
+        fired = 1'b1;
+        decision = cmp;
+        forced_decisions++;
+      end else if (phase >= 2 && phase <= 11) bits[11 - phase] = !cmp;
     end
   end
 
+  // CMPO carries a forced frame's decision from the fall that ends its high half
+  always @(negedge clk or negedge en) begin
+    cmpo_expected = en && clk == 1'b0 && busy && forced && fired && decision;
+    fired = 1'b0;
+  end
+
   // expected outputs, checked in the middle of every half clock
+
+  // Capacitor of code bit n moved by half clock t: after its decision in a search, and from fall 1
+  // in a forced frame when the transition has a set bit below n.
+  function automatic bit moved(input int n, input int t);
+    if (forced) return t >= 3 && (transition % (1 << n)) != 0;
+    return n >= 6 ? t > 4 + 2 * (9 - n) : t > 12 + 2 * (5 - n);
+  endfunction
+
+  function automatic bit moved_up(input int n);
+    return forced ? transition[n] : bits[n];
+  endfunction
+
+  // xb_n and cmp_en change at falls only, so they are worked out at each fall
+  logic [9:0] xb_n_expected = 10'b11111_00000;
+  logic cmp_en_expected = 1'b0;
+
+  always @(negedge clk or negedge en) begin
+    int t;
+    #0;
+    t = 2 * phase + 1;
+    xb_n_expected = 10'b11111_00000;
+    cmp_en_expected = en && !clk && busy && t >= 3 && t < 23;
+    if (en && !clk && busy && t >= 2 && t < 25)
+      for (int i = 0; i < 5; i++)
+        if (moved(5 - i, t)) begin
+          if (moved_up(5 - i)) xb_n_expected[i] = 1'b1;
+          else xb_n_expected[5 + i] = 1'b0;
+        end
+  end
 
   task automatic check_state();
     int t;
@@ -134,7 +187,6 @@ module tb_sar_ctrl;
     logic [3:0] tp_expected, sel_expected;
     logic level_expected[10];
     logic [39:0] up_n_expected, dn_expected;
-    logic [9:0] xb_n_expected;
 
     t = 2 * phase + (clk ? 0 : 1);
     active = en && busy;
@@ -147,7 +199,8 @@ module tb_sar_ctrl;
     check(pre === !(active && t < 25), $sformatf("pre %b (t = %0d)", pre, t));
     check(sel === sel_expected, $sformatf("sel %b, expected %b (t = %0d)", sel, sel_expected, t));
     check(stg === !(active && t >= 1 && t < 26), $sformatf("stg %b (t = %0d)", stg, t));
-    check(cmp_en === (active && t >= 3 && t < 23), $sformatf("cmp_en %b (t = %0d)", cmp_en, t));
+    check(cmp_en === cmp_en_expected, $sformatf("cmp_en %b (t = %0d)", cmp_en, t));
+    check(cmpo === cmpo_expected, $sformatf("cmpo %b (t = %0d)", cmpo, t));
     check(refresh === (!en || !armed || (clk && phase == 13) || deferred),
           $sformatf("refresh %b (phase %0d)", refresh, phase));
     check(kick === !refresh, "kick is not the complement of refresh");
@@ -156,23 +209,17 @@ module tb_sar_ctrl;
     // bottoms: the shift, then one capacitor after each of c1 to c4
     up_n_expected = {40{1'b1}};
     dn_expected = {40{1'b0}};
-    xb_n_expected = 10'b11111_00000;
     if (active && t >= 2 && t < 25) begin
       for (int j = 0; j < 10; j++) level_expected[j] = j < 5;
       for (int i = 0; i < 4; i++)
-        if (t > 4 + 2 * i) begin
-          if (bits[9 - i]) level_expected[5 + i] = 1'b1;
+        if (moved(9 - i, t)) begin
+          if (moved_up(9 - i)) level_expected[5 + i] = 1'b1;
           else level_expected[i] = 1'b0;
         end
       for (int j = 0; j < 10; j++) begin
         up_n_expected[10 * channel + j] = !level_expected[j];
         dn_expected[10 * channel + j] = !level_expected[j];
       end
-      for (int i = 0; i < 5; i++)
-        if (t > 12 + 2 * i) begin
-          if (bits[5 - i]) xb_n_expected[i] = 1'b1;
-          else xb_n_expected[5 + i] = 1'b0;
-        end
     end
     check(up_n === up_n_expected && dn === dn_expected,
           $sformatf("bottom drivers up_n %h dn %h, expected %h %h (t = %0d)", up_n, dn,
@@ -180,12 +227,14 @@ module tb_sar_ctrl;
     check(xb_n === xb_n_expected, $sformatf("xb_n %b, expected %b (t = %0d)", xb_n, xb_n_expected, t));
 
     if (!en) check(dout === 10'd0, "dout not cleared in reset");
-    if (active && t == 24) begin
+    if (active && forced && en) check(dout === last_code, "dout changed in a forced frame");
+    if (active && !forced && t == 24) begin
       check(dout === vin[channel], $sformatf("channel %0d converted %0d to %0d", channel,
                                              vin[channel], dout));
       conversions++;
       converted[channel]++;
       last_converted = channel;
+      last_code = dout;
     end
   endtask
 
@@ -196,11 +245,12 @@ module tb_sar_ctrl;
 
   // no X or Z once EN has risen, and no output toggling twice in one time step
   bit woke = 1'b0;
-  wire [113:0] outputs = {cmp_en, refresh, kick, xb_n, dn, up_n, stg, sel, pre, tp, done, dout};
-  logic [113:0] last_outputs, toggled;
+  wire [114:0] outputs = {cmpo, cmp_en, refresh, kick, xb_n, dn, up_n, stg, sel, pre, tp, done, dout};
+  logic [114:0] last_outputs, toggled;
   realtime last_change = -1.0;
 
   always @(posedge en) woke = 1'b1;
+  always @(negedge en) last_code = 10'd0;
 
   always @(outputs) begin
     if (woke) check(!$isunknown(outputs), "output X or Z");
@@ -377,6 +427,106 @@ module tb_sar_ctrl;
     end
   endtask
 
+  // One forced frame of channel k at FCODE code that ends after its n-th decision (n >= 2), with
+  // the input one code below the transition or on it. SOC stays high after the frame if keep is
+  // set, so that the next one follows back to back.
+  task automatic forced_frame(input int k, input int code, input int n, input bit below,
+                              input bit keep);
+    int started, level;
+    level = code == 0 ? 512 : code;
+    @(posedge clk);
+    #2;
+    vin[k] = below ? level - 1 : level;
+    ch = k[1:0];
+    fcode = code[9:0];
+    tm = 1'b1;
+    soc = 1'b1;
+    started = starts;
+    wait (starts == started + 1);
+
+    // two decisions are what SOC held through the frame gives
+    if (n > 2) begin
+      #1 soc = 1'b0;
+      repeat (n) @(posedge clk);
+      #1 soc = 1'b1;
+    end else repeat (2) @(posedge clk);
+    @(posedge clk);
+    #1;
+    check(phase == 11, $sformatf("frame of %0d decisions ended in phase %0d", n, phase));
+    if (!keep) soc = 1'b0;
+  endtask
+
+  task automatic test_forced();
+    int seed = 7;
+    int decisions, frames = 0;
+
+    vin = '{200, 450, 800, 20};
+    power_up();
+    convert(1, 1'b0);
+    finish_conversion();
+
+    // every FCODE on both sides of its transition, back to back in odd rounds
+    for (int code = 0; code < 1024; code++)
+      for (int side = 0; side < 2; side++) begin
+        forced_frame((code + side) % 4, code, 2 + $unsigned($random(seed)) % 5, side,
+                     (code % 2) == 1);
+        frames++;
+        if (code % 2 == 0) repeat ($unsigned($random(seed)) % 3) @(negedge clk);
+      end
+    finish_conversion();
+
+    // long holds, with the frame's decisions counted
+    for (int i = 0; i < 8; i++) begin
+      decisions = forced_decisions;
+      forced_frame(i % 4, 1 + $unsigned($random(seed)) % 1023, 20 + 7 * i, i % 2, 1'b0);
+      frames++;
+      repeat (6) @(negedge clk);
+      check(forced_decisions - decisions == 20 + 7 * i,
+            $sformatf("%0d decisions in a frame that asked for %0d", forced_decisions - decisions,
+                      20 + 7 * i));
+    end
+
+    // TM falling in every half clock of phases 0 to 15 and in the hold, then a conversion
+    for (int half = 0; half < 36; half++) begin
+      @(posedge clk);
+      #1;
+      ch = half % 4;
+      fcode = 10'd511;
+      tm = 1'b1;
+      soc = 1'b1;
+      @(posedge clk);
+      #1 soc = 1'b0;
+      for (int h = 0; h < half; h++) begin
+        if (h % 2) @(posedge clk);
+        else @(negedge clk);
+      end
+      #(1 + $unsigned($random(seed)) % 25);
+      tm = 1'b0;
+      frames++;
+      repeat (20) @(negedge clk);
+      check(!busy, "forced frame still running 20 clocks after TM fell");
+      convert((half + 1) % 4, 1'b0);
+      finish_conversion();
+    end
+
+    // TM rising during a conversion and while idle changes nothing
+    for (int i = 0; i < 8; i++) begin
+      tm = 1'b0;
+      fcode = $unsigned($random(seed)) % 1024;
+      fork
+        convert(i % 4, 1'b0);
+        begin
+          repeat (2 + i) @(negedge clk);
+          #3 tm = 1'b1;
+        end
+      join
+      finish_conversion();
+      repeat (20) @(negedge clk);
+    end
+    tm = 1'b0;
+    $display("forced frames %0d, forced decisions %0d", frames, forced_decisions);
+  endtask
+
   initial begin
     if (!$value$plusargs("test=%s", test_name)) test_name = "codes";
     vin = '{0, 0, 0, 0};
@@ -386,6 +536,7 @@ module tb_sar_ctrl;
     else if (test_name == "reset") test_reset();
     else if (test_name == "soc_held") test_soc_held();
     else if (test_name == "channel") test_channel_change();
+    else if (test_name == "forced") test_forced();
     else begin
       $display("unknown test %s", test_name);
       failures++;

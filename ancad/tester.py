@@ -1,0 +1,191 @@
+"""Transition levels of one channel from forced-code frames, as a production tester would find them.
+
+A forced frame at FCODE = k holds the DAC where a search compares at transition k, so with the
+input at a DC level v every decision on CMPO says whether v lies below T(k) (1) or not (0). For
+each k from 1 to 1023 the tester starts from a bracket of 1 LSB either side of T(k - 1) + 1 LSB
+(the ideal level for k = 1) and halves it with one frame of a few decisions at its middle,
+keeping the half that the majority points to, until it is 1/32 LSB wide. A bracket that closes on
+one of its ends is checked there with one more frame and moved by 2 LSB if the level lies beyond
+it. Every frame is kept, and T(k) is the maximum-likelihood level of a Gaussian decision curve
+through that transition's frames, with one noise width fitted over the whole sweep. Without noise
+this lands inside the last bracket.
+
+The histogram that the sweep is held against is a slow ramp with a fixed number of conversions
+per code, from 2 LSB below the range to 2 LSB above it.
+"""
+
+import collections
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+from ancad.measure import MeasureError
+
+CODES = 1024
+CLOCKS_PER_CONVERSION = 16
+
+# Frame of the forced-code mode: sample, shift, the decisions, then clocks 12 to 15 of a conversion
+CLOCKS_PER_FRAME = 6
+
+
+class Frame(NamedTuple):
+    code: int
+    level: float
+    decisions: int
+    ones: int
+
+
+class Sweep(NamedTuple):
+    levels: np.ndarray  # T(1) .. T(1023), in the unit of the input
+    noise: float  # width of the decision curve, same unit
+    frames: list
+
+
+def frame_clocks(decisions):
+    """Clocks of one forced frame with the given decisions, back to back with the next."""
+    if decisions < 2:
+        raise MeasureError("a forced frame decides at least twice")
+    return decisions + CLOCKS_PER_FRAME
+
+
+async def sweep(measure, lsb, decisions=8, resolution=1 / 32, codes=range(1, CODES)):
+    """Levels of the given transitions through measure(code, level, decisions) -> ones, a coroutine."""
+    frames = []
+    guess = lsb
+    for code in codes:
+        low, high = guess - lsb, guess + lsb
+        for _ in range(8):
+            start = (low, high)
+            while high - low > resolution * lsb:
+                middle = (low + high) / 2
+                ones = await measure(code, middle, decisions)
+                frames.append(Frame(code, middle, decisions, ones))
+                if 2 * ones > decisions:
+                    low = middle
+                else:
+                    high = middle
+
+            # a bracket that closed on an end may have missed the level
+            if low == start[0]:
+                ones = await measure(code, low, decisions)
+                frames.append(Frame(code, low, decisions, ones))
+                if 2 * ones <= decisions:
+                    low, high = start[0] - 2 * lsb, start[0]
+                    continue
+            elif high == start[1]:
+                ones = await measure(code, high, decisions)
+                frames.append(Frame(code, high, decisions, ones))
+                if 2 * ones > decisions:
+                    low, high = start[1], start[1] + 2 * lsb
+                    continue
+            break
+        else:
+            raise MeasureError(f"transition {code} lies more than 16 LSB from where the sweep looked")
+        guess = (low + high) / 2 + lsb
+
+    levels, noise = estimate(frames, lsb)
+    return Sweep(levels, noise, frames)
+
+
+def estimate(frames, lsb):
+    """Maximum-likelihood levels of every transition in the frames, and the common noise width."""
+    if not frames:
+        raise MeasureError("no frames to estimate from")
+    per_code = collections.Counter(frame.code for frame in frames)
+    codes = sorted(per_code)
+    width = max(per_code.values())
+    level = np.zeros((len(codes), width))
+    count = np.zeros((len(codes), width))
+    ones = np.zeros((len(codes), width))
+    filled = dict.fromkeys(codes, 0)
+    row = {code: index for index, code in enumerate(codes)}
+    for frame in frames:
+        if not 0 <= frame.ones <= frame.decisions or frame.decisions <= 0:
+            raise MeasureError(f"frame of transition {frame.code} has {frame.ones} ones in {frame.decisions}")
+        if not math.isfinite(frame.level):
+            raise MeasureError(f"frame of transition {frame.code} has no level")
+        i, j = row[frame.code], filled[frame.code]
+        level[i, j], count[i, j], ones[i, j] = frame.level, frame.decisions, frame.ones
+        filled[frame.code] += 1
+    level[count == 0] = np.nan
+    level = np.where(np.isnan(level), np.nanmean(level, axis=1, keepdims=True), level)
+
+    # the noise width that gives the sweep its highest likelihood, on a log grid
+    best = None
+    for noise in lsb * np.geomspace(1e-3, 2.0, 34):
+        found = _levels(level, count, ones, noise)
+        likelihood = _log_likelihood(found, level, count, ones, noise)
+        if best is None or likelihood > best[0]:
+            best = (likelihood, noise, found)
+    _, noise, found = best
+
+    levels = np.full(CODES - 1, np.nan)
+    levels[np.array(codes) - 1] = found
+    return levels, float(noise)
+
+
+def _levels(level, count, ones, noise):
+    """Level of each row at which the likelihood's slope is zero, by bisection."""
+    low = np.nanmin(level, axis=1) - 10 * noise
+    high = np.nanmax(level, axis=1) + 10 * noise
+    for _ in range(45):
+        middle = (low + high) / 2
+        rising = _slope(middle, level, count, ones, noise) > 0
+        low = np.where(rising, middle, low)
+        high = np.where(rising, high, middle)
+    return (low + high) / 2
+
+
+def _slope(transition, level, count, ones, noise):
+    z = (transition[:, None] - level) / noise
+    slope = ones * _mills(z) - (count - ones) * _mills(-z)
+    return np.sum(slope, axis=1)
+
+
+def _log_likelihood(transition, level, count, ones, noise):
+    z = (transition[:, None] - level) / noise
+    return float(np.sum(ones * _log_cdf(z) + (count - ones) * _log_cdf(-z)))
+
+
+def _erfcx(x):
+    """exp(x^2) erfc(x) for x >= 0 (Numerical Recipes' erfcc, relative error below 1.2e-7)."""
+    t = 1 / (1 + 0.5 * x)
+    poly = (-1.26551223 + t * (1.00002368 + t * (0.37409196 + t * (0.09678418 + t * (-0.18628806 + t * (
+        0.27886807 + t * (-1.13520398 + t * (1.48851587 + t * (-0.82215223 + t * 0.17087277)))))))))
+    return t * np.exp(poly)
+
+
+def _log_cdf(z):
+    """log of the standard normal distribution function, also far into its lower tail."""
+    x = np.abs(z) / math.sqrt(2)
+    scaled = _erfcx(x)
+    lower = np.log(scaled / 2) - x * x
+    upper = np.log1p(-scaled * np.exp(-x * x) / 2)
+    return np.where(z < 0, lower, upper)
+
+
+def _mills(z):
+    """Density over distribution function of the standard normal, phi(z) / Phi(z)."""
+    x = np.abs(z) / math.sqrt(2)
+    scaled = _erfcx(x)
+    density = np.exp(-x * x)
+    tail = math.sqrt(2 / math.pi) / scaled
+    upper = math.sqrt(2 / math.pi) * density / (2 - scaled * density)
+    return np.where(z < 0, tail, upper)
+
+
+def ramp(lsb, hits):
+    """Input levels of a slow ramp with the given conversions per code, 2 LSB beyond each end."""
+    if hits < 1:
+        raise MeasureError("a histogram needs at least one conversion per code")
+    steps = np.arange(-2 * hits, (CODES + 2) * hits)
+    return (steps + 0.5) * lsb / hits
+
+
+def histogram(codes):
+    """Counts of codes 0 to 1023."""
+    codes = np.asarray(codes)
+    if codes.size == 0 or np.any((codes < 0) | (codes >= CODES)):
+        raise MeasureError("codes must lie from 0 to 1023")
+    return np.bincount(codes, minlength=CODES)

@@ -1,0 +1,95 @@
+"""The tester sweep against converters whose transitions are known."""
+
+import asyncio
+
+import numpy as np
+import pytest
+
+from ancad import tester
+from ancad.measure import MeasureError
+
+LSB = 1.0 / 1024
+
+
+def known_levels(shift=0.2137):
+    """Ideal levels with code 511 0.5 LSB narrow, code 100 0.7 LSB wide and code 700 missing, off
+    the bisection's grid by a fraction of an LSB."""
+    widths = np.ones(1022)
+    widths[511 - 1] = 0.5
+    widths[512 - 1] = 1.5
+    widths[100 - 1] = 1.7
+    widths[101 - 1] = 0.3
+    widths[700 - 1] = 0.0
+    widths[701 - 1] = 2.0
+    return (1.0 + shift + np.concatenate(([0.0], np.cumsum(widths)))) * LSB
+
+
+def run(levels, noise=0.0, seed=1, **options):
+    rng = np.random.default_rng(seed)
+
+    async def measure(code, level, decisions):
+        margin = levels[code - 1] - level + rng.normal(0.0, noise, decisions)
+        return int(np.sum(margin > 0))
+
+    return asyncio.run(tester.sweep(measure, LSB, **options))
+
+
+def test_noiseless_levels_inside_the_last_bracket():
+    levels = known_levels()
+    found = run(levels)
+    assert np.max(np.abs(found.levels - levels)) < LSB / 32
+    dnl = np.diff(found.levels) / LSB - 1
+    assert dnl[511 - 1] == pytest.approx(-0.5, abs=0.03)
+    assert dnl[512 - 1] == pytest.approx(0.5, abs=0.03)
+    assert dnl[101 - 1] == pytest.approx(-0.7, abs=0.03)
+    assert dnl[700 - 1] == pytest.approx(-1.0, abs=0.03)
+
+
+def test_noisy_levels_and_noise_width():
+    levels = known_levels()
+    found = run(levels, noise=0.1 * LSB)
+    error = (found.levels - levels) / LSB
+    assert np.sqrt(np.mean(error**2)) < 0.03
+    assert np.max(np.abs(error)) < 0.12
+    assert found.noise / LSB == pytest.approx(0.1, rel=0.3)
+
+
+def test_levels_beyond_the_first_bracket_are_found():
+    for shift in (5.0, -0.9):
+        levels = known_levels(shift)
+        found = run(levels, codes=range(1, 40))
+        assert np.max(np.abs(found.levels[:39] - levels[:39])) < LSB / 32
+        assert np.all(np.isnan(found.levels[39:]))
+
+
+def test_frames_are_counted_in_clocks():
+    found = run(known_levels(), codes=range(1, 11))
+    assert all(frame.decisions == 8 for frame in found.frames)
+    assert tester.frame_clocks(8) == 14
+    with pytest.raises(MeasureError):
+        tester.frame_clocks(1)
+
+
+def test_garbled_frames_fail():
+    with pytest.raises(MeasureError):
+        tester.estimate([tester.Frame(3, 3 * LSB, 8, 9)], LSB)
+    with pytest.raises(MeasureError):
+        tester.estimate([tester.Frame(3, float("nan"), 8, 4)], LSB)
+    with pytest.raises(MeasureError):
+        tester.estimate([], LSB)
+    with pytest.raises(MeasureError):
+        run(known_levels(20.0), codes=range(1, 3))
+
+
+def test_ramp_and_histogram():
+    levels = tester.ramp(LSB, 64)
+    assert len(levels) == 1028 * 64
+    assert levels[0] == pytest.approx(-2 * LSB + LSB / 128)
+    assert levels[-1] == pytest.approx(1026 * LSB - LSB / 128)
+    codes = np.clip(np.floor(levels / LSB), 0, 1023).astype(int)
+    counts = tester.histogram(codes)
+    assert counts[0] == 192 and counts[1023] == 192 and np.all(counts[1:-1] == 64)
+    with pytest.raises(MeasureError):
+        tester.histogram([0, 1024])
+    with pytest.raises(MeasureError):
+        tester.ramp(LSB, 0)

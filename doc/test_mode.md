@@ -1,0 +1,67 @@
+# Forced-code test mode
+
+The production tester measures linearity through a forced-code mode instead of a long code
+histogram. A start with TM high samples the selected channel as a conversion does, and then the
+DAC is set to the state in which a normal search compares at the transition T = FCODE. The
+comparator fires on every clock after that, and CMPO streams its raw decisions. With the input at
+a DC level, the share of ones on CMPO tells the tester whether the input lies below T, and the
+level where that share crosses one half is the transition level.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| TM | in | taken at the start like CH: a start with TM high runs a forced frame; TM low at a rise ends one |
+| FCODE[9:0] | in | transition under test, taken at the start |
+| CMPO | out | raw decision of the forced frame's previous clock, 1 when the input lies below T; low outside forced frames |
+
+TM and FCODE are synchronous to CLK like SOC and CH. With TM low the macro behaves exactly as
+without the test mode.
+
+## DAC state
+
+The decisions above FCODE's lowest set bit are taken from FCODE's bits, and each of their
+capacitors is moved as a search that reached T would have moved it. For example FCODE = 512 leaves
+the array as the range shift left it (the first decision of a search), and FCODE = 511 moves U8
+down, D4, D2 and D1 up and U'16 to U'1 down, which is the state of the last decision on the way
+to code 511. FCODE = 0 names no transition and leaves the array as 512 does.
+
+## Timing
+
+A forced frame keeps the phases of a conversion up to clock 10, where it stays while SOC is low
+and TM high.
+
+| clock | event |
+|---|---|
+| 0 rise | hold, with TM, FCODE and CH taken |
+| 0 fall | STG opens, SEL closes |
+| 1 rise | range shift |
+| 1 fall | every capacitor of the decisions above T moves at once |
+| 2 rise and every rise after it | the comparator decides while CLK is high |
+| fall after each decision | CMPO takes the decision and holds it for one clock, so the tester reads it at the next rise |
+| first rise from 3 on with SOC high, or any rise with TM low | the last decision (phase 11); with TM low at rise 1 there is none |
+| 1 to 4 rises later | clocks 12 to 15 of a conversion: SEL opens, drivers release and STG closes, refresh and kick |
+| 5 rises after the last decision | the next frame starts here if SOC is still high |
+
+A frame with n decisions therefore takes n + 6 clocks back to back, and with SOC held high
+throughout it decides twice. DONE stays low and DOUT keeps the last code through a forced frame.
+The first decision comes 31 ns after all of the frame's capacitors have moved, which is as long as
+a search gives a single capacitor.
+
+Nothing refreshes the gate-boost rail while a frame holds, because P and the tops float, so VGB
+droops by leakage over a long hold. The forced_code bench holds 14 decisions without a visible
+change of P - N, and the tester needs no more than 8 decisions a frame.
+
+## Tester sweep
+
+`ancad/tester.py` finds each transition by halving a bracket of the input level with frames of 8
+decisions, and fits one Gaussian decision curve per transition through all of its frames, with
+one noise width for the whole sweep. `tb/logic/run.py tester` runs it in Icarus around one model
+die and holds its DNL against a histogram of the same die with 64 conversions per code.
+
+| figure | meaning |
+|---|---|
+| dnl_diff_lsb | largest difference of the sweep's DNL from the histogram's over codes 1 to 1022 |
+| sweep_dnl_err_lsb, histogram_dnl_err_lsb | each one's largest DNL error against the die's own transitions |
+| cycle_ratio | clocks of the sweep over clocks of the histogram (16 a conversion) |
+| noise_lsb | the decision curve's width that the sweep fitted |
