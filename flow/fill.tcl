@@ -1,0 +1,2 @@
+# Fillers before detailed routing
+filler_placement $::env(FILL_CELLS)
