@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists check-netlists layout test signoff crossings clean
+.PHONY: all netlists check-netlists layout test signoff crossings flow datasheet plots clean
 
 all: rtl
 	signoff sim signoff/ancad.toml conv --corner tt
@@ -38,6 +38,17 @@ signoff: rtl
 # once, outside CI: block benches at the crossings of the ranges, into doc/crossings.md
 crossings: rtl
 	$(PYTHON) tb/crossings.py
+
+# the controller through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/flow.py
+
+# the rows table of doc/datasheet.md and the README, and the datasheet's plots, from a sign-off run
+datasheet:
+	$(PYTHON) -m ancad.datasheet build/signoff
+
+plots:
+	$(PYTHON) -m ancad.plots build/signoff/ancad
 
 clean:
 	rm -rf build

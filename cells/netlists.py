@@ -121,8 +121,10 @@ def ancad_top():
     lines += ["", "* estimated wire loads"]
     lines += [f"cw_t{k} t{k} 0 10f" for k in range(1, 4)]
     lines += ["* channels 1 to 3 are not drawn: their arrays' top-plate route and fringe over the 32",
-              "* units, and each bottom's route inside the array"]
-    lines += [f"cw_arr_t{k} t{k} 0 10f" for k in range(1, 4)]
+              "* units, and each bottom's route inside the array. The top takes what channel 0's drawn",
+              "* array adds on T0 (g of 0.875 against 0.890 with 10 fF here, from the model's weights at",
+              "* tt), since a 1.6 % lighter P would shorten every LSB step of these channels."]
+    lines += [f"cw_arr_t{k} t{k} 0 103f" for k in range(1, 4)]
     lines += [f"cw_arr_b{k}_{j} b{k}_{j} 0 {4 + WEIGHTS[j]}f" for k in range(1, 4) for j in range(10)]
     lines += [f"cw_vin{k} VIN{k} 0 20f" for k in range(4)]
     lines += [f"cw_b{k}_{j} b{k}_{j} 0 5f" for k in range(4) for j in range(10)]

@@ -25,15 +25,16 @@ First review
      - Bottom-plate sampling: Tk is held at VREF by TPk, which opens first, so every parasitic on T
        and P starts at VREF and g cancels. The decision polarity is inverted in the controller.
      - ``conv`` at tt with the estimated T and P wire loads (rows codes_typ and codes, which include
-       codes 3 and 341); the model's charge-equation test sweeping C_T is *review_1_model*.
+       codes 3 and 341); ``tests/test_model.py`` sweeps C_T from 0 to 40 fF through the model's
+       charge equations and finds every threshold in place.
    * - 2
      - A top-plate sampling switch large enough for a flat R_on injects a signal-dependent pedestal
        of about 4 LSB.
      - high
      - Bottom-plate sampling. The STG switches open after TPk, so their charge misses the sample,
        and they are sized for R_on alone, one finger per C0.
-     - ``stg`` at tt and ss_cold (row review_stg_ron_flat, ron_spread_ohm); the model's SNDR with the
-       sampling time constant is *review_2_model*.
+     - ``stg`` at tt and ss_cold (row review_stg_ron_flat, ron_spread_ohm); ``tests/test_model.py``
+       scales the sampling time constant of the ss_cold figures and the model's SNDR falls with it.
    * - 3
      - The comparator's kickback dips P by about 80 mV behind a 2 kOhm select switch while N,
        sitting on Cfix, barely moves.
@@ -46,8 +47,8 @@ First review
        0 disturbs VREF as PREN freezes N.
      - medium
      - VGB is refreshed and kicked at clock 13 only, while every floating node is held at VREF.
-     - ``conv`` at tt prints vgb_step_lsb and vref_hold_mv (rows review_vgb_step and
-       review_vref_hold).
+     - ``wake`` at tt prints vgb_step_lsb for the one kick that comes after a hold (row
+       review_vgb_step, open), and ``conv`` at tt prints vref_hold_mv (row review_vref_hold).
    * - 5
      - After a long power-down VGB leaks toward VREF and the next un-kick drops it to 0.45 V, so the
        PMOS switches conduct while Tk is sampled.
@@ -74,17 +75,20 @@ First review
      - medium
      - An input pair of at least 5 um2 per device (10 x 0.52 um is used), and a model that takes the
        offset against common mode.
-     - ``comp_cm`` searches the offset on the core at VREF and VREF +/- 30 mV over 30 dies at ss_cold
+     - ``model`` searches the offset on the core at VREF and VREF +/- 30 mV over 30 dies at ss_cold
        and ff_hot (row mismatch_offset_cm, at most 0.25 LSB at 3 sigma, and mismatch_offset,
        reported). The row is missed by far and is on the open list (see the design notes).
        ``cap_weights`` gives the capacitor weights and the step at every carry between the arrays
-       (rows mismatch_carry_step, mismatch_array_dnl and mismatch_major_carry). The model's DNL at
-       codes 32m - 1 is *review_7_model*.
+       (rows mismatch_carry_step, mismatch_array_dnl and mismatch_major_carry), and ``model`` the
+       die's DNL with the offset against N (row dnl, open). ``tests/test_model.py`` checks the DNL
+       at codes 32m - 1 for an offset slope of either sign.
    * - 8
      - The SNDR budget mixed units and left no room for an untrimmed offset.
      - medium
      - Comparator noise budgeted at 0.25 mV at P, SNDR taken at -1 dBFS, offset and gain error booked.
-     - *review_8*: model sndr_db over 30 dies at every corner, and the SNDR measurement's clipping test.
+     - ``model`` over 30 dies at every corner (row sndr, met; sndr_stretch printed), and
+       ``tests/test_spectrum.py``, in which a clipped sine reads a lower SNDR than the same sine
+       unclipped.
    * - 9
      - CI would not fit 30 minutes on two cores.
      - medium
@@ -127,8 +131,9 @@ Second review
      - medium
      - A transistor bench of source, STG, array and TP that measures the sampling error against level
        and slope, feeding the model.
-     - *second_review_3*: the bench and the model input are not built yet; ``stg`` measures the
-       static R_on spread meanwhile.
+     - ``model``: its deck ``tb/model_sampling.sp`` gives the lag of the sampled charge behind the
+       input at nine levels (10.5 to 11.1 ns at ss_cold), and the model's SNDR takes the error as
+       that lag times the input's slope.
    * - 4
      - The wake bench set no input level, and only a low input tests the boost at wake. If KICK leads
        the refresh switch's opening, part of the kick drains into VREF.
@@ -194,7 +199,7 @@ its row or test stays in the configuration. The figures are from the schematic.
        its hold, with the next conversion of the same input. ``wake_vgb`` raises EN 1 ns after
        time 0 with VGB still at its start level. ``tb/terminals.inc`` watches the D' bottoms below
        VSS, the U' bottoms above VREF, and the tops.
-     - ``wake`` (review_vgb_step, which now reads 0.13 to 0.21 LSB against 0.1 and is open),
+     - ``wake`` (review_vgb_step, which reads 0.23 LSB at tt against 0.1 and is open),
        ``wake_vgb`` (review_wake_vgb_start), and the terminal rows of conv, conv_edges and wake.
    * - 5
      - A start on the rise that would refresh the idle rail skips that refresh, so kicks come 29
@@ -236,16 +241,40 @@ its row or test stays in the configuration. The figures are from the schematic.
      - A start-up NMOS on Ck's bottom, gated by NOT KICK from VDD.
      - ``wake_vgb`` from VGB at 0 V, now also at ss_cold (row review_wake_vgb_start).
    * - 11
-     - Found by comp_cm: the comparator's offset moves with the common mode by far more than the
-       plan's 0.15 LSB, because the input pair has little room at VREF and 1.08 V and the latch's
+     - Found by the comparator's offset bench: the comparator's offset moves with the common mode
+       by far more than the plan's 0.15 LSB, because the input pair has little room at VREF and 1.08 V and the latch's
        mismatch reaches the input.
      - high
      - Latch devices 4u x 0.4u and 80 fF integration took the change from 47 to 1.8 LSB at 3 sigma
        over six dies at ss_cold. Not closed; it needs the input pair off VREF or a preamplifier.
-     - ``comp_cm`` (row mismatch_offset_cm, open).
+     - ``model`` (row mismatch_offset_cm, open).
    * - 12
-     - Found by cap_weights on the extracted core: the bottoms couple to T0 through the array's
-       routing unevenly per unit, and code 511 was 1.1 LSB narrow.
+     - Found by the capacitor-weight bench on the extracted core: the bottoms couple to T0 through
+       the array's routing unevenly per unit, and code 511 was 1.1 LSB narrow.
      - high
-     - T0 leaves the array at its edge with its collector beside VSS: 0.50 LSB. Not closed.
-     - ``cap_weights`` (rows mismatch_carry_step and mismatch_array_dnl, open).
+     - T0 leaves the array at its edge with its collector beside VSS (0.50 LSB), then the top
+       straps were narrowed to 2 um and every open side of a unit got a stub, so that each unit
+       carries four equal straps: 0.140 LSB at tt.
+     - ``cap_weights`` (rows mismatch_carry_step, mismatch_array_dnl and mismatch_major_carry).
+   * - 13
+     - Found by the model: channels 1 to 3, simulated from the schematic, carried about 80 fF less
+       on P than the drawn channel 0, so their LSB steps were 1.3 % short (0.4 LSB of DNL at codes
+       32m - 1 of a nominal die).
+     - medium
+     - Their estimated top load now equals what channel 0's drawn array adds on T0 (103 fF with the
+       2 um straps), and g reads 0.874 to 0.875 on all four channels.
+     - ``model`` (rows dnl and inl), and its weights deck ``tb/model_weights.sp``.
+   * - 14
+     - Forced-code test mode: the rail is not refreshed while a frame holds, because P and the tops
+       float, so a frame held for hundreds of clocks would let VGB droop.
+     - medium
+     - A frame must end within 23 decisions, which keeps the kicks at most 29 clocks apart as in
+       a conversion; the datasheet states the rule and the tester uses 8 decisions a frame.
+     - ``forced_code`` at tt holds 14 decisions with P - N unchanged (row forced_code_flip); the
+       rail's droop over 29 clocks is row review_vgb_droop.
+   * - 15
+     - The tester's reference, a histogram with 64 conversions a code, is itself up to 0.17 LSB
+       off the die's DNL because of the comparator's noise.
+     - low
+     - None in the design: the sweep is within 0.08 to 0.13 LSB of the die, and the row stays open.
+     - ``tester`` (row tester_dnl, open; three settings in the design notes).

@@ -34,6 +34,7 @@ TRACK = 0.62
 WIRE = 0.29
 PAD = 0.38
 VIA = 0.19
+STRAP = 2.0                 # channel array top straps
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
@@ -376,7 +377,7 @@ for x1, x2, bottom in wells:
 # Capacitor arrays. Every slot holds a unit on the grid; its top plate (TopMetal1) joins its
 # neighbours of the same top net by straps, its bottom plate (Metal5) reaches its net's Metal3
 # track under the row through a tab on the left. Dummies are shorted and tied to VSS.
-def draw_array(origin_x, origin_y, grid, top_exits, side="right"):
+def draw_array(origin_x, origin_y, grid, top_exits, side="right", stubs=False):
     rows, cols = len(grid), len(grid[0])
     tracks = []
     for r in range(rows):
@@ -409,11 +410,17 @@ def draw_array(origin_x, origin_y, grid, top_exits, side="right"):
             vias.setdefault(bottom_net, []).append((plate_left - 0.3, ty))
 
             if top_net == "short":
+                # the left column shorts on its outer side, clear of the stubs of column 1
+                if stubs and c == 0:
+                    box("TopMetal1", x - 1.43, yc - 0.82, x, yc + 0.82)
+                    box("Metal5", x - 1.11, yc - 0.31, x - 0.6, yc + 0.31)
+                    square("TopVia1", x - 0.8, yc, 0.42)
+                    continue
                 box("TopMetal1", x + UNIT, yc - 0.82, x + UNIT + 1.43, yc + 0.82)
                 box("Metal5", x + UNIT + 0.6, yc - 0.31, x + UNIT + 1.11, yc + 0.31)
                 square("TopVia1", x + UNIT + 0.8, yc, 0.42)
                 continue
-            half = min(size, UNIT) / 2 + 0.04
+            half = STRAP / 2 if stubs else min(size, UNIT) / 2 + 0.04
             for dr, dc in ((0, 1), (1, 0)):
                 if r + dr < rows and c + dc < cols:
                     other = grid[r + dr][c + dc]
@@ -422,6 +429,21 @@ def draw_array(origin_x, origin_y, grid, top_exits, side="right"):
                             box("TopMetal1", xc, yc - half, xc + PITCH, yc + half)
                         else:
                             box("TopMetal1", xc - half, yc, xc + half, yc + PITCH)
+            # Every strap adds its top to the bottoms under it: the unit's own plate margin and the
+            # row's tracks in the gap, about 0.1 fF at 2 um wide and 0.3 fF at the full width.
+            # Sides with no neighbour get a stub halfway into the gap, so every unit has four
+            # and its weight does not depend on where it sits.
+            if stubs:
+                reach = size / 2 + (PITCH - UNIT) / 2
+                for dr, dc in ((0, 1), (0, -1), (1, 0), (-1, 0)):
+                    inside = 0 <= r + dr < rows and 0 <= c + dc < cols
+                    other = grid[r + dr][c + dc] if inside else None
+                    if other and other[0] == top_net:
+                        continue
+                    if dc:
+                        box("TopMetal1", xc, yc - half, xc + dc * reach, yc + half)
+                    else:
+                        box("TopMetal1", xc - half, yc, xc + half, yc + dr * reach)
             if (r, c) in top_exits:
                 ex = x + UNIT + (PITCH - UNIT) / 2
                 right = grid[r][c + 1] if c + 1 < cols else None
@@ -534,7 +556,7 @@ array_y = above.base + 40 * TRACK
 # T0 leaves from the last units of the two middle rows, so that its Metal3 line to the collector
 # passes only the ring. Each unit's bottom tab that the line ran past took about 1 fF of T0: from
 # a unit in the middle the line passed D units alone, which made code 511 1.1 LSB narrow.
-channel_collectors = draw_array(0.0, array_y, with_ring(channel_inner), {(2, 8), (3, 8)})
+channel_collectors = draw_array(0.0, array_y, with_ring(channel_inner), {(2, 8), (3, 8)}, stubs=True)
 # the LSB array's collectors on its left, so that N', X and the Cfix bottoms reach the
 # transistors on tracks about as long as T0's
 lsb_x = max(channel_collectors.values()) + 8.0 + 16 * 0.8

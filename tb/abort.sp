@@ -3,6 +3,7 @@ Ancad abort: EN drops at clock 6 of a conversion, and the next conversion after 
 .include ../cells/ancad_core.spice
 .include top.inc
 .include ctrl.inc
+.include test_pins_low.inc
 
 * clock n rises at 50 ns + n * 62.5 ns. A conversion of channel 0 starts at rise 8, EN falls 10 ns
 * after its clock 6 (rise 14, while the comparator decides c5) and rises 200 ns later, and SOC held

@@ -3,6 +3,7 @@ Ancad bad_input: channels 0 and 3 driven 100 mV beyond the input range, and thei
 .include ../cells/ancad_core.spice
 .include top.inc
 .include ctrl.inc
+.include test_pins_low.inc
 
 * clock n rises at 50 ns + n * 62.5 ns; conversions of channels 0, 1, 3 and 2 start at rises 8,
 * 24, 40 and 56, so channels 1 and 2 each follow a clipped conversion. The first 500 ns let the

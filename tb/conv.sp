@@ -3,6 +3,7 @@ Ancad conv: four channels at code-centre levels, converted in turn
 .include ../cells/ancad_core.spice
 .include top.inc
 .include ctrl.inc
+.include test_pins_low.inc
 
 * clock n rises at 50 ns + n * 62.5 ns. The first 500 ns let the held nodes settle from the
 * operating point, which the controller's outputs reach only after time 0 (X, behind PREX, takes

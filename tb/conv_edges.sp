@@ -3,6 +3,7 @@ Ancad conv_edges: channel 0 near full scale while the other inputs step by 1 V
 .include ../cells/ancad_core.spice
 .include top.inc
 .include ctrl.inc
+.include test_pins_low.inc
 
 * clock n rises at 50 ns + n * 62.5 ns; the conversion starts at rise 8, after 500 ns in
 * which the held nodes settle from the operating point

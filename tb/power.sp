@@ -3,6 +3,7 @@ Ancad power: VDD and VREF pin power over four conversions at 1 MS/s
 .include ../cells/ancad_core.spice
 .include top.inc
 .include ctrl.inc
+.include test_pins_low.inc
 
 * clock n rises at 50 ns + n * 62.5 ns; conversions start at rises 2, 18, 34, 50 and 66,
 * and the first one is the warm-up

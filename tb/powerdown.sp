@@ -3,6 +3,7 @@ Ancad powerdown: supply currents with EN low, and power with EN high and no conv
 .include ../cells/ancad_core.spice
 .include top.inc
 .include ctrl.inc
+.include test_pins_low.inc
 
 * clock n rises at 50 ns + n * 62.5 ns and keeps running while EN is low, as it may in the
 * microcontroller. EN rises after fall 12, so the first kick comes at fall 13, the first idle

@@ -3,6 +3,7 @@ Ancad wake: the first conversion after EN rises, with EN rising in either half o
 .include ../cells/ancad_core.spice
 .include top.inc
 .include ctrl.inc
+.include test_pins_low.inc
 
 * Clock n rises at 50 ns + n * 62.5 ns, and SOC stays high. Wake A: EN rises just after fall 9,
 * channel 0 (code 3) samples at rise 10 with VGB at VREF and is kicked at fall 10 while P, N and

@@ -3,6 +3,7 @@ Ancad wake_vgb: a wake that finds VGB away from its rest level when EN rises
 .include ../cells/ancad_core.spice
 .include top.inc
 .include ctrl.inc
+.include test_pins_low.inc
 
 * EN rises 1 ns after time 0 with VGB at vgb_start, the level a leak or a lost kick could leave
 * it at. The refresh switch holds VGB at VREF until the first falling clock edge, and the clock

@@ -1,39 +1,82 @@
 # CI time
 
-`.ci/run` on a clean clone with 8 cores took 1773 s of wall time on 2026-12-24, the last run on the
-submitted sources, with the core drawn and extracted. The table is the CPU time of each bench of `signoff/ancad.toml` in that run, as
-`python3 -m ancad.cpu_time` prints it at the end of CI (one ngspice thread a run, so a run's span
-from deck to last log line is its CPU time; eight runs shared eight cores, so comp_cm's runs, at
-about 20 s alone, read about 41 s here). `signoff/core.toml` (DRC, LVS, extraction, its comp_offset
-row and its fault) took about 2 minutes more, and the comparator fault reran comp_delay in 58 s.
+`.ci/run` on a clean clone with 8 cores took 1930 s (32.2 minutes) of wall time on 2026-12-25,
+the last run on the submitted sources, with the core drawn and extracted, the model, agree, logic,
+tester and flow benches, and the four planted faults. The aim is 30 minutes, so it is missed by
+about 2 minutes. The run just before it, on the same benches with only a refactoring of the
+measurements between them, took 2026 s with every figure the same, so the wall time moves by about
+5 % from run to run on this machine. The table is the CPU time of each bench of
+`signoff/ancad.toml` in the 1930 s run, as `python3 -m ancad.cpu_time` prints it at the end of CI: a
+run's span from its deck (or a command bench's command line) to its last log line, one ngspice
+thread a run, so with eight runs on eight cores the span is its CPU time. The flow takes two cores,
+so its CPU time is about twice its span. `signoff/core.toml` (DRC, LVS, extraction, its comp_offset
+row and its fault) runs beside the macro's configuration, so the first runs share the cores with
+it; conv read 517 s at most here against 478 s in a run with the configurations one after the
+other.
 
 | bench | runs | CPU s | longest run s |
 |---|---|---|---|
-| comp_cm | 60 | 2443 | 48 |
-| conv | 4 | 1922 | 487 |
-| wake | 4 | 1319 | 335 |
-| bad_input | 2 | 930 | 473 |
-| wake_vgb | 6 | 810 | 144 |
-| powerdown | 4 | 733 | 191 |
-| conv_edges | 4 | 659 | 169 |
-| power | 1 | 620 | 620 |
-| abort | 1 | 205 | 205 |
-| cap_weights | 34 | 188 | 8 |
-| comp_offset | 1 | 112 | 112 |
-| gboost | 4 | 112 | 30 |
-| comp_delay | 1 | 60 | 60 |
+| model | 121 | 3670 | 39 |
+| agree | 4 | 2197 | 562 |
+| conv | 4 | 2044 | 517 |
+| wake | 4 | 1516 | 383 |
+| bad_input | 2 | 1033 | 529 |
+| powerdown | 4 | 753 | 194 |
+| wake_vgb | 6 | 750 | 131 |
+| power | 1 | 597 | 597 |
+| conv_edges | 4 | 547 | 143 |
+| forced_code | 1 | 404 | 404 |
+| abort | 1 | 209 | 209 |
+| flow | 1 | 185 | 185 |
+| cap_weights | 34 | 148 | 5 |
+| gboost | 4 | 135 | 36 |
+| comp_offset | 1 | 96 | 96 |
+| tester | 1 | 74 | 74 |
+| comp_delay | 1 | 52 | 52 |
+| logic | 1 | 40 | 40 |
 | comp_noise | 4 | 8 | 2 |
-| stg | 2 | 7 | 3 |
-| all | 132 | 10128 | 620 |
+| stg | 2 | 7 | 5 |
+| all | 201 | 14465 | 597 |
 
-The benches add up to 169 CPU minutes as measured, or about 150 with comp_cm at its unshared 20 s,
-against the 110 CPU minutes aimed at, so the aim is missed. The full-macro transients dropped from
-about 134 CPU minutes in the first cut to 120 although they now cover more (conv four clocks
-longer, wake with a second wake and a repeat, wake_vgb, powerdown, bad_input and abort are new):
-the kit inverters and the 0.15 ns step each saved about a quarter. On 8 cores the whole CI ran in
-30 minutes; a machine with 2 cores would need about 90 minutes, inside CI's 120 but far over the 30
-aimed at. The next cuts, in order: comp_cm's 60 runs (a shorter search), the two VGB start levels of
-wake_vgb, and bad_input's four conversions.
+An earlier run, on the same benches and figures (every figure and verdict the same), ran the
+two configurations one after the other and the macro's rows in their former order: 2179 s of wall
+time, 13,816 CPU s of benches (model 3654, agree 2142, conv 1854, wake 1314, bad_input 991), the
+macro's rows 2002 s and the core's about 120 s. There the two bad_input runs (500 s each) and
+forced_code (354 s) started 1500 s into the run and ended it alone. The project's rows now stand
+with the longest single runs first, and the core's configuration runs beside the macro's, which
+took the macro's rows to 1964 s and the whole to 2026 s in the next run (1930 s in the last).
+
+The benches add up to about 230 CPU minutes (241 as measured in the last run, with the contention at the start).
+A run on 8 cores cannot end before that sum over 8 (29 minutes) plus the build, the faults and the
+tests (about 3 minutes), so the 30 minutes need a cut of 5 to 10 % of the CPU time, not a better
+order. The model's 121 dies (30 at each corner and the nominal one) are the largest share: a die
+takes 22 to 27 s of ngspice CPU alone at tt, 21 of them in the comparator deck, against the 20 s a
+die aimed at. The transistor benches of the macro without the model, agree, logic, tester and flow
+took 7720 CPU s (129 minutes) in the 2179 s run, against the 110 minutes aimed at; comp_cm, which
+took 41 minutes of the former 169, is gone, since the model's comparator deck gives its rows.
+
+## Comparator deck of the model bench
+
+The comparator deck runs at `reltol=1e-4 abstol=1e-10` with a 0.25 ns step (see the design notes on
+the search that went the wrong way). We reran that deck of every die of the four 30-die runs and
+the nominal dies (`signoff sim signoff/ancad.toml model --corner C --samples 30`, 2026-12-24, 124
+dies) with only the option line or the step changed, and compared each search's decisions and
+switching point. One ss_cold die (sample 3) first, CPU seconds from `/usr/bin/time`, with up to four
+runs at a time:
+
+| setting | CPU s | decisions changed | largest change of P - N at a decision |
+|---|---|---|---|
+| present (`reltol=1e-4`, 0.25 ns) | 20.6 | reference | reference |
+| 0.5 ns step | 18.7 | 0 | 12.6 uV |
+| `reltol=3e-4` | 14.0 | 0 | 5.6 uV |
+| `reltol=3e-4`, 0.5 ns step | 15.2 | 0 | 12.9 uV |
+| `method=trap` | 14.9 | 0 | 6.6 uV |
+
+`reltol=3e-4` on all 124 dies, eight at a time: 16.0 s mean, 22.1 s at most. On 12 of 123 dies a
+decision went the other way (29 decisions in all), which moved a switching point by up to 128 uV
+(two steps of the search, about 0.15 LSB), and die 11 at tt stopped with "Timestep too small" on
+the SR latch's output. It fails, so the deck keeps its setting. `method=trap` and the 0.5 ns step
+were not run beyond the one die.
 
 ## Maximum time step of the full-macro benches
 
@@ -76,3 +119,59 @@ first conversion on the decisions parted. The full-macro benches (conv, conv_edg
 wake_vgb, power, powerdown, bad_input and abort) run with `.tran 0.1n STOP 0 0.15n`, which keeps the
 0.1 ns output step and saves about a quarter of the CPU time. The block benches keep their own
 steps.
+
+## Solver options of the full-macro benches
+
+We then looked for a cheaper solver setting than the present one (`.tran 0.1n STOP 0 0.15n` under
+`method=gear reltol=1e-3`), with the same test on conv: the same codes, and P - N 1 ns before each
+of the 40 decisions within 0.02 LSB (0.018 mV at P) of the present setting, at tt, ss_cold and
+ff_hot_low. Each run took the deck that `signoff sim signoff/ancad.toml conv --corner CORNER`
+left, with only the `.option` or `.tran` line changed and `.options acct` and the P and N measures
+added. Two of these runs went at a time on a machine shared with other work, and the same run at
+ff_hot_low took 437 s once and 521 s another time, so the Newton iterations, which do not depend
+on the load, are the better measure of cost.
+
+`.options acct` on the present setting at ff_hot_low gives 34,713 accepted and 1,682 rejected time
+points and 87,747 iterations. Matrix load took 385 of the 437 s, factoring 24 s, solving 6 s and
+the truncation-error check 11 s. The time is therefore iterations times device evaluation, and
+the 0.15 ns step alone needs 30,900 points for the 4.64 us of conv. Two knobs were left out
+without a run. ngspice evaluates every OSDI device (the kit's PSP transistors and resistors) at every iteration
+and has no bypass for them, and with XSPICE devices in the circuit it replaces `.option trtol` by 1
+(the log says so) unless `set xtrtol` is given, which failed at 0.25 ns in the first table.
+
+| setting, each against the present one | corner | CPU s | time points | rejected | iterations | codes | worst P - N change |
+|---|---|---|---|---|---|---|---|
+| present setting | tt | 532 | 34,817 | 1,777 | 89,096 | 3, 341, 682, 1021 | reference |
+| present setting | ss_cold | 478 | 34,554 | 1,633 | 88,070 | 4, 341, 682, 1020 | reference |
+| present setting | ff_hot_low | 521 | 34,713 | 1,682 | 87,747 | 4, 341, 682, 1020 | reference |
+| `vntol=1e-5` | ff_hot_low | 529 | 34,715 | 1,688 | 87,553 | same | 0.001 LSB |
+| `abstol=1e-10` | ff_hot_low | 470 | 34,715 | 1,679 | 86,508 | same | 0.016 LSB (c3 of code 1020) |
+| `chgtol=1e-13` | ff_hot_low | 401 | 32,446 | 209 | 74,279 | same | 0.026 LSB (c1 of code 4) |
+| `chgtol=3e-14` | ff_hot_low | 561 | 33,268 | 825 | 79,352 | same | 0.010 LSB |
+| `abstol=1e-10 vntol=1e-5 chgtol=1e-13` | ff_hot_low | 431 | 32,446 | 209 | 73,110 | same | 0.036 LSB (c3 of code 4) |
+| `maxord=3` | ff_hot_low | 571 | 34,713 | 1,682 | 87,747 | same | 0 (identical) |
+| `method=trap` | ff_hot_low | 481 | 33,456 | 954 | 82,034 | same | 0.008 LSB |
+| `method=trap`, 0.2 ns | tt | 413 | 26,102 | 1,167 | 71,582 | same | 0.006 LSB |
+| `method=trap`, 0.2 ns | ss_cold | 435 | 25,783 | 1,008 | 69,544 | same | 0.024 LSB (c1 of code 4) |
+| `method=trap`, 0.2 ns | ff_hot_low | 388 | 26,005 | 1,091 | 69,289 | same | 0.009 LSB |
+| `reltol=1e-4`, 0.3 ns | ff_hot_low | 589 | 27,049 | 5,093 | 91,647 | same | 0.008 LSB |
+| `method=trap`, 0.175 ns | ss_cold | 468 | 29,024 | 895 | 75,398 | same | 0.061 LSB (c1 of code 4) |
+
+No setting passed at all three corners while saving 15 %, so the benches keep the present one.
+Trapezoidal integration at 0.2 ns came closest, with a fifth fewer iterations at every corner, and
+it passed at tt and ff_hot_low. At ss_cold it moved P - N of the first conversion by 0.016 to
+0.021 mV at every decision, and at 0.175 ns by 0.054 mV, while the other three conversions stayed
+within 0.004 mV. The first conversion samples right after the idle refresh of VGB, and its sampled
+value moves with the time grid in a way that does not shrink with the step, so it is the one to
+watch in any later attempt. Trapezoidal integration at 0.15 ns showed no ringing (P - N within 0.008
+LSB, and the peaks of VGB, P, the tops and the bottom plates within 1 mV).
+
+Most rejected points are truncation-error rejections that `chgtol` governs, because `chgtol=1e-13`
+cuts them from 1,682 to 209. That saves 15 % of the iterations but moves the first
+conversion by 0.026 LSB, and `chgtol=3e-14` passes at ff_hot_low with only 10 % saved. `vntol=1e-5`
+changes nothing, `maxord=3` gives a run identical to the present one, and `reltol=1e-4` with a 0.3 ns
+maximum step takes fewer points but rejects 5,093 and needs more iterations. Note also that
+`abstol=1e-10`, which left the time points as they were, still moved the last conversion by
+0.016 LSB, so at ff_hot_low the 0.02 LSB bar is close to what the bench itself resolves. Not run:
+`method=trap` with `chgtol=3e-14` at 0.15 ns, which might just reach 15 %, and every candidate on the
+other full-macro decks.

@@ -189,7 +189,7 @@ match N's) left the shift unchanged. With X shielded it is gone: the overdrives 
 **Code 511 1.1 LSB narrow on the extracted core.** cap_weights on the extracted core at tt read
 D1S at 33.6 LSB against 32 and the D half 0.5 LSB heavier than the U half, which put 1.09 LSB on
 the step at code 511 (0.034 on the schematic). Every bottom couples to T0 through the array's
-routing, and what matters is that coupling per unit. We took three steps, each checked with
+routing, and what matters is that coupling per unit. We took four steps, each checked with
 `signoff extract signoff/core.toml ancad_core` and `signoff sim signoff/ancad.toml cap_weights`:
 
 | change | coupling to T0 per unit (8-unit groups, 4-unit, single) | step at 511, tt |
@@ -198,12 +198,40 @@ routing, and what matters is that coupling per unit. We took three steps, each c
 | T0's collector innermost, VSS beside it (D1S's collector ran beside T0's) | 1.9 to 2.1, 2.4 to 2.7, 2.4 to 3.1 fF | 1.09 LSB |
 | T0 out of two point-symmetric units, so its Metal3 line passes U units in one row and D units in the other | 2.08, 2.74, 2.48 to 3.11 fF | 0.87 LSB |
 | T0 out of the last units of the middle rows through a top-plate stub, so its line passes only the ring | 2.01, 2.40, 2.44 fF | 0.50 LSB |
+| top straps 2 um wide instead of 10.08, and a stub halfway into the gap on every side with no strap | 1.52, 1.50, 1.53 to 1.54 fF (2-unit 1.48) | 0.075 LSB |
 
-Its Metal3 line had run under the bottom plates of the units it passed, about 1 fF each. What is
-left follows the rows: units in the two middle rows, where straps from the row below cross their
-bottom tracks, take about 0.4 fF more than those in the outer rows. The row stays open.
+Its Metal3 line had run under the bottom plates of the units it passed, about 1 fF each. What was
+left after that followed the straps rather than the rows. A full-width strap lies over the bottom
+plate's margin of both units it joins and over the row's tracks in the gap, which added about
+0.3 fF per strap, and a unit had two to four straps by its place (two at a corner, four inside).
+With 2 um straps each adds about 0.1 fF, and the stubs give every unit four.
+
+The row now reads 0.140 LSB, set by the LSB array's carries at codes 159 to 479 (XD16 against
+XU8 to XU1), which read 0.142 LSB before the change. The stubs face the ring, so T0 takes 10 fF
+more to VSS and g falls from 0.877 to 0.875. The LSB array then reads 0.37 % heavy instead of
+0.13 %. The estimated top load of channels 1 to 3 went from 90 to 103 fF to follow, and
+model_weights at tt reads g of 0.8744 to 0.8753 on all four channels. On a nominal die at tt the
+model's DNL fell from 0.49 to 0.14 LSB, INL from 0.72 to 0.26 LSB and SNDR rose from 57.6 to
+59.6 dB (signoff sim, model at tt, extracted core).
 
 ## Controller and co-simulation
+
+**The tester sweep misses tester_dnl (0.1 LSB) against its own reference.** The row holds the
+sweep's DNL against a histogram of the same model die with 64 conversions a code. The die's
+comparator noise (0.107 mV at P, a .noise estimate, 0.125 LSB) spreads each code edge of the ramp
+over about 16 of its 64 steps, so the histogram's own DNL is off the die's exact DNL by up to
+0.17 LSB somewhere among 1022 codes, which is about what binomial counting at the edges predicts.
+With the noise set to zero the sweep and the histogram agree within 0.031 LSB. Three runs of
+`tb/logic/run.py tester` at tt:
+
+| sweep | sweep against the die | histogram against the die | dnl_diff_lsb | cycle ratio |
+|---|---|---|---|---|
+| 8 decisions a frame, 1/32 LSB bracket | 0.13 LSB | 0.17 LSB | 0.19 LSB | 0.082 |
+| 16 decisions a frame (by hand) | 0.09 LSB | 0.18 LSB | 0.18 LSB | |
+| 20 decisions a frame | 0.083 LSB | 0.174 LSB | 0.194 LSB | 0.152 |
+
+A better sweep does not help, because the reference itself is the larger error, so the row stays
+open with 8 decisions a frame, the cheapest setting.
 
 **Kit buffers held half of the macro's transistors.** Every control went to the analog cells
 through a kit buffer (four devices), which made device evaluation in the full-macro transients
@@ -268,6 +296,100 @@ LSB. comp_cm sets reltol=1e-4 in its control block, and a run takes about 20 s o
 alone one ss_cold die (sample 9) stopped with timestep too small at a decision, also with itl4=50.
 abstol=1e-10 gets it through, and its offset stays within 0.15 LSB of runs with a 0.08 or 0.09 ns
 step.
+**review_vgb_step read a code step as a sampling error.** The figure compares P - N before the
+last decision of the first conversion after EN with that of the next conversion of the same input.
+With the 2 um straps the wake at tt read code 4 and its repeat code 3 (the input lies near that
+transition once the comparator's offset is counted), so the two last decisions compared at
+thresholds 5 and 3 and their P - N differed by 1.77 LSB, of which 2 LSB is the thresholds. The
+measurement now refers each P - N to the threshold of its own last decision, (code with bit 0
+cleared) + 1, and the same log reads 0.23 LSB. The row stays open.
+
+## Model
+
+Figures in this section come from `signoff sim signoff/ancad.toml model --corner C` (extracted
+core), and CPU times from the bench's own count of its ngspice runs.
+
+**Mismatch benches too slow for a model die.** comp_cm took 34 s of CPU at ss_cold on this machine
+and cap_weights 7 s, against 20 s for everything of one die. The model's comparator deck searches
+each level to 62.5 uV in 7, 5 and 5 decisions from 4, 1 and 1 mV (comp_cm: 11, 10 and 10 from 32,
+16 and 16 mV), starts 20 ns earlier after the hold, and runs with abstol=1e-9, vntol=1e-5,
+chgtol=1e-13 and a 0.25 ns step. On one ss_cold die the looser tolerances alone moved the three
+switching points by under 5 uV, and the deck takes 11.6 s. The weights deck reads each slot at
+two corners of the rails, drives the bottoms through resistors, and weighs channels 1 to 3 after
+the same hold; at reltol=3e-5 and a 1 ns step it agrees with reltol=1e-5 and 0.5 ns within
+0.006 LSB in 3.7 s. With comp_noise (1.7 s) and the sampling deck (0.3 s) the decks add up to
+17.3 s when timed one by one, but a whole die at ss_cold read 21.7 to 24.2 s in the bench runs,
+where other jobs shared the cores, so the 20 s target is not shown to hold.
+
+**comp_cm against the model's comparator deck.** The two decks hold the same devices in the same
+order, so a seed draws the same die. Five dies at ss_cold, switching points in mV:
+
+| die | at VREF, model / comp_cm | change over N, model / comp_cm |
+|---|---|---|
+| 1 | 1.885 / 1.942 | 0.404 / 0.374 |
+| 2 | -2.347 / -2.413 | 0.231 / 0.112 |
+| 3 | -0.623 / -0.608 | 0.227 / 0.208 |
+| 4 | 0.521 / 0.506 | 0.419 / 0.375 |
+| 5 | 0.764 / 0.802 | 0.056 / 0.030 |
+
+The change reads 0.83 LSB at 3 sigma on the model bench and 0.77 on comp_cm. The model takes an
+LSB at P as g VREF / 1024 of the die (0.860 mV at ss_cold), where comp_cm took 0.886 mV. Most of the
+spread is in the switching point at VREF + 30 mV: the same deck run at comp_cm's tolerances moved
+it on die 1 by 0.12 mV, so neither bench reads the change closer than about 0.1 LSB.
+
+**cap_weights against the model's weights deck.** Nominal devices, channel 0 and the LSB array:
+
+| corner | carry step, model / cap_weights | LSB array scale, model / cap_weights |
+|---|---|---|
+| tt | 0.494 / 0.500 LSB | +0.116 / +0.134 % |
+| ss_cold | 0.447 / 0.457 LSB | +0.107 / +0.125 % |
+
+Channel 0's weights agree within 0.002 LSB. The LSB array reads 0.02 % lighter, which is 0.007 LSB
+at the carries.
+
+**comp_noise stopped on a mismatch die.** Its free comparator copy times the integration until DP
+falls, and at zero input two of five ss_cold dies let DN fall instead, so the measure failed. The
+deck now times whichever output falls first; the nominal figure is unchanged (0.0672 mV at ss_cold).
+
+**Channels 1 to 3 missed the equal-capacitance condition.** Their arrays are the schematic
+carray with the top loads of ancad_top, so P carried about 80 fF less with them than with the
+drawn channel 0 (g 0.889 against 0.877 at tt). Cfix is sized for channel 0, so for channels 1 to 3
+every LSB step on N was 1.3 % short, which gave 0.4 LSB of DNL at codes 32m - 1 of a nominal die.
+Their estimated top load is now 90 fF beside the 10 fF of the select route, which is what channel
+0's drawn array adds on T0, and the model's weights deck carries the same. All four channels now
+read g of 0.8765 to 0.8773 at tt. On the model at tt (signoff sim, nominal die) INL went from 0.85
+to 0.72 LSB, the gain error from -0.91 to +0.05 LSB and SNDR from 56.97 to 57.61 dB; over 30 dies
+at 3 sigma INL went from 1.26 to 0.90 LSB and DNL stayed at 0.92 LSB, which is channel 0's step at
+code 511 (mismatch_carry_step).
+
+**The model's comparator search went the wrong way on four tt dies.** With abstol=1e-9,
+vntol=1e-5 and chgtol=1e-13 the search deck ran a third faster, but on dies 6, 7, 22 and 30 of 30
+at tt the SR latch flipped back as the comparator reset (Q fell 0.8 ns after the clock fell while
+both latch inputs were high), so the bench's tester moved P the wrong way and the search found no
+switching point. chgtol=1e-13 alone was enough to cause it. The deck runs at reltol=1e-4 and
+abstol=1e-10 again, as comp_cm did, and all 30 dies find their switching points. It costs about
+27 s a die at tt instead of 16, and the comparison with comp_cm above was taken with the looser
+tolerances. reltol=1e-3 would take 11 s, but on three of twelve tt dies one decision of a search
+went the other way against reltol=1e-4, so it is not used.
+
+**DNL and INL over 30 dies after the top straps.** `signoff sim signoff/ancad.toml model --corner C
+--samples 30` on the extracted core with the 2 um straps and the 103 fF top loads, 2026-12-24, at 3
+sigma:
+
+| corner | dnl_lsb (0.8) | inl_lsb (1.0) | sndr_db (54) | offset_change_lsb, sigma |
+|---|---|---|---|---|
+| tt | 0.63 | 0.59 | 58.47 | 0.12 |
+| ss_cold | 0.94 | 1.02 | 56.39 | 0.30 |
+| ff_hot | 0.57 | 0.51 | 58.29 | 0.07 |
+| ff_hot_low | 1.11 | 1.41 | 55.10 | 0.42 |
+
+Before the straps DNL read 0.92 to 1.29 LSB at every corner. It is now met at both 1.2 V and 1.32 V
+corners and missed at both 1.08 V ones, where the comparator's offset change over N's level has
+three to six times its spread at tt; that change repeats at every carry between the arrays. This
+is the third recorded attempt on both rows (the model as first built, the equal top loads of
+channels 1 to 3, the top straps), so they stay open until the comparator's common-mode range is
+reworked (mismatch_offset_cm).
+
 ## Inputs beyond the range and aborts
 
 **Conversion after an abort read 5 LSB high.** In abort at tt, EN fell 10 ns into clock 6 of a
