@@ -75,8 +75,18 @@ runs at a time:
 `reltol=3e-4` on all 124 dies, eight at a time: 16.0 s mean, 22.1 s at most. On 12 of 123 dies a
 decision went the other way (29 decisions in all), which moved a switching point by up to 128 uV
 (two steps of the search, about 0.15 LSB), and die 11 at tt stopped with "Timestep too small" on
-the SR latch's output. It fails, so the deck keeps its setting. `method=trap` and the 0.5 ns step
-were not run beyond the one die.
+the SR latch's output. It fails, so the deck keeps its setting.
+
+`method=trap` on all dies (the four 30-die runs and the nominal dies, 125 in all, from
+`signoff sim signoff/ancad.toml model --corner C --samples 30 -j 5`, 2026-12-25, each die's deck
+rerun with only `method=trap` added to its option line, two at a time beside other runs): 15.9 s
+mean, 24.2 s at most, against 22.7 s mean for the present setting rerun the same way on the 31 tt
+dies. On 32 of 123 dies (11 at ss_cold, 9 at tt, 8 at ff_hot_low, 4 at ff_hot) 96 decisions went
+the other way and moved a switching point by up to 127 uV (0.14 LSB), and on two dies (ss_cold
+sample 17, ff_hot_low sample 14) the last decision could not be read. It fails as well. The rerun
+of the present setting reproduced every decision of all 31 tt dies, so the flips come from the
+setting and not from the rerun. The 0.5 ns step was not run beyond the one die: at one die it
+moved P - N twice as much as `method=trap` did there.
 
 ## Maximum time step of the full-macro benches
 
@@ -172,6 +182,24 @@ conversion by 0.026 LSB, and `chgtol=3e-14` passes at ff_hot_low with only 10 % 
 changes nothing, `maxord=3` gives a run identical to the present one, and `reltol=1e-4` with a 0.3 ns
 maximum step takes fewer points but rejects 5,093 and needs more iterations. Note also that
 `abstol=1e-10`, which left the time points as they were, still moved the last conversion by
-0.016 LSB, so at ff_hot_low the 0.02 LSB bar is close to what the bench itself resolves. Not run:
-`method=trap` with `chgtol=3e-14` at 0.15 ns, which might just reach 15 %, and every candidate on the
-other full-macro decks.
+0.016 LSB, so at ff_hot_low the 0.02 LSB bar is close to what the bench itself resolves. `method=trap` with `chgtol=3e-14` at 0.15 ns was run on the present circuit on 2026-12-25, with the
+same test and with six runs sharing eight cores (the present setting rerun beside it with the P and
+N measures added):
+
+| setting | corner | CPU s | time points | iterations | codes | worst P - N change |
+|---|---|---|---|---|---|---|
+| present setting | tt | 434 | 36,601 | 88,920 | 4, 341, 682, 1020 | reference |
+| `method=trap chgtol=3e-14` | tt | 394 | 33,079 | 79,073 | same | 0.010 LSB |
+| present setting | ss_cold | 437 | 36,183 | 88,018 | 4, 341, 682, 1020 | reference |
+| `method=trap chgtol=3e-14` | ss_cold | 394 | 32,737 | 79,086 | 5, 341, 682, 1020 | 0.102 LSB (c2 of code 4) |
+| present setting | ff_hot_low | 425 | 36,374 | 87,625 | 4, 341, 682, 1020 | reference |
+| `method=trap chgtol=3e-14` | ff_hot_low | 380 | 33,064 | 77,712 | same | 0.007 LSB |
+
+It saves 11 % of the iterations and fails at ss_cold, where the first conversion (the one that
+samples after the idle refresh) moved by 0.10 LSB at every decision and read 5 for 4. The first
+conversion at ss_cold alone (the run stopped at rise 26; stopped there, the present setting gives
+the same P - N as the whole run) then took each part of that setting by itself: `method=trap` moved
+it by 0.054 LSB with 4 % fewer iterations, `chgtol=3e-14` by 0.076 LSB with 6 % fewer and
+`chgtol=5e-14` by 0.061 LSB with 8 % fewer, and each read 5 for 4. So every cheaper setting tried
+moves that sample by more than the 0.02 LSB bar, and none would save more than about a tenth of
+the full-macro CPU time. Not run: any candidate on the other full-macro decks.
