@@ -279,6 +279,14 @@ class Monitor:
             check(state["dout"] == self.last_code, f"DOUT {state['dout']} changed from {self.last_code}")
 
 
+def monitored(dut):
+    """The die of $ANCAD_DIE, a bench around it, its checks and a monitor of every conversion."""
+    die = load_die()
+    bench = Bench(dut, die)
+    check = Checks(dut._log)
+    return die, bench, check, Monitor(bench, check)
+
+
 def idle_now(dut, check, what):
     """Every output at its idle level, read at once."""
     for name, idle in IDLE.items():

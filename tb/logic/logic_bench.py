@@ -6,8 +6,8 @@ import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import LogicArray
 
-from analog import (CHANNELS, OUTPUTS, PERIOD_PS, Bench, Checks, Monitor, idle_now, load_die, read, wait_ns,
-                    write_results)
+from analog import (CHANNELS, OUTPUTS, PERIOD_PS, Bench, Checks, idle_now, load_die, monitored, read,
+                    wait_ns, write_results)
 
 SEED = 20261224
 
@@ -138,10 +138,7 @@ class Stimulus:
 
 @cocotb.test()
 async def self_check(dut):
-    die = load_die()
-    bench = Bench(dut, die)
-    check = Checks(dut._log)
-    monitor = Monitor(bench, check)
+    _, bench, check, monitor = monitored(dut)
     stimulus = Stimulus(bench, monitor, check, random.Random(SEED))
     await bench.start()
     stimulus.random_inputs()

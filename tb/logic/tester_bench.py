@@ -2,7 +2,7 @@
 
 import cocotb
 
-from analog import Bench, Checks, Monitor, load_die, write_results
+from analog import monitored, write_results
 from ancad import tester
 
 CHANNEL = 0
@@ -11,10 +11,7 @@ DECISIONS = 8
 
 @cocotb.test()
 async def sweep(dut):
-    die = load_die()
-    bench = Bench(dut, die)
-    check = Checks(dut._log)
-    monitor = Monitor(bench, check)
+    die, bench, check, monitor = monitored(dut)
     cmpo = {}
     bench.listeners.append(lambda rise, state, inputs, held, evaluation: cmpo.__setitem__(rise, state["cmpo"]))
 
