@@ -1,59 +1,63 @@
 # CI time
 
-`.ci/run` on a clean clone with 8 cores took 1930 s (32.2 minutes) of wall time on 2026-12-25,
-the last run on the submitted sources, with the core drawn and extracted, the model, agree, logic,
-tester and flow benches, and the four planted faults. The aim is 30 minutes, so it is missed by
-about 2 minutes. The run just before it, on the same benches with only a refactoring of the
-measurements between them, took 2026 s with every figure the same, so the wall time moves by about
-5 % from run to run on this machine. The table is the CPU time of each bench of
-`signoff/ancad.toml` in the 1930 s run, as `python3 -m ancad.cpu_time` prints it at the end of CI: a
-run's span from its deck (or a command bench's command line) to its last log line, one ngspice
-thread a run, so with eight runs on eight cores the span is its CPU time. The flow takes two cores,
-so its CPU time is about twice its span. `signoff/core.toml` (DRC, LVS, extraction, its comp_offset
-row and its fault) runs beside the macro's configuration, so the first runs share the cores with
-it; conv read 517 s at most here against 478 s in a run with the configurations one after the
-other.
+`.ci/run` on a clean clone with 8 cores and an empty HOME took 1706 s (28.4 minutes) of wall time
+on 2026-12-25, the last run on the submitted sources, with the core drawn and extracted, the model,
+agree, logic, tester and flow benches, and the four planted faults: 1693 s to the end of the
+sign-off and the CPU table, and 13 s more for `make test`. The aim is 30 minutes, which this run
+met by about 1.5 minutes. The same benches, with only the measurements refactored and the
+documents changed since, took 1930 s and 2026 s in the two runs before it, made in an earlier
+session on another machine of the same kind, with every figure and verdict the same: the wall
+time of a run depends on the machine by more than 10 %, so the margin is thin. The table is the CPU
+time of each bench of `signoff/ancad.toml` in the 1706 s run, as `python3 -m ancad.cpu_time`
+prints it at the end of CI: a run's span from its deck (or a command bench's command line) to its
+last log line, one ngspice thread a run, so with eight runs on eight cores the span is its CPU
+time. The flow takes two cores, so its CPU time is about twice its span. `signoff/core.toml`
+(DRC, LVS, extraction, its comp_offset row and its fault; 102 s of wall time and 130 CPU s when
+run alone) runs beside the macro's configuration, so the first runs share the cores with it.
 
 | bench | runs | CPU s | longest run s |
 |---|---|---|---|
-| model | 121 | 3670 | 39 |
-| agree | 4 | 2197 | 562 |
-| conv | 4 | 2044 | 517 |
-| wake | 4 | 1516 | 383 |
-| bad_input | 2 | 1033 | 529 |
-| powerdown | 4 | 753 | 194 |
-| wake_vgb | 6 | 750 | 131 |
-| power | 1 | 597 | 597 |
-| conv_edges | 4 | 547 | 143 |
-| forced_code | 1 | 404 | 404 |
-| abort | 1 | 209 | 209 |
-| flow | 1 | 185 | 185 |
-| cap_weights | 34 | 148 | 5 |
-| gboost | 4 | 135 | 36 |
-| comp_offset | 1 | 96 | 96 |
-| tester | 1 | 74 | 74 |
-| comp_delay | 1 | 52 | 52 |
-| logic | 1 | 40 | 40 |
+| model | 121 | 3436 | 36 |
+| conv | 4 | 1961 | 501 |
+| agree | 4 | 1802 | 459 |
+| wake | 4 | 1452 | 371 |
+| bad_input | 2 | 821 | 420 |
+| wake_vgb | 6 | 609 | 108 |
+| powerdown | 4 | 585 | 150 |
+| conv_edges | 4 | 530 | 138 |
+| power | 1 | 504 | 504 |
+| forced_code | 1 | 306 | 306 |
+| cap_weights | 34 | 166 | 7 |
+| abort | 1 | 160 | 160 |
+| flow | 1 | 158 | 158 |
+| gboost | 4 | 100 | 27 |
+| comp_offset | 1 | 94 | 94 |
+| tester | 1 | 71 | 71 |
+| comp_delay | 1 | 47 | 47 |
+| logic | 1 | 38 | 38 |
 | comp_noise | 4 | 8 | 2 |
-| stg | 2 | 7 | 5 |
-| all | 201 | 14465 | 597 |
+| stg | 2 | 5 | 3 |
+| all | 201 | 12852 | 504 |
 
-An earlier run, on the same benches and figures (every figure and verdict the same), ran the
-two configurations one after the other and the macro's rows in their former order: 2179 s of wall
-time, 13,816 CPU s of benches (model 3654, agree 2142, conv 1854, wake 1314, bad_input 991), the
-macro's rows 2002 s and the core's about 120 s. There the two bad_input runs (500 s each) and
-forced_code (354 s) started 1500 s into the run and ended it alone. The project's rows now stand
-with the longest single runs first, and the core's configuration runs beside the macro's, which
-took the macro's rows to 1964 s and the whole to 2026 s in the next run (1930 s in the last).
+The 1930 s run on the earlier machine read 14,465 CPU s of benches (model 3670, agree 2197, conv
+2044, wake 1516, bad_input 1033, powerdown 753, wake_vgb 750, power 597), 12 % more for the same
+work. An earlier run still, on the same benches and figures, ran the two configurations one after
+the other and the macro's rows in their former order: 2179 s of wall time, 13,816 CPU s of benches,
+the macro's rows 2002 s and the core's about 120 s. There the two bad_input runs and forced_code
+started 1500 s into the run and ended it alone. The project's rows now stand with the longest
+single runs first, and the core's configuration runs beside the macro's, which took the same
+machine from 2179 s to 2026 s and 1930 s.
 
-The benches add up to about 230 CPU minutes (241 as measured in the last run, with the contention at the start).
-A run on 8 cores cannot end before that sum over 8 (29 minutes) plus the build, the faults and the
-tests (about 3 minutes), so the 30 minutes need a cut of 5 to 10 % of the CPU time, not a better
-order. The model's 121 dies (30 at each corner and the nominal one) are the largest share: a die
-takes 22 to 27 s of ngspice CPU alone at tt, 21 of them in the comparator deck, against the 20 s a
-die aimed at. The transistor benches of the macro without the model, agree, logic, tester and flow
-took 7720 CPU s (129 minutes) in the 2179 s run, against the 110 minutes aimed at; comp_cm, which
-took 41 minutes of the former 169, is gone, since the model's comparator deck gives its rows.
+The benches add up to 214 CPU minutes in the last run (241 on the earlier machine). A run on 8
+cores cannot end before that sum over 8 (27 minutes here) plus the build, the faults and the tests
+(about 2 minutes), so the order of the runs no longer buys time; only less CPU work does. The
+cuts tried for that, below, all moved decisions, so none is used. The model's 121 dies (30 at
+each corner and the nominal one) are the largest share. Measured on 2026-12-25 with six or seven other ngspice runs sharing the cores, a
+tt die's decks took 5.3 s (weights), 0.5 s (sampling), 1.9 s (noise) and 22.7 s (comparator, the mean
+over the 31 tt dies), about 30 s in all against the 20 s a die aimed at. The transistor benches of
+the macro without the model, agree, logic, tester and flow took 7347 CPU s (122 minutes) in the
+last run, against the 110 minutes aimed at; comp_cm, which took 41 minutes of the former 169, is
+gone, since the model's comparator deck gives its rows.
 
 ## Comparator deck of the model bench
 
