@@ -372,6 +372,16 @@ abstol=1e-10 again, as comp_cm did, and all 30 dies find their switching points.
 tolerances. reltol=1e-3 would take 11 s, but on three of twelve tt dies one decision of a search
 went the other way against reltol=1e-4, so it is not used.
 
+**Trapezoidal integration flipped decisions of the offset search.** On one ss_cold die
+`method=trap` made the comparator deck 28 % cheaper with no decision changed, but on all 125 dies
+of the four 30-die runs and the nominal dies (2026-12-25) 96 decisions of 32 dies went the other way,
+moving switching points by up to 127 uV (0.14 LSB), and two dies left their last decision unread.
+The last decisions of a search sit within tens of microvolts of the switching point, so any
+change of the integration shows there; one die is no proof. The deck keeps gear at reltol=1e-4.
+The same holds for the full-macro benches: trapezoidal integration, with or without a looser
+chgtol, moved the first conversion at ss_cold (the one sampled after the idle refresh) by 0.05 to
+0.10 LSB and turned its code 4 into 5. Both trials are in doc/ci_time.md.
+
 **DNL and INL over 30 dies after the top straps.** `signoff sim signoff/ancad.toml model --corner C
 --samples 30` on the extracted core with the 2 um straps and the 103 fF top loads, 2026-12-24, at 3
 sigma:
