@@ -16,14 +16,10 @@ from ancad import linearity, spectrum
 from ancad.measure import MeasureError, read_measures
 from ancad.mismatch import cap_weights, switching_point
 from ancad.model import CHANNELS, CODES, Die, ModelError
+from ancad.spice import LOG_ERROR
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "tb"
-
-# Lines of an ngspice log that void its results
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                   r"interrupted due to error|Timestep too small|no such command|^Undefined parameter|"
-                   r"Unable to open input file|failed!", re.M)
 
 # SNDR record: a sine at -1 dBFS, 4096 samples at 1 MS/s, one bin below Nyquist (499.8 kHz)
 SAMPLE_RATE = 1e6
@@ -73,7 +69,7 @@ def simulate(name, workdir, params=None):
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise BenchError(f"ngspice ended with {done.returncode} on {name}; see {log}")
-    if found := ERROR.search(text):
+    if found := LOG_ERROR.search(text):
         raise BenchError(f"{name}: '{found.group(0).strip()}'; see {log}")
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return Run(read_measures(text), seconds, log)

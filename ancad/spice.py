@@ -19,6 +19,13 @@ OPTIONS = ".option method=gear reltol=1e-3"
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
+# Lines of an ngspice log that void its results, in any case: an error or fatal line, a stopped or
+# aborted run, a command or parameter that ngspice did not know, a deck it could not open, and a
+# measure that found nothing
+LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
+                       r"timestep too small|no such command|^undefined parameter|"
+                       r"unable to open input file|failed!", re.M | re.I)
+
 
 def kit():
     return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -93,7 +100,6 @@ def run(deck, name, extra=""):
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error|timestep too small|simulation\(s\) aborted", log,
-                                            re.I | re.M):
+    if result.returncode != 0 or LOG_ERROR.search(log):
         raise MeasureError(f"ngspice failed on {name}.sp (see {name}.log)")
     return read_measures(log)
