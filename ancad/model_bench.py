@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 from ancad import linearity, spectrum
-from ancad.measure import MeasureError, read_measures
+from ancad.measure import MeasureError, need, read_measures
 from ancad.mismatch import cap_weights, switching_point
 from ancad.model import CHANNELS, CODES, Die, ModelError
 from ancad.spice import LOG_ERROR
@@ -75,16 +75,6 @@ def simulate(name, workdir, params=None):
     return Run(read_measures(text), seconds, log)
 
 
-def need(measures, names, bench):
-    values = []
-    for name in names:
-        value = measures.get(name)
-        if value is None or not math.isfinite(value):
-            raise BenchError(f"{bench} printed no value for {name}")
-        values.append(value)
-    return values
-
-
 def catt_units(netlist):
     """Units of Catt: the cmim area between N' and X over that of one LSB unit, from the netlist."""
     catt, units = 0.0, []
@@ -108,8 +98,8 @@ def catt_units(netlist):
 
 def offset_search(measures, clocks):
     """Switching point of one search, from its rows of P - N and decision."""
-    rows = list(zip(need(measures, [f"pn{k}" for k in clocks], "model_comparator"),
-                    need(measures, [f"decision{k}" for k in clocks], "model_comparator")))
+    rows = list(zip(need(measures, *(f"pn{k}" for k in clocks)),
+                    need(measures, *(f"decision{k}" for k in clocks))))
     return switching_point(rows)
 
 
@@ -119,7 +109,7 @@ def decision_time(measures, searches):
     overdrives, times = [], []
     for clocks, offset in searches:
         for clock in clocks:
-            pn, delay = need(measures, [f"pn{clock}", f"delay{clock}"], "model_comparator")
+            pn, delay = need(measures, f"pn{clock}", f"delay{clock}")
             if 0.1e-3 <= abs(pn - offset) <= 4e-3:
                 overdrives.append(math.log(abs(pn - offset)))
                 times.append(delay)
@@ -149,7 +139,7 @@ def build_die(workdir, seed=NOISE_SEED):
     cpu += weights.cpu_seconds
     names = [f"chan{c}_{k}" for c in range(CHANNELS) for k in range(10)]
     names += [f"lsb_{node}{k}" for node in "nx" for k in range(10)]
-    figures |= dict(zip(names, need(weights.measures, names, "model_weights")))
+    figures |= dict(zip(names, need(weights.measures, *names)))
 
     # comparator switching point against N, with the die's own g and LSB ratio for the steps
     gain = sum(figures[f"chan0_{k}"] for k in range(10))
@@ -160,24 +150,24 @@ def build_die(workdir, seed=NOISE_SEED):
     searches = []
     for level, clocks in SEARCHES.items():
         figures[f"offset_{level}"] = offset_search(found, clocks)
-        figures[f"cm_{level}"], = need(found, [f"cm_{level}"], "model_comparator")
+        figures[f"cm_{level}"], = need(found, f"cm_{level}")
         searches.append((clocks, figures[f"offset_{level}"]))
     if not figures["cm_low"] + 0.02 < figures["cm_mid"] < figures["cm_high"] - 0.02:
         raise BenchError("N does not step by the common-mode levels")
-    figures["hold_offset"], = need(found, ["pn0"], "model_comparator")
+    figures["hold_offset"], = need(found, "pn0")
     figures["t_dec"] = decision_time(found, searches)
 
     # comparator noise, a .noise estimate
     noise = simulate("comp_noise", workdir)
     cpu += noise.cpu_seconds
-    figures["noise_v"] = need(noise.measures, ["vn_mv"], "comp_noise")[0] * 1e-3
+    figures["noise_v"] = need(noise.measures, "vn_mv")[0] * 1e-3
 
     # sampling lag against the input level
     sampling = simulate("model_sampling", workdir)
     cpu += sampling.cpu_seconds
     count = sum(1 for name in sampling.measures if name.startswith("sample_level"))
     names = [f"sample_{kind}{k}" for kind in ("level", "tau") for k in range(count)]
-    figures |= dict(zip(names, need(sampling.measures, names, "model_sampling")))
+    figures |= dict(zip(names, need(sampling.measures, *names)))
 
     figures["cpu_s"] = cpu
     return Die.from_figures(figures, seed), figures
