@@ -1,49 +1,50 @@
 # CI time
 
 `.ci/run` on a clean clone with 8 cores and an empty HOME, with pytest and cocotb uninstalled
-first so that CI installed them, took 1728 s (28.8 minutes) of wall time on 2026-12-25, the last
+first so that CI installed them, took 1774 s (29.6 minutes) of wall time on 2026-12-25, the last
 run on the submitted sources, with the core drawn and extracted, the model, agree, logic, tester
-and flow benches, and the four planted faults: 1718 s to the end of the sign-off and the CPU
-table, and 10 s more for `make test`. The aim is 30 minutes, which this run met by about a
-minute. The run before it, on the same benches with one helper of the logic and tester benches
-added since, took 1706 s (12,852 CPU s of benches) with every figure the same. The same benches,
-with only the measurements refactored and the documents changed since, took 1930 s and 2026 s in
-the two runs before those, made in an earlier session on another machine of the same kind, with
-every figure and verdict the same: the wall time of a run depends on the machine by more than
-10 %, so the margin is thin. The table is the CPU time of each bench of `signoff/ancad.toml` in
-the 1728 s run, as `python3 -m ancad.cpu_time` prints it at the end of CI: a run's span from its
-deck (or a command bench's command line) to its last log line, one ngspice thread a run, so with
-eight runs on eight cores the span is its CPU time. The flow takes two cores, so its CPU time is
-about twice its span. `signoff/core.toml` (DRC, LVS, extraction, its comp_offset row and its
-fault; 102 s of wall time and 130 CPU s when run alone) runs beside the macro's configuration, so
-the first runs share the cores with it.
+and flow benches, and the four planted faults: 1764 s to the end of the sign-off and the CPU
+table, and 10 s more for `make test`. The aim is 30 minutes, which this run met by 26 s. The two
+runs before it on the same machine, on the same benches with only a shared log check and measure
+helper of the command benches changed since, took 1728 s (12,799 CPU s of benches) and 1706 s
+(12,852 CPU s), every figure the same in all three. The same benches, with only the measurements
+refactored and the documents changed since, took 1930 s and 2026 s in two runs made in an earlier
+session on another machine of the same kind, with every figure and verdict the same: the wall time
+of a run moves by 4 % between runs on one machine and by more than 10 % between machines, so the
+30 minutes are met here with almost no margin. The table is the CPU time of each bench of
+`signoff/ancad.toml` in the 1774 s run, as `python3 -m ancad.cpu_time` prints it at the end of CI:
+a run's span from its deck (or a command bench's command line) to its last log line, one ngspice
+thread a run, so with eight runs on eight cores the span is its CPU time. The flow takes two cores,
+so its CPU time is about twice its span. `signoff/core.toml` (DRC, LVS, extraction, its comp_offset
+row and its fault; 102 s of wall time and 130 CPU s when run alone) runs beside the macro's
+configuration, so the first runs share the cores with it.
 
 | bench | runs | CPU s | longest run s |
 |---|---|---|---|
-| model | 121 | 3122 | 34 |
-| agree | 4 | 2033 | 521 |
-| conv | 4 | 1868 | 483 |
-| wake | 4 | 1405 | 354 |
-| bad_input | 2 | 909 | 459 |
-| powerdown | 4 | 591 | 150 |
-| wake_vgb | 6 | 589 | 104 |
-| conv_edges | 4 | 576 | 156 |
-| power | 1 | 542 | 542 |
-| forced_code | 1 | 293 | 293 |
-| abort | 1 | 195 | 195 |
-| flow | 1 | 176 | 176 |
-| cap_weights | 34 | 155 | 6 |
-| gboost | 4 | 92 | 24 |
-| comp_offset | 1 | 85 | 85 |
-| tester | 1 | 70 | 70 |
-| comp_delay | 1 | 48 | 48 |
-| logic | 1 | 40 | 40 |
-| comp_noise | 4 | 6 | 2 |
-| stg | 2 | 5 | 2 |
-| all | 201 | 12799 | 542 |
+| model | 121 | 3361 | 38 |
+| conv | 4 | 2046 | 526 |
+| agree | 4 | 1955 | 504 |
+| wake | 4 | 1500 | 382 |
+| bad_input | 2 | 889 | 447 |
+| conv_edges | 4 | 626 | 162 |
+| wake_vgb | 6 | 576 | 99 |
+| powerdown | 4 | 546 | 144 |
+| power | 1 | 526 | 526 |
+| forced_code | 1 | 287 | 287 |
+| cap_weights | 34 | 193 | 8 |
+| abort | 1 | 180 | 180 |
+| flow | 1 | 166 | 166 |
+| gboost | 4 | 98 | 27 |
+| comp_offset | 1 | 80 | 80 |
+| tester | 1 | 62 | 62 |
+| comp_delay | 1 | 55 | 55 |
+| logic | 1 | 34 | 34 |
+| comp_noise | 4 | 10 | 3 |
+| stg | 2 | 5 | 3 |
+| all | 201 | 13194 | 526 |
 
 The 1930 s run on the earlier machine read 14,465 CPU s of benches (model 3670, agree 2197, conv
-2044, wake 1516, bad_input 1033, powerdown 753, wake_vgb 750, power 597), 13 % more for the same
+2044, wake 1516, bad_input 1033, powerdown 753, wake_vgb 750, power 597), 10 % more for the same
 work. An earlier run still, on the same benches and figures, ran the two configurations one after
 the other and the macro's rows in their former order: 2179 s of wall time, 13,816 CPU s of benches,
 the macro's rows 2002 s and the core's about 120 s. There the two bad_input runs and forced_code
@@ -51,14 +52,14 @@ started 1500 s into the run and ended it alone. The project's rows now stand wit
 single runs first, and the core's configuration runs beside the macro's, which took the same
 machine from 2179 s to 2026 s and 1930 s.
 
-The benches add up to 213 CPU minutes in the last run (241 on the earlier machine). A run on 8
+The benches add up to 220 CPU minutes in the last run (241 on the earlier machine). A run on 8
 cores cannot end before that sum over 8 (27 minutes here) plus the build, the faults and the tests
 (about 2 minutes), so the order of the runs no longer buys time; only less CPU work does. The
 cuts tried for that, below, all moved decisions, so none is used. The model's 121 dies (30 at
 each corner and the nominal one) are the largest share. Measured on 2026-12-25 with six or seven other ngspice runs sharing the cores, a
 tt die's decks took 5.3 s (weights), 0.5 s (sampling), 1.9 s (noise) and 22.7 s (comparator, the mean
 over the 31 tt dies), about 30 s in all against the 20 s a die aimed at. The transistor benches of
-the macro without the model, agree, logic, tester and flow took 7358 CPU s (123 minutes) in the
+the macro without the model, agree, logic, tester and flow took 7616 CPU s (127 minutes) in the
 last run, against the 110 minutes aimed at; comp_cm, which took 41 minutes of the former 169, is
 gone, since the model's comparator deck gives its rows.
 
