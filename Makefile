@@ -25,9 +25,14 @@ check-netlists:
 	$(PYTHON) tb/gboost_deck.py
 	git diff --exit-code -- cells tb
 
-# the drawn core, for its sign-off and the macro's benches
+# the drawn core, for its sign-off and the macro's benches. The kit's cell library writes its
+# preprocessed modules under fixed names in the temporary directory and deletes them after loading,
+# so each build gets its own directory: two builds at once (CI runs the configurations together)
+# otherwise race for /tmp/bondpad_code_pre.py.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	tmp=$$(mktemp -d) && \
+	TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py; \
+	status=$$?; rm -rf "$$tmp"; exit $$status
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

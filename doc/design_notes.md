@@ -144,6 +144,15 @@ PCell draws its TopMetal1 0.54 um inside the MIM, where the 10 um unit overhangs
 the strap drawn from the MIM edge missed the plate. The strap now starts from the PCell's own
 TopMetal1 box.
 
+**A layout build failed when two ran at once.** The kit's cell library preprocesses some of its
+PCell modules into files under fixed names in the temporary directory (`bondpad_code_pre.py`) and
+deletes each after loading it. Each of the macro's three planted faults runs `make layout` on its
+copy, the sign-off builds them together, and in one CI run the Catt fault's build read the file
+after another build had deleted it (FileNotFoundError): the fault's build failed, and CI with it.
+Three clones running `make layout` together failed once in 60 builds. `make layout` now gives
+klayout a temporary directory of its own, and `.ci/run` gives each configuration one; 75 builds
+three at a time then ran without a failure.
+
 **Metal3 below its minimum area.** A gate net with one terminal (TP0_N) got a track as short as
 its via. Every track is now at least 0.6 um long.
 
