@@ -1,47 +1,49 @@
 # CI time
 
 `.ci/run` on a clean clone with 8 cores and an empty HOME, with pytest and cocotb uninstalled
-first so that CI installed them, took 1774 s (29.6 minutes) of wall time on 2026-12-25, the last
+first so that CI installed them, took 1699 s (28.3 minutes) of wall time on 2026-12-25, the last
 run on the submitted sources, with the core drawn and extracted, the model, agree, logic, tester
-and flow benches, and the four planted faults: 1764 s to the end of the sign-off and the CPU
-table, and 10 s more for `make test`. The aim is 30 minutes, which this run met by 26 s. The two
-runs before it on the same machine, on the same benches with only a shared log check and measure
-helper of the command benches changed since, took 1728 s (12,799 CPU s of benches) and 1706 s
-(12,852 CPU s), every figure the same in all three. The same benches, with only the measurements
-refactored and the documents changed since, took 1930 s and 2026 s in two runs made in an earlier
-session on another machine of the same kind, with every figure and verdict the same: the wall time
-of a run moves by 4 % between runs on one machine and by more than 10 % between machines, so the
-30 minutes are met here with almost no margin. The table is the CPU time of each bench of
-`signoff/ancad.toml` in the 1774 s run, as `python3 -m ancad.cpu_time` prints it at the end of CI:
-a run's span from its deck (or a command bench's command line) to its last log line, one ngspice
-thread a run, so with eight runs on eight cores the span is its CPU time. The flow takes two cores,
-so its CPU time is about twice its span. `signoff/core.toml` (DRC, LVS, extraction, its comp_offset
-row and its fault; 102 s of wall time and 130 CPU s when run alone) runs beside the macro's
-configuration, so the first runs share the cores with it.
+and flow benches, and the four planted faults: 1687 s to the end of the sign-off and the CPU
+table, and 12 s more for `make test`. The aim is 30 minutes, which this run met by 101 s. Since the
+run before it, only the layout build changed: `make layout` gives klayout a temporary directory of
+its own, after the three planted faults' builds raced for one file of the kit's cell library in a
+CI run of the sources before it on another machine (design note "A layout build failed when two ran at once"). The three runs before
+it on the same machine, on the same benches, took 1774 s (13,194 CPU s of benches), 1728 s
+(12,799 CPU s) and 1706 s (12,852 CPU s), every figure the same in all four. The same benches, with
+only the measurements refactored and the documents changed since, took 1930 s and 2026 s in two
+runs made in an earlier session on another machine of the same kind, with every figure and verdict
+the same: the wall time of a run moves by 5 % between runs on one machine and by more than 10 %
+between machines, so the 30 minutes are met here with little margin. The table is the CPU time of
+each bench of `signoff/ancad.toml` in the 1699 s run, as `python3 -m ancad.cpu_time` prints it at
+the end of CI: a run's span from its deck (or a command bench's command line) to its last log line,
+one ngspice thread a run, so with eight runs on eight cores the span is its CPU time. The flow
+takes two cores, so its CPU time is about twice its span. `signoff/core.toml` (DRC, LVS,
+extraction, its comp_offset row and its fault; 102 s of wall time and 130 CPU s when run alone)
+runs beside the macro's configuration, so the first runs share the cores with it.
 
 | bench | runs | CPU s | longest run s |
 |---|---|---|---|
-| model | 121 | 3361 | 38 |
-| conv | 4 | 2046 | 526 |
-| agree | 4 | 1955 | 504 |
-| wake | 4 | 1500 | 382 |
-| bad_input | 2 | 889 | 447 |
-| conv_edges | 4 | 626 | 162 |
-| wake_vgb | 6 | 576 | 99 |
-| powerdown | 4 | 546 | 144 |
-| power | 1 | 526 | 526 |
-| forced_code | 1 | 287 | 287 |
-| cap_weights | 34 | 193 | 8 |
-| abort | 1 | 180 | 180 |
+| model | 121 | 3126 | 31 |
+| agree | 4 | 1984 | 505 |
+| conv | 4 | 1689 | 428 |
+| wake | 4 | 1309 | 334 |
+| bad_input | 2 | 903 | 458 |
+| wake_vgb | 6 | 663 | 116 |
+| conv_edges | 4 | 620 | 162 |
+| powerdown | 4 | 613 | 158 |
+| power | 1 | 527 | 527 |
+| forced_code | 1 | 301 | 301 |
+| abort | 1 | 213 | 213 |
+| cap_weights | 34 | 167 | 7 |
 | flow | 1 | 166 | 166 |
-| gboost | 4 | 98 | 27 |
-| comp_offset | 1 | 80 | 80 |
-| tester | 1 | 62 | 62 |
-| comp_delay | 1 | 55 | 55 |
-| logic | 1 | 34 | 34 |
-| comp_noise | 4 | 10 | 3 |
-| stg | 2 | 5 | 3 |
-| all | 201 | 13194 | 526 |
+| gboost | 4 | 110 | 31 |
+| comp_offset | 1 | 92 | 92 |
+| tester | 1 | 65 | 65 |
+| comp_delay | 1 | 41 | 41 |
+| logic | 1 | 36 | 36 |
+| comp_noise | 4 | 6 | 2 |
+| stg | 2 | 5 | 2 |
+| all | 201 | 12637 | 527 |
 
 The 1930 s run on the earlier machine read 14,465 CPU s of benches (model 3670, agree 2197, conv
 2044, wake 1516, bad_input 1033, powerdown 753, wake_vgb 750, power 597), 10 % more for the same
@@ -52,15 +54,15 @@ started 1500 s into the run and ended it alone. The project's rows now stand wit
 single runs first, and the core's configuration runs beside the macro's, which took the same
 machine from 2179 s to 2026 s and 1930 s.
 
-The benches add up to 220 CPU minutes in the last run (241 on the earlier machine). A run on 8
-cores cannot end before that sum over 8 (27 minutes here) plus the build, the faults and the tests
+The benches add up to 211 CPU minutes in the last run (220 in the run before it, 241 on the earlier
+machine). A run on 8 cores cannot end before that sum over 8 (26 minutes here) plus the build, the faults and the tests
 (about 2 minutes), so the order of the runs no longer buys time; only less CPU work does. The
 cuts tried for that, below, all moved decisions, so none is used. The model's 121 dies (30 at
 each corner and the nominal one) are the largest share. Measured on 2026-12-25 with six or seven other ngspice runs sharing the cores, a
 tt die's decks took 5.3 s (weights), 0.5 s (sampling), 1.9 s (noise) and 22.7 s (comparator, the mean
 over the 31 tt dies), about 30 s in all against the 20 s a die aimed at. The transistor benches of
-the macro without the model, agree, logic, tester and flow took 7616 CPU s (127 minutes) in the
-last run, against the 110 minutes aimed at; comp_cm, which took 41 minutes of the former 169, is
+the macro without the model, agree, logic, tester and flow took 7260 CPU s (121 minutes) in the
+last run (7616 s in the run before it), against the 110 minutes aimed at; comp_cm, which took 41 minutes of the former 169, is
 gone, since the model's comparator deck gives its rows.
 
 ## Comparator deck of the model bench
