@@ -185,9 +185,9 @@ its row or test stays in the configuration. The figures are from the schematic.
      - With VGB at 1.56 V on the STG NMOS gates, an input below -41 mV puts more than 1.6 V from
        gate to source.
      - medium
-     - Confirmed: 1.66 V at -100 mV. The README's pin section states the continuous range as
-       VSS - 30 mV to VREF + 100 mV and an undershoot to VSS - 100 mV as a fault condition that
-       still clips cleanly. The overstress itself is not fixed (*bad_input_vgs*).
+     - Confirmed: 1.66 V at -100 mV (bad_input at tt, extracted core, run of 2026-12-25). The
+       README's pin section states the continuous range as VSS - 30 mV to VREF + 100 mV and an
+       undershoot to VSS - 100 mV as a fault condition that still clips cleanly. The overstress itself is not fixed (*bad_input_vgs*).
      - ``bad_input`` at tt and ff_hot (rows bad_input_low, bad_input_high, bad_input_neighbours;
        it prints vgs_sample_v).
    * - 4

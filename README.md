@@ -235,8 +235,9 @@ bench of the whole macro ties TM and FCODE low through `tb/test_pins_low.inc`.
 Each input converts from 0 to VREF. Levels from VSS - 100 mV to VREF + 100 mV, through at least
 1 kOhm, clip to code 0 or 1023 and leave the other channels' codes alone (bad_input in Results). Below
 VSS - 30 mV, however, the sampling NMOS of that channel has more than the kit's 1.6 V from gate to
-source while the rail is kicked (1.66 V at VSS - 100 mV), so the macro tolerates such an
-undershoot only as a fault condition, and the continuous range is VSS - 30 mV to VREF + 100 mV.
+source while the rail is kicked (1.66 V at VSS - 100 mV, bad_input at tt on the extracted core,
+run of 2026-12-25), so the macro tolerates such an undershoot only as a fault condition, and the
+continuous range is VSS - 30 mV to VREF + 100 mV.
 
 ## Power-down and idle
 

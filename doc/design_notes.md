@@ -434,4 +434,6 @@ reaches 1.656 V, above the kit's 1.6 V (1.654 V at ff_hot). The codes are right 
 (0, 341, 1023 and 682). The range shift of the low input also lifts P to 1.554 V at tt and
 1.593 V at ff_hot, 39 mV above VGB there. No fix is made yet: the README states the continuous
 input range as VSS - 30 mV to VREF + 100 mV, and the gate-source figure is listed in
-`signoff/pending` as bad_input_vgs.
+`signoff/pending` as bad_input_vgs. Rerun on 2026-12-25 (`signoff sim` of bad_input at tt and
+ff_hot, extracted core, other blocks on the schematic): 1.657 V and 1.656 V, and P now peaks at
+1.528 V at both, below VGB (1.556 to 1.557 V).
