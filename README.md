@@ -42,7 +42,7 @@ is routed by the kit's stock OpenROAD flow. `doc/datasheet.md` is the macro's da
 
 The table below is the datasheet's (`doc/datasheet.md`), written by `python3 -m ancad.datasheet`
 from the sign-off run that `.ci/run` made on a clean clone on 2026-12-25 (`signoff run
-signoff/ancad.toml -j 8` and `signoff run signoff/core.toml`, 1699 s of wall time for the whole
+signoff/ancad.toml -j 8` and `signoff run signoff/core.toml`, 1572 s of wall time for the whole
 of CI on 8 cores). Rows without dies use nominal devices; rows with 30 dies use
 fixed seeds. Every bench that includes the core simulates its extracted netlist (Magic,
 capacitance only); the other blocks are schematic with estimated wire loads, and the source

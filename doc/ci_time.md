@@ -1,49 +1,51 @@
 # CI time
 
 `.ci/run` on a clean clone with 8 cores and an empty HOME, with pytest and cocotb uninstalled
-first so that CI installed them, took 1699 s (28.3 minutes) of wall time on 2026-12-25, the last
+first so that CI installed them, took 1572 s (26.2 minutes) of wall time on 2026-12-25, the last
 run on the submitted sources, with the core drawn and extracted, the model, agree, logic, tester
-and flow benches, and the four planted faults: 1687 s to the end of the sign-off and the CPU
-table, and 12 s more for `make test`. The aim is 30 minutes, which this run met by 101 s. Since the
-run before it, only the layout build changed: `make layout` gives klayout a temporary directory of
-its own, after the three planted faults' builds raced for one file of the kit's cell library in a
-CI run of the sources before it on another machine (design note "A layout build failed when two ran at once"). The three runs before
-it on the same machine, on the same benches, took 1774 s (13,194 CPU s of benches), 1728 s
-(12,799 CPU s) and 1706 s (12,852 CPU s), every figure the same in all four. The same benches, with
-only the measurements refactored and the documents changed since, took 1930 s and 2026 s in two
-runs made in an earlier session on another machine of the same kind, with every figure and verdict
-the same: the wall time of a run moves by 5 % between runs on one machine and by more than 10 %
-between machines, so the 30 minutes are met here with little margin. The table is the CPU time of
-each bench of `signoff/ancad.toml` in the 1699 s run, as `python3 -m ancad.cpu_time` prints it at
-the end of CI: a run's span from its deck (or a command bench's command line) to its last log line,
-one ngspice thread a run, so with eight runs on eight cores the span is its CPU time. The flow
-takes two cores, so its CPU time is about twice its span. `signoff/core.toml` (DRC, LVS,
-extraction, its comp_offset row and its fault; 102 s of wall time and 130 CPU s when run alone)
-runs beside the macro's configuration, so the first runs share the cores with it.
+and flow benches, and the four planted faults: 1562 s to the end of the sign-off and the CPU
+table, and 10 s more for `make test`. The aim is 30 minutes, which this run met by 228 s. The run
+before it, on the same machine, took 1699 s (12,637 CPU s of benches), on sources that differed
+only in documents and in the text of `signoff/pending`; it was the first with `make layout` giving
+klayout a temporary directory of its own, after the three planted faults' builds raced for one
+file of the kit's cell library in a CI run of the sources before it on another machine (design
+note "A layout build failed when two ran at once"). Three runs before those, on the same machine
+and the same benches, took 1774 s (13,194 CPU s), 1728 s (12,799 CPU s) and 1706 s (12,852 CPU
+s), every figure the same in all five. The same benches, with only the measurements refactored and
+the documents changed since, took 1930 s and 2026 s in two runs made in an earlier session on
+another machine of the same kind, with every figure and verdict the same: the wall time of a run
+has ranged from 1572 s to 1774 s on this machine and reached 2026 s on another, so on another machine
+of the kind the run may not fit the 30 minutes. The table is the CPU time of each bench of
+`signoff/ancad.toml` in the 1572 s run, as `python3 -m ancad.cpu_time` prints it at the end of CI:
+a run's span from its deck (or a command bench's command line) to its last log line, one ngspice
+thread a run, so with eight runs on eight cores the span is its CPU time. The flow takes two
+cores, so its CPU time is about twice its span. `signoff/core.toml` (DRC, LVS, extraction, its
+comp_offset row and its fault; 102 s of wall time and 130 CPU s when run alone) runs beside the
+macro's configuration, so the first runs share the cores with it.
 
 | bench | runs | CPU s | longest run s |
 |---|---|---|---|
-| model | 121 | 3126 | 31 |
-| agree | 4 | 1984 | 505 |
-| conv | 4 | 1689 | 428 |
-| wake | 4 | 1309 | 334 |
-| bad_input | 2 | 903 | 458 |
-| wake_vgb | 6 | 663 | 116 |
-| conv_edges | 4 | 620 | 162 |
-| powerdown | 4 | 613 | 158 |
-| power | 1 | 527 | 527 |
-| forced_code | 1 | 301 | 301 |
-| abort | 1 | 213 | 213 |
-| cap_weights | 34 | 167 | 7 |
-| flow | 1 | 166 | 166 |
-| gboost | 4 | 110 | 31 |
-| comp_offset | 1 | 92 | 92 |
-| tester | 1 | 65 | 65 |
-| comp_delay | 1 | 41 | 41 |
-| logic | 1 | 36 | 36 |
-| comp_noise | 4 | 6 | 2 |
-| stg | 2 | 5 | 2 |
-| all | 201 | 12637 | 527 |
+| model | 121 | 2969 | 30 |
+| conv | 4 | 1753 | 443 |
+| agree | 4 | 1741 | 444 |
+| wake | 4 | 1304 | 331 |
+| bad_input | 2 | 810 | 410 |
+| powerdown | 4 | 551 | 144 |
+| wake_vgb | 6 | 536 | 95 |
+| conv_edges | 4 | 507 | 132 |
+| power | 1 | 469 | 469 |
+| forced_code | 1 | 279 | 279 |
+| abort | 1 | 167 | 167 |
+| flow | 1 | 151 | 151 |
+| cap_weights | 34 | 137 | 5 |
+| gboost | 4 | 86 | 22 |
+| comp_offset | 1 | 81 | 81 |
+| tester | 1 | 58 | 58 |
+| comp_delay | 1 | 49 | 49 |
+| logic | 1 | 32 | 32 |
+| comp_noise | 4 | 7 | 2 |
+| stg | 2 | 6 | 3 |
+| all | 201 | 11694 | 469 |
 
 The 1930 s run on the earlier machine read 14,465 CPU s of benches (model 3670, agree 2197, conv
 2044, wake 1516, bad_input 1033, powerdown 753, wake_vgb 750, power 597), 10 % more for the same
@@ -54,15 +56,15 @@ started 1500 s into the run and ended it alone. The project's rows now stand wit
 single runs first, and the core's configuration runs beside the macro's, which took the same
 machine from 2179 s to 2026 s and 1930 s.
 
-The benches add up to 211 CPU minutes in the last run (220 in the run before it, 241 on the earlier
-machine). A run on 8 cores cannot end before that sum over 8 (26 minutes here) plus the build, the faults and the tests
+The benches add up to 195 CPU minutes in the last run (211 and 220 in the two runs before it, 241
+on the earlier machine). A run on 8 cores cannot end before that sum over 8 (24 minutes here) plus the build, the faults and the tests
 (about 2 minutes), so the order of the runs no longer buys time; only less CPU work does. The
 cuts tried for that, below, all moved decisions, so none is used. The model's 121 dies (30 at
 each corner and the nominal one) are the largest share. Measured on 2026-12-25 with six or seven other ngspice runs sharing the cores, a
 tt die's decks took 5.3 s (weights), 0.5 s (sampling), 1.9 s (noise) and 22.7 s (comparator, the mean
 over the 31 tt dies), about 30 s in all against the 20 s a die aimed at. The transistor benches of
-the macro without the model, agree, logic, tester and flow took 7260 CPU s (121 minutes) in the
-last run (7616 s in the run before it), against the 110 minutes aimed at; comp_cm, which took 41 minutes of the former 169, is
+the macro without the model, agree, logic, tester and flow took 6743 CPU s (112 minutes) in the
+last run (7260 s and 7616 s in the two runs before it), against the 110 minutes aimed at; comp_cm, which took 41 minutes of the former 169, is
 gone, since the model's comparator deck gives its rows.
 
 ## Comparator deck of the model bench
