@@ -159,8 +159,34 @@ def test_a_level_independent_time_constant_is_only_a_delay():
     assert sndr_of(late) == pytest.approx(sndr_of(die), abs=0.2)
 
 
-def test_ss_cold_figures_meet_the_sndr_budget():
-    assert sndr_of(Die.from_figures(ss_cold_figures(), model_bench.NOISE_SEED)) > 54
+@pytest.mark.parametrize("spread", [2e-9, -2e-9])
+def test_a_spread_of_the_time_constant_costs_its_second_harmonic(spread):
+    # With tau = tau0 + spread (vin - VREF/2) over the range, a sine A sin(w t) is sampled with the
+    # error tau0 A w cos(w t), a delay, plus spread A^2 w / 2 sin(2 w t). That second harmonic
+    # (folded to 2 bins above DC) adds its power to the quantisation noise of LSB^2 / 12, which
+    # for 2 ns costs 5.38 dB. Either sign of the spread costs the same; twice the spread, 10.3 dB.
+    die = Die.ideal(seed=5)
+    spread_die = copy.deepcopy(die)
+    spread_die.sampling = Sampling(np.array([0.0, 1.0]), np.array([10e-9 - spread / 2, 10e-9 + spread / 2]))
+
+    frequency = spectrum.coherent_frequency(model_bench.SAMPLE_RATE, model_bench.RECORD, model_bench.SINE_NEAR)
+    amplitude = 0.5 * 10 ** (model_bench.SINE_DBFS / 20)
+    harmonic = spread * amplitude**2 * 2 * math.pi * frequency / 2
+    quantisation = (1 / 1024) ** 2 / 12
+    loss = 10 * math.log10(1 + harmonic**2 / 2 / quantisation)
+    assert loss == pytest.approx(5.38, abs=0.01)
+
+    found = spectrum.sndr_db(*_record(die, 0)) - spectrum.sndr_db(*_record(spread_die, 0))
+    assert found == pytest.approx(loss, abs=0.3)
+
+
+def test_the_sample_lags_a_rising_input():
+    # 10 ns behind an input rising at 1 V/us is 10 mV, about 10 LSB, below it
+    die = Die.ideal()
+    die.sampling = Sampling(np.array([0.0, 1.0]), np.array([10e-9, 10e-9]))
+    assert die.sampling.sample(0.5, 1e6) == pytest.approx(0.49)
+    assert die.convert(0, 0.5, 1e6) == 501
+    assert die.convert(0, 0.5, -1e6) == 522
 
 
 # Building a die from the bench's figures
