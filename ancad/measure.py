@@ -13,9 +13,6 @@ import sys
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
-# One LSB at P is g VREF / 1024, with g = 32 C0 / C_P = 0.907 once P carries its ballast
-LSB_AT_P = 0.886e-3
-
 # Bench clock: rise n at T0 + n * PERIOD
 T0 = 50e-9
 PERIOD = 62.5e-9
@@ -91,14 +88,62 @@ def terminal_peak(measures):
     return max(vgb, p_peak, vref - low, high, top_high, vgb - top_low)
 
 
+def vref_at_hold(measures):
+    """Largest move of VREF in the window that the deck watches around a hold, against VREF just
+    before the window. The hold must lie inside the window, with time to spare after it."""
+    before, high, low = need(measures, "vref_before", "vref_high", "vref_low")
+    hold, start, end = need(measures, "t_hold", "vref_from", "vref_to")
+    if not start <= hold <= end - HOLD_AFTER:
+        raise MeasureError(f"the hold at {hold * 1e9:.2f} ns lies outside VREF's window "
+                           f"{start * 1e9:.2f} to {end * 1e9:.2f} ns")
+    if high < low:
+        raise MeasureError("VREF's highest value lies below its lowest")
+    return max(high - before, before - low)
+
+
+# VREF is watched for at least this long after the hold
+HOLD_AFTER = 3e-9
+
+
+def vgb_margin(measures, conversions):
+    """Lowest kicked VGB minus the highest node that a PMOS with its off-gate at VGB switches (P, N,
+    N', X and the tops), each over the same window of one conversion; the worst conversion."""
+    margins = []
+    for k in range(1, conversions + 1):
+        vgb, node = need(measures, f"vgb_low{k}", f"node_high{k}")
+        margins.append(vgb - node)
+    return min(margins)
+
+
+def threshold(code, decision):
+    """Threshold in LSB that decision c1 .. c10 of a conversion to code compares at: the bits above
+    it as the code has them, its own bit set and the bits below it clear."""
+    code = ten_bit_code(code)
+    if not 1 <= decision <= 10:
+        raise MeasureError(f"decision c{decision} does not exist")
+    above = 11 - decision
+    return (code >> above << above) | 1 << (10 - decision)
+
+
+def lsb_at_p(code, pn_c4, pn_c5):
+    """One LSB of the input as P - N shows it, from P - N before decisions c4 and c5 of one
+    conversion: between them only channel capacitor 1 (32 LSB) moves, so the two thresholds lie
+    32 LSB apart and P - N = (threshold - input) LSB at P before each."""
+    lsb = (pn_c4 - pn_c5) / (threshold(code, 4) - threshold(code, 5))
+    if not lsb > 0:
+        raise MeasureError(f"P - N before c4 and c5 ({pn_c4 * 1e3:.4g} and {pn_c5 * 1e3:.4g} mV) "
+                           "do not step the way the code says")
+    return lsb
+
+
 def conv(measures):
     expected = [3, 341, 682, 1020]
     codes = need(measures, *(f"code{k}" for k in range(4)))
-    hold, early = need(measures, "vref_hold", "vref_early")
     return {
         **{f"code{k}": code for k, code in enumerate(codes)},
         "code_err_lsb": code_error(codes, expected),
-        "vref_hold_mv": abs(hold - early) * 1e3,
+        "vref_hold_mv": vref_at_hold(measures) * 1e3,
+        "vgb_margin_v": vgb_margin(measures, 4),
     }
 
 
@@ -116,6 +161,9 @@ def wake(measures):
     enable_a, enable_b, hold_a, hold_b = need(measures, "t_en1", "t_en2", "t_hold1", "t_hold2")
     vgb_a, vgb_b = need(measures, "vgb_hold1", "vgb_hold2")
     first, again = need(measures, "pn_first", "pn_again")
+    lsb_first = lsb_at_p(code_a, *need(measures, "pn4_first", "pn5_first"))
+    lsb_again = lsb_at_p(code_again, *need(measures, "pn4_again", "pn5_again"))
+    vref, = need(measures, "vref_level")
     return {
         "code_a": code_a,
         "code_b": code_b,
@@ -123,15 +171,19 @@ def wake(measures):
         "code_err_lsb": code_error([code_a, code_b], [3, 1020]),
         "start_clock": max(start_clock(enable_a, hold_a), start_clock(enable_b, hold_b)),
         "vgb_hold_v": min(vgb_a, vgb_b),
-        "vgb_step_lsb": abs(sample_at_last_decision(code_a, first) - sample_at_last_decision(code_again, again)),
+        "vgb_step_lsb": abs(sample_at_last_decision(code_a, first, lsb_first)
+                            - sample_at_last_decision(code_again, again, lsb_again)),
+        "lsb_p_mv": lsb_first * 1e3,
+        "g": lsb_first * 1024 / vref,
+        "vgb_margin_v": vgb_margin(measures, 3),
     }
 
 
-def sample_at_last_decision(code, pn):
+def sample_at_last_decision(code, pn, lsb):
     """The input in LSB that P - N before the last decision of a conversion to code shows. That
-    decision compares at the threshold (code with bit 0 cleared) + 1, and P - N is (threshold - input)
-    LSB_AT_P, positive when the input lies below the threshold (the comparator then gives 1)."""
-    return (ten_bit_code(code) & ~1) + 1 - pn / LSB_AT_P
+    decision compares at threshold(code, 10), and P - N is (threshold - input) times one LSB at P,
+    positive when the input lies below the threshold (the comparator then gives 1)."""
+    return threshold(code, 10) - pn / lsb
 
 
 def wake_vgb(measures):
@@ -163,17 +215,28 @@ def powerdown(measures):
     return figures
 
 
+def charge_share(measures):
+    """g, P - N per volt on channel 0's bottoms, from the deck's own step of every bottom."""
+    base, stepped, bottom_base, bottom_stepped = need(measures, "pn_base", "pn_cal", "bottom_base", "bottom_cal")
+    if abs(bottom_stepped - bottom_base) < 1e-3:
+        raise MeasureError("the bottoms did not step for the charge share")
+    g = (stepped - base) / (bottom_stepped - bottom_base)
+    if not 0.5 < g < 1:
+        raise MeasureError(f"charge share {g:.4g} is no share of the bottoms' step")
+    return g
+
+
 def comp_delay(measures):
-    """Slower of the two decisions, each at an overdrive within 10 % of the one asked for."""
+    """Slower of the two decisions, each at an overdrive within 5 % of the 0.5 mV asked for at P."""
     positive, negative = need(measures, "od_pos", "od_neg")
     for overdrive in (positive, -negative):
-        if not 0.45e-3 <= overdrive <= 0.55e-3:
+        if not 0.475e-3 <= overdrive <= 0.525e-3:
             raise MeasureError(f"overdrive {overdrive * 1e3:.3f} mV is not 0.5 mV of the right sign")
     rise, fall = need(measures, "t_pos", "t_neg")
     if rise <= 0 or fall <= 0:
         raise MeasureError("a decision came before its clock")
     return {"t_dec_ns": max(rise, fall) * 1e9, "t_pos_ns": rise * 1e9, "t_neg_ns": fall * 1e9,
-            "od_pos_mv": positive * 1e3, "od_neg_mv": negative * 1e3}
+            "od_pos_mv": positive * 1e3, "od_neg_mv": negative * 1e3, "g": charge_share(measures)}
 
 
 def decision_table(text):
@@ -214,10 +277,16 @@ def switching_point(rows):
 
 
 def comp_offset(text):
+    """Switching point of the comparator in mV at P, and in LSB of the input through the deck's own g."""
     rows = decision_table(text)
     offset = switching_point(rows)
     step = (rows[-1][0] - rows[0][0]) / (len(rows) - 1)
-    return {"offset_mv": offset * 1e3, "offset_lsb": abs(offset) / LSB_AT_P, "step_mv": step * 1e3}
+    measures = read_measures(text)
+    g = charge_share(measures)
+    vref, = need(measures, "vref_level")
+    lsb = g * vref / 1024
+    return {"offset_mv": offset * 1e3, "offset_lsb": abs(offset) / lsb, "step_mv": step * 1e3, "g": g,
+            "lsb_p_mv": lsb * 1e3}
 
 
 BENCHES = {"conv": conv, "conv_edges": conv_edges, "wake": wake, "wake_vgb": wake_vgb, "power": power,

@@ -5,10 +5,13 @@ Ancad comp_delay: decisions at +0.5 and -0.5 mV with both arrays on the comparat
 .param tclk=62.5n
 .param t0=50n
 .param vgb=1.55
-* 0.5 mV at P is 0.5 mV / g on every bottom, g = 32 C0 / C_P (about 0.91 with the P ballast)
+* 0.5 mV at P is 0.5 mV / g on every bottom. The first run measures g (P - N per volt on the
+* bottoms) with a 10 mV step of every bottom before the clock starts, and the second run steps
+* by overdrive / g.
 .param overdrive=0.5m
-.param gain=0.907
-.param bottom_step={overdrive/gain}
+.param gshare=1
+.param bottom_step={overdrive/gshare}
+.param cal_step=10m
 
 Vdd vdd 0 {vdd}
 Vref vref_source 0 {vref}
@@ -23,8 +26,10 @@ Rgb vgb_source vgb 100
 .param bottom_trim=0
 Vstep step 0 pwl(0 0 {t0+2.5*tclk} 0 {t0+2.5*tclk+1n} -1 {t0+3.5*tclk} -1 {t0+3.5*tclk+1n} 1
 + {t0+4.5*tclk} 1 {t0+4.5*tclk+1n} -1)
-Bup up_source 0 V = {vref+bottom_trim} + v(step)*{bottom_step}
-Bdown down_source 0 V = {bottom_trim} + v(step)*{bottom_step}
+* charge-share step: every bottom up by cal_step from 171 ns, read at 204 ns
+Vcal cal 0 pwl(0 0 171n 0 172n 1)
+Bup up_source 0 V = {vref+bottom_trim} + v(step)*{bottom_step} + v(cal)*{cal_step}
+Bdown down_source 0 V = {bottom_trim} + v(step)*{bottom_step} + v(cal)*{cal_step}
 * channel 0 drivers, U bottoms up and D bottoms down, with the steps on their rails
 * Real drivers rather than resistors, because the core's Cfix drivers are their twins and the two
 * must track over corners.
@@ -88,13 +93,20 @@ xlatch dp dn q qb vdd 0 sr_latch
 
 .control
 set num_threads=1
-save v(clk) v(q) v(vdd) v(xcore.p) v(xcore.n)
+save v(clk) v(q) v(vdd) v(xcore.p) v(xcore.n) v(up_source)
 run
-* offset of P - N before the first step, then run again with it trimmed out
+* offset of P - N and g before the first step, then run again with the offset trimmed out and
+* the steps scaled by g
 let pn = v(xcore.p) - v(xcore.n)
-meas tran offset find pn at=170n
-let trim = -offset / 0.907
+meas tran pn_base find pn at=170n
+meas tran pn_cal find pn at=204n
+meas tran bottom_base find v(up_source) at=170n
+meas tran bottom_cal find v(up_source) at=204n
+let gain = (pn_cal - pn_base) / (bottom_cal - bottom_base)
+let trim = -pn_base / gain
+alterparam gshare = $&gain
 alterparam bottom_trim = $&trim
+alterparam cal_step = 0
 reset
 run
 let pn = v(xcore.p) - v(xcore.n)

@@ -5,10 +5,11 @@ Ancad comp_offset: systematic comparator offset with both arrays on the comparat
 .param tclk=62.5n
 .param t0=50n
 .param vgb=1.55
-* decisions in clocks 3 .. 3 + steps, with P - N ramping from -span/2 to +span/2 over them
+* decisions in clocks 3 .. 3 + steps, with the bottoms ramping from -bottom_span/2 to
+* +bottom_span/2 over them (P - N about 0.8 mV)
 .param steps=20
-.param span=0.8m
-.param gain=0.907
+.param bottom_span=0.9m
+.param cal_step=10m
 .param ramp_start={t0+2.5*tclk}
 .param ramp_end={t0+(3+steps)*tclk}
 
@@ -21,10 +22,12 @@ Rgb vgb_source vgb 100
 * channel 0 bottoms, all moving together
 * They stay put through hold and select, jump to the start of the ramp after clock 2 and then
 * ramp slowly, so every decision sees a settled P - N. No trim is needed because the P - N that
-* each decision sees is measured.
+* each decision sees is measured. Between select and the ramp every bottom steps up by cal_step,
+* from 166 to 206 ns, which gives g (P - N per volt on the bottoms) at this corner.
 Vramp ramp 0 pwl(0 0 {ramp_start} 0 {ramp_start+1n} {-0.5-0.5/steps} {ramp_end} 0.5)
-Bup up_source 0 V = {vref} + v(ramp)*{span/gain}
-Bdown down_source 0 V = v(ramp)*{span/gain}
+Vcal cal 0 pwl(0 0 166n 0 167n 1 {ramp_start} 1 {ramp_start+1n} 0)
+Bup up_source 0 V = {vref} + v(ramp)*{bottom_span} + v(cal)*{cal_step}
+Bdown down_source 0 V = v(ramp)*{bottom_span} + v(cal)*{cal_step}
 xbs0 b0 vin 0 0 0 vgb up_source vgb down_source bottom_switch scale=8
 xbs1 b1 vin 0 0 0 vgb up_source vgb down_source bottom_switch scale=4
 xbs2 b2 vin 0 0 0 vgb up_source vgb down_source bottom_switch scale=2
@@ -85,9 +88,14 @@ xlatch dp dn q qb vdd 0 sr_latch
 
 .control
 set num_threads=1
-save v(q) v(vdd) v(xcore.p) v(xcore.n)
+save v(q) v(vdd) v(vref) v(xcore.p) v(xcore.n) v(up_source)
 run
 let pn = v(xcore.p) - v(xcore.n)
+meas tran pn_base find pn at=165n
+meas tran pn_cal find pn at=205n
+meas tran bottom_base find v(up_source) at=165n
+meas tran bottom_cal find v(up_source) at=205n
+meas tran vref_level find v(vref) at=165n
 let level = v(q) / v(vdd)
 linearize pn level
 

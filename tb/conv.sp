@@ -62,10 +62,33 @@ Bcode code 0 V = u(v(d_dout0)-vdd/2) + 2*u(v(d_dout1)-vdd/2) + 4*u(v(d_dout2)-vd
 .meas tran code2 find v(code) at={t0+57*tclk+15n}
 .meas tran code3 find v(code) at={t0+73*tclk+15n}
 
-* VREF at the hold of the second conversion against 30 ns earlier
-.meas tran vref_hold find v(vref) at={t0+29*tclk}
-.meas tran vref_early find v(vref) at={t0+29*tclk-30n}
+* VREF around the hold of the second conversion (the top switches' gates cross VDD/2 about
+* 0.7 ns after rise 29), from that rise to 6 ns after it, against VREF 1 ns before the rise
+.param vref_from={t0+29*tclk}
+.param vref_to={t0+29*tclk+6n}
+Vhalf half 0 {vdd/2}
+.meas tran t_hold when v(xtop.pre_n)=v(half) rise=1 td={vref_from-10n}
+.meas tran vref_before find v(vref) at={vref_from-1n}
+.meas tran vref_high max v(vref) from={vref_from} to={vref_to}
+.meas tran vref_low min v(vref) from={vref_from} to={vref_to}
+.meas tran vref_from param='vref_from'
+.meas tran vref_to param='vref_to'
+
+* Lowest VGB against the highest node behind a PMOS whose off-gate is at VGB, over each
+* conversion from its range shift (clock 1) to its last reset (clock 12 plus 15 ns)
+.meas tran vgb_low1 min v(xtop.vgb) from={t0+14*tclk} to={t0+25*tclk+15n}
+.meas tran node_high1 max par('max(max(max(v(xtop.xcore.p), v(xtop.xcore.n)), max(v(xtop.xcore.np), v(xtop.xcore.x))), max(max(v(xtop.xcore.t0), v(xtop.t1)), max(v(xtop.t2), v(xtop.t3))))')
++ from={t0+14*tclk} to={t0+25*tclk+15n}
+.meas tran vgb_low2 min v(xtop.vgb) from={t0+30*tclk} to={t0+41*tclk+15n}
+.meas tran node_high2 max par('max(max(max(v(xtop.xcore.p), v(xtop.xcore.n)), max(v(xtop.xcore.np), v(xtop.xcore.x))), max(max(v(xtop.xcore.t0), v(xtop.t1)), max(v(xtop.t2), v(xtop.t3))))')
++ from={t0+30*tclk} to={t0+41*tclk+15n}
+.meas tran vgb_low3 min v(xtop.vgb) from={t0+46*tclk} to={t0+57*tclk+15n}
+.meas tran node_high3 max par('max(max(max(v(xtop.xcore.p), v(xtop.xcore.n)), max(v(xtop.xcore.np), v(xtop.xcore.x))), max(max(v(xtop.xcore.t0), v(xtop.t1)), max(v(xtop.t2), v(xtop.t3))))')
++ from={t0+46*tclk} to={t0+57*tclk+15n}
+.meas tran vgb_low4 min v(xtop.vgb) from={t0+62*tclk} to={t0+73*tclk+15n}
+.meas tran node_high4 max par('max(max(max(v(xtop.xcore.p), v(xtop.xcore.n)), max(v(xtop.xcore.np), v(xtop.xcore.x))), max(max(v(xtop.xcore.t0), v(xtop.t1)), max(v(xtop.t2), v(xtop.t3))))')
++ from={t0+62*tclk} to={t0+73*tclk+15n}
 
 .include terminals.inc
-.save v(code)
+.save v(code) v(half) v(xtop.pre_n) v(xtop.xcore.n) v(xtop.xcore.np) v(xtop.xcore.x)
 .end

@@ -76,6 +76,24 @@ Bcode code 0 V = u(v(d_dout0)-vdd/2) + 2*u(v(d_dout1)-vdd/2) + 4*u(v(d_dout2)-vd
 .meas tran pn_first find par('v(xtop.xcore.p)-v(xtop.xcore.n)') at={t0+21*tclk-1n}
 .meas tran pn_again find par('v(xtop.xcore.p)-v(xtop.xcore.n)') at={t0+37*tclk-1n}
 
+* P - N before decisions c4 and c5 of the same two conversions, 32 LSB apart, for one LSB at P
+.meas tran pn4_first find par('v(xtop.xcore.p)-v(xtop.xcore.n)') at={t0+15*tclk-1n}
+.meas tran pn5_first find par('v(xtop.xcore.p)-v(xtop.xcore.n)') at={t0+16*tclk-1n}
+.meas tran pn4_again find par('v(xtop.xcore.p)-v(xtop.xcore.n)') at={t0+31*tclk-1n}
+.meas tran pn5_again find par('v(xtop.xcore.p)-v(xtop.xcore.n)') at={t0+32*tclk-1n}
+
+* Lowest VGB against the highest node behind a PMOS whose off-gate is at VGB, over each
+* conversion from its range shift (clock 1) to its last reset (clock 12 plus 15 ns)
+.meas tran vgb_low1 min v(xtop.vgb) from={t0+11*tclk} to={t0+22*tclk+15n}
+.meas tran node_high1 max par('max(max(max(v(xtop.xcore.p), v(xtop.xcore.n)), max(v(xtop.xcore.np), v(xtop.xcore.x))), max(max(v(xtop.xcore.t0), v(xtop.t1)), max(v(xtop.t2), v(xtop.t3))))')
++ from={t0+11*tclk} to={t0+22*tclk+15n}
+.meas tran vgb_low2 min v(xtop.vgb) from={t0+27*tclk} to={t0+38*tclk+15n}
+.meas tran node_high2 max par('max(max(max(v(xtop.xcore.p), v(xtop.xcore.n)), max(v(xtop.xcore.np), v(xtop.xcore.x))), max(max(v(xtop.xcore.t0), v(xtop.t1)), max(v(xtop.t2), v(xtop.t3))))')
++ from={t0+27*tclk} to={t0+38*tclk+15n}
+.meas tran vgb_low3 min v(xtop.vgb) from={t0+43*tclk} to={t0+54*tclk+15n}
+.meas tran node_high3 max par('max(max(max(v(xtop.xcore.p), v(xtop.xcore.n)), max(v(xtop.xcore.np), v(xtop.xcore.x))), max(max(v(xtop.xcore.t0), v(xtop.t1)), max(v(xtop.t2), v(xtop.t3))))')
++ from={t0+43*tclk} to={t0+54*tclk+15n}
+
 .include terminals.inc
-.save v(code) v(en) v(half) v(xtop.pre_n) v(xtop.xcore.n)
+.save v(code) v(en) v(half) v(xtop.pre_n) v(xtop.xcore.n) v(xtop.xcore.np) v(xtop.xcore.x)
 .end
