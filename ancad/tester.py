@@ -20,6 +20,7 @@ from typing import NamedTuple
 
 import numpy as np
 
+from ancad import linearity
 from ancad.measure import MeasureError
 
 CODES = 1024
@@ -189,3 +190,21 @@ def histogram(codes):
     if codes.size == 0 or np.any((codes < 0) | (codes >= CODES)):
         raise MeasureError("codes must lie from 0 to 1023")
     return np.bincount(codes, minlength=CODES)
+
+
+def dnl_errors(exact, swept, counts):
+    """Largest DNL differences in LSB among the die's exact transitions, the sweep's levels and a
+    ramp histogram's counts: sweep against histogram, and each against the die."""
+    exact = linearity.from_transitions(exact).dnl
+    swept = linearity.from_transitions(swept).dnl
+    counted = linearity.from_histogram(counts).dnl
+    return {"dnl_diff_lsb": linearity.worst(swept - counted),
+            "sweep_dnl_err_lsb": linearity.worst(swept - exact),
+            "histogram_dnl_err_lsb": linearity.worst(counted - exact)}
+
+
+def cycle_ratio(sweep_cycles, conversions):
+    """Clocks of the sweep over clocks of a histogram with this many conversions."""
+    if not sweep_cycles > 0 or not conversions > 0:
+        raise MeasureError("the sweep and the histogram must both take clocks")
+    return sweep_cycles / (conversions * CLOCKS_PER_CONVERSION)

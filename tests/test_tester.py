@@ -93,3 +93,66 @@ def test_ramp_and_histogram():
         tester.histogram([0, 1024])
     with pytest.raises(MeasureError):
         tester.ramp(LSB, 0)
+
+
+# The sweep against the die and against a histogram
+
+def ramp_counts(levels, hits=64):
+    """Code counts of a noiseless ramp with the given hits a code through the given transitions."""
+    return tester.histogram(np.searchsorted(levels, tester.ramp(LSB, hits)))
+
+
+def test_dnl_errors_of_a_level_off_by_a_known_amount():
+    exact = known_levels()
+    swept = exact.copy()
+    swept[300 - 1] += 0.05 * LSB
+    errors = tester.dnl_errors(exact, swept, ramp_counts(exact))
+    assert errors["sweep_dnl_err_lsb"] == pytest.approx(0.05, abs=1e-3)
+    assert errors["histogram_dnl_err_lsb"] < 1 / 64 + 1e-3
+    assert errors["dnl_diff_lsb"] == pytest.approx(0.05, abs=1 / 64 + 1e-3)
+
+
+def test_dnl_errors_of_a_histogram_with_hits_moved():
+    exact = known_levels()
+    counts = ramp_counts(exact)
+    counts[400] -= 10
+    counts[401] += 10
+    errors = tester.dnl_errors(exact, exact, counts)
+    assert errors["histogram_dnl_err_lsb"] == pytest.approx(10 / 64, abs=1 / 64)
+    assert errors["sweep_dnl_err_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_dnl_errors_pick_the_worst_code_in_either_order():
+    exact = known_levels()
+    counts = ramp_counts(exact)
+    for first, second in ((0.03, 0.07), (0.07, 0.03)):
+        swept = exact.copy()
+        swept[200 - 1] += first * LSB
+        swept[600 - 1] -= second * LSB
+        assert tester.dnl_errors(exact, swept, counts)["sweep_dnl_err_lsb"] == pytest.approx(0.07, abs=1e-3)
+
+
+def test_dnl_errors_fail_on_a_missing_or_garbled_input():
+    exact = known_levels()
+    counts = ramp_counts(exact)
+    swept = exact.copy()
+    swept[500] = np.nan
+    with pytest.raises(MeasureError):
+        tester.dnl_errors(exact, swept, counts)
+    with pytest.raises(MeasureError):
+        tester.dnl_errors(exact, exact[:-1], counts)
+    with pytest.raises(MeasureError):
+        tester.dnl_errors(exact, exact, counts[:-1])
+    bad = counts.copy()
+    bad[10] = -1
+    with pytest.raises(MeasureError):
+        tester.dnl_errors(exact, exact, bad)
+
+
+def test_cycle_ratio():
+    # 14-clock frames over a 64-hit histogram of 1028 codes at 16 clocks a conversion
+    assert tester.cycle_ratio(86_320, 1028 * 64) == pytest.approx(86_320 / 1_052_672)
+    with pytest.raises(MeasureError):
+        tester.cycle_ratio(0, 1028 * 64)
+    with pytest.raises(MeasureError):
+        tester.cycle_ratio(86_320, 0)

@@ -69,24 +69,19 @@ def simulate(workdir, module, testcase, die_file):
 
 
 def histogram_figures(die, sweep_levels, sweep_cycles):
-    """The sweep's DNL against a slow-ramp histogram of the same die."""
+    """The sweep's DNL against a slow-ramp histogram of the same die and against its exact levels."""
     lsb = die.vref / 1024
     levels = tester.ramp(lsb, HITS)
     slope = lsb / HITS / (tester.CLOCKS_PER_CONVERSION * 62.5e-9)
     counts = tester.histogram(die.convert_many(CHANNEL, levels, slope))
-    from_histogram = linearity.from_histogram(counts)
-    from_sweep = linearity.from_transitions(sweep_levels)
-    from_die = linearity.from_transitions(die.transitions(CHANNEL))
-    histogram_cycles = len(levels) * tester.CLOCKS_PER_CONVERSION
+    exact = die.transitions(CHANNEL)
     return {
-        "dnl_diff_lsb": linearity.worst(from_sweep.dnl - from_histogram.dnl),
-        "sweep_dnl_err_lsb": linearity.worst(from_sweep.dnl - from_die.dnl),
-        "histogram_dnl_err_lsb": linearity.worst(from_histogram.dnl - from_die.dnl),
-        "sweep_level_err_lsb": linearity.worst((sweep_levels - die.transitions(CHANNEL)) / lsb),
-        "dnl_lsb": linearity.worst(from_sweep.dnl),
+        **tester.dnl_errors(exact, sweep_levels, counts),
+        "sweep_level_err_lsb": linearity.worst((sweep_levels - exact) / lsb),
+        "dnl_lsb": linearity.worst(linearity.from_transitions(sweep_levels).dnl),
         "sweep_cycles": sweep_cycles,
-        "histogram_cycles": histogram_cycles,
-        "cycle_ratio": sweep_cycles / histogram_cycles,
+        "histogram_cycles": len(levels) * tester.CLOCKS_PER_CONVERSION,
+        "cycle_ratio": tester.cycle_ratio(sweep_cycles, len(levels)),
     }
 
 

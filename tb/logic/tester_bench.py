@@ -6,7 +6,7 @@ from analog import monitored, write_results
 from ancad import tester
 
 CHANNEL = 0
-DECISIONS = 8
+DECISIONS = 20
 
 
 @cocotb.test()

@@ -49,15 +49,18 @@ The first decision comes 31 ns after all of the frame's capacitors have moved, w
 a search gives a single capacitor.
 
 Nothing refreshes the gate-boost rail while a frame holds, because P and the tops float, so VGB
-droops by leakage over a long hold. The forced_code bench holds 14 decisions without a visible
-change of P - N, and the tester needs no more than 8 decisions a frame.
+droops by leakage over a long hold. A frame must end within 23 decisions, which keeps the kicks at
+most 29 clocks apart as in a conversion. The forced_code bench holds 14 decisions without a
+visible change of P - N, and the tester takes 20 decisions a frame.
 
 ## Tester sweep
 
-`ancad/tester.py` finds each transition by halving a bracket of the input level with frames of 8
+`ancad/tester.py` finds each transition by halving a bracket of the input level with frames of 20
 decisions, and fits one Gaussian decision curve per transition through all of its frames, with
 one noise width for the whole sweep. `tb/logic/run.py tester` runs it in Icarus around one model
-die and holds its DNL against a histogram of the same die with 64 conversions per code.
+die and holds its DNL against the die's exact DNL (row tester_sweep_dnl, at most 0.1 LSB) and
+against a histogram of the same die with 64 conversions per code (row tester_dnl, open, because
+the histogram itself lies about 0.15 LSB from the die).
 
 | figure | meaning |
 |---|---|
