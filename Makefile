@@ -1,4 +1,4 @@
-# Ancad: build the controller for ngspice, convert at tt, and run the checks.
+# Ancad: build the controller and the core, convert at tt, and run the checks.
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
@@ -6,10 +6,21 @@ export TMPDIR ?= /tmp
 
 .PHONY: all netlists check-netlists layout test signoff crossings flow datasheet plots clean
 
-all: rtl
-	signoff sim signoff/ancad.toml conv --corner tt
+# the four channels converted in turn at tt, with the core extracted from its layout
+CORE_GDS := build/layout/ancad_core.gds
+MAKE_RUN := build/make/conv
+
+all: rtl $(CORE_GDS)
+	@mkdir -p $(dir $(MAKE_RUN))
+	@echo "signoff sim signoff/ancad.toml conv --corner tt, log in $(MAKE_RUN).log"
+	@signoff sim signoff/ancad.toml conv --corner tt -j 1 --out $(MAKE_RUN) > $(MAKE_RUN).log 2>&1 \
+		|| { tail -n 40 $(MAKE_RUN).log; exit 1; }
+	@$(PYTHON) -m ancad.summary $(MAKE_RUN) tt
 
 include rtl/rtl.mk
+
+$(CORE_GDS): layout/core.py
+	$(MAKE) layout
 
 netlists:
 	$(PYTHON) cells/netlists.py
