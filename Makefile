@@ -10,12 +10,13 @@ export TMPDIR ?= /tmp
 CORE_GDS := build/layout/ancad_core.gds
 MAKE_RUN := build/make/conv
 
+# signoff sim also exits non-zero for a row that is missed but open in signoff/pending, so the
+# summary judges the run: it fails on a missing figure or on a missed row that is not open.
 all: rtl $(CORE_GDS)
 	@mkdir -p $(dir $(MAKE_RUN))
 	@echo "signoff sim signoff/ancad.toml conv --corner tt, log in $(MAKE_RUN).log"
-	@signoff sim signoff/ancad.toml conv --corner tt -j 1 --out $(MAKE_RUN) > $(MAKE_RUN).log 2>&1 \
-		|| { tail -n 40 $(MAKE_RUN).log; exit 1; }
-	@$(PYTHON) -m ancad.summary $(MAKE_RUN) tt
+	@signoff sim signoff/ancad.toml conv --corner tt -j 1 --out $(MAKE_RUN) > $(MAKE_RUN).log 2>&1; \
+	$(PYTHON) -m ancad.summary $(MAKE_RUN) tt || { tail -n 40 $(MAKE_RUN).log; exit 1; }
 
 include rtl/rtl.mk
 

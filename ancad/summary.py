@@ -5,19 +5,22 @@
 reads the conv run that `signoff sim signoff/ancad.toml conv --out RUN` leaves (its deck, cells,
 post-script log and values) and prints the four inputs with their ideal codes and the codes read,
 the configuration's rows on conv with their limits, and which blocks were simulated from layout.
+It exits with 1 when the run is missing or incomplete, or when a row is missed that
+signoff/pending does not list as open.
 """
 
 import pathlib
 import re
 import sys
 
-from ancad.datasheet import configuration
+from ancad.datasheet import configuration, pending
 from ancad.measure import MeasureError, need, read_measures, ten_bit_code
 
 BENCH = "conv"
 INPUT = re.compile(r"^Vin(\d)\s+\S+\s+0\s+\{\s*([\d.]+)\s*\*\s*lsb\s*\}", re.I | re.M)
 VREF = re.compile(r"^\.param\s+vref\s*=\s*([\d.eE+-]+)\s*$", re.I | re.M)
 PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance"}
+KIT_CELLS = "sg13g2_"
 
 
 def inputs(deck):
@@ -30,17 +33,15 @@ def inputs(deck):
 
 
 def netlists(cells):
-    """The blocks of the run: (extracted, from schematics), each a sorted list of names."""
-    extracted, schematic = [], []
+    """The blocks of the run by the headers that signoff writes above each: (extracted, schematic)."""
+    extracted, schematic = set(), set()
     lines = cells.splitlines()
-    for index, line in enumerate(lines):
-        match = re.match(r"\.subckt\s+(\S+)", line, re.I)
-        if not match:
-            continue
-        note = lines[index - 1] if index else ""
-        (extracted if "extracted" in note else schematic).append(match[1].lower())
+    for line, following in zip(lines, lines[1:]):
+        match = re.fullmatch(r"\* (\w+)(, extracted by .+)?", line.strip())
+        if match and following.lower().startswith(".subckt"):
+            (extracted if match[2] else schematic).add(match[1].lower())
     if not extracted and not schematic:
-        raise MeasureError("the run's cells hold no subcircuit")
+        raise MeasureError("the run's cells name no block")
     return sorted(extracted), sorted(schematic)
 
 
@@ -54,14 +55,17 @@ def limit_text(spec):
     return ", ".join(parts) or "no limit"
 
 
-def verdict(spec, value):
+def verdict(spec, value, open_rows):
     if spec.get("stretch") and "min" not in spec and "max" not in spec:
         return "reported"
-    met = spec.get("min", value) <= value <= spec.get("max", value)
-    return ("met" if met else "missed") + (" (stretch)" if spec.get("stretch") else "")
+    if spec.get("min", value) <= value <= spec.get("max", value):
+        return "met"
+    if spec.get("stretch"):
+        return "missed (stretch)"
+    return "missed, open in signoff/pending" if spec["name"] in open_rows else "missed"
 
 
-def rows(config, figures, corner):
+def rows(config, figures, corner, open_rows=frozenset()):
     """(row, figure with unit, limit, verdict) of every row on this bench at this corner."""
     found = []
     for spec in config["spec"]:
@@ -72,7 +76,7 @@ def rows(config, figures, corner):
             raise MeasureError(f"figure {name} of row {spec['name']} is missing from the run")
         value = figures[name]
         found.append((spec["name"], f"{value:.4g} {spec.get('unit', '')}".strip(), limit_text(spec),
-                      verdict(spec, value)))
+                      verdict(spec, value, open_rows)))
     return found
 
 
@@ -82,7 +86,13 @@ def table(header, body):
                      for row in [header, *body])
 
 
-def summary(run, corner="tt"):
+def open_rows():
+    """Rows of the macro that signoff/pending lists as open."""
+    return {key.split(":")[2] for key in pending() if key.startswith("ancad:spec:")}
+
+
+def summary(run, corner="tt", open_rows=frozenset()):
+    """The summary's text, and whether every row was met or is open."""
     folder = pathlib.Path(run) / "spec" / BENCH / corner
     for name in ("run.sp", "cells.spice", "post.log"):
         if not (folder / name).is_file():
@@ -104,16 +114,24 @@ def summary(run, corner="tt"):
         body.append((channel, f"{level * vref / 1024 * 1e3:.3f}", f"{level:g}", ideal, ten_bit_code(code),
                      f"{ten_bit_code(code) - ideal:+d}"))
     lines += [table(("channel", "input (mV)", "input (LSB)", "ideal code", "code read", "error (LSB)"), body), ""]
-    lines += [table(("row", "figure", "limit", "verdict"), rows(config, figures, corner)), ""]
+    judged = rows(config, figures, corner, open_rows)
+    lines += [table(("row", "figure", "limit", "verdict"), judged), ""]
 
     for name in extracted:
         cell = layouts.get(name, {})
         kind = PARASITICS.get(cell.get("parasitics", ""), "parasitics as configured")
         lines.append(f"Extracted from layout: {name} ({cell.get('layout', 'layout')}, Magic, {kind}).")
-    if schematic:
-        lines.append(f"From their schematics (cells/*.spice): {', '.join(schematic)}.")
+    ours = [name for name in schematic if not name.startswith(KIT_CELLS)]
+    kit = [name for name in schematic if name.startswith(KIT_CELLS)]
+    if ours:
+        lines.append(f"From their schematics in cells/: {', '.join(ours)}.")
+    if kit:
+        lines.append(f"Kit standard cells from their SPICE netlists: {', '.join(kit)}.")
+    if re.search(r"^\.subckt\s+ancad_top\b", deck, re.I | re.M):
+        lines.append("ancad_top, which joins the blocks and carries the estimated wire loads of what is "
+                     "not drawn, comes from the deck's own include.")
     lines.append("signoff sim words every row 'on the schematic'; the lines above say what was simulated.")
-    return "\n".join(lines)
+    return "\n".join(lines), all(row[3] != "missed" for row in judged)
 
 
 def main(argv):
@@ -121,11 +139,12 @@ def main(argv):
         print("usage: python3 -m ancad.summary RUN [CORNER]", file=sys.stderr)
         return 2
     try:
-        print(summary(argv[1], *argv[2:]))
+        text, passed = summary(argv[1], *argv[2:], open_rows=open_rows())
     except (MeasureError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    return 0
+    print(text)
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":
