@@ -75,7 +75,7 @@ Vhalf half 0 {vdd/2}
 .meas tran vref_to param='vref_to'
 
 * Lowest VGB against the highest node behind a PMOS whose off-gate is at VGB, over each
-* conversion from its range shift (clock 1) to its last reset (clock 12 plus 15 ns)
+* conversion from its range shift (clock 1) to 15 ns after its clock 12, past its last decision
 .meas tran vgb_low1 min v(xtop.vgb) from={t0+14*tclk} to={t0+25*tclk+15n}
 .meas tran node_high1 max par('max(max(max(v(xtop.xcore.p), v(xtop.xcore.n)), max(v(xtop.xcore.np), v(xtop.xcore.x))), max(max(v(xtop.xcore.t0), v(xtop.t1)), max(v(xtop.t2), v(xtop.t3))))')
 + from={t0+14*tclk} to={t0+25*tclk+15n}

@@ -23,10 +23,10 @@ Rddd vddd_source vddd 0.5
 Vref vref_source 0 {vref}
 Rref vref_source vref 100
 
-* Code 511 of the extracted core at tt runs from about 511.07 to 511.81 LSB: P - N before the
+* Code 511 of the extracted core at tt runs from about 511.04 to 511.80 LSB: P - N before the
 * frames' decisions read -0.53 mV at 511 and +0.12 mV at 512 with the input at 511.82 LSB, one
-* LSB is 0.886 mV at P and comp_offset is 0.14 LSB. Channel 0 sits in the middle of the code, and
-* the others at code centres.
+* LSB is 0.855 mV at P (g 0.875 in comp_offset at tt) and comp_offset is 0.156 LSB. Channel 0
+* sits in the middle of the code, and the others at code centres.
 Vin0 vin0_source 0 {511.45*lsb}
 Vin1 vin1_source 0 {341.5*lsb}
 Vin2 vin2_source 0 {682.5*lsb}
