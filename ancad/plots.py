@@ -1,6 +1,7 @@
-"""The datasheet's plots from a sign-off run: python3 -m ancad.plots [RUN] (needs matplotlib).
+"""The datasheet's plots from a sign-off run: python3 -m ancad.plots [RUN [PLOT ...]] (needs matplotlib).
 
-RUN is the folder that `signoff run signoff/ancad.toml` leaves (build/signoff/ancad by default).
+RUN is the folder that `signoff run signoff/ancad.toml` leaves (build/signoff/ancad by default), and
+PLOT any of dnl_inl, spectrum, transfer and power (all four by default).
 Each model die is rebuilt from the figures.json that its run wrote, so the plots show exactly the
 dies that the rows judged.
 """
@@ -79,30 +80,34 @@ def spectrum_plot(plt, model, name):
     figure.savefig(DOC / "spectrum.png", dpi=100)
 
 
+# one colour a source in both panels of the transfer plot
+MODEL, CONV, AGREE = "C0", "C1", "C2"
+
+
 def transfer_plot(plt, run):
     nominal = die(run / "model" / "tt")
     lsb = nominal.vref / CODES
     ramp = np.linspace(-2 * lsb, nominal.vref + 2 * lsb, 8192)
     codes = nominal.convert_many(0, ramp, noisy=False)
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0))
-    axes[0].plot(ramp, codes, lw=0.8, label="model, channel 0")
+    axes[0].plot(ramp, codes, lw=0.8, color=MODEL, label="model, channel 0")
     axes[0].set_xlabel("VIN (V)")
     axes[0].set_ylabel("code")
     near = (ramp > 510 * lsb) & (ramp < 514 * lsb)
-    axes[1].step(ramp[near] / lsb, codes[near], where="post", lw=0.8, label="model, channel 0")
+    axes[1].step(ramp[near] / lsb, codes[near], where="post", lw=0.8, color=MODEL)
 
     # transistor conversions at tt, conv at code centres and agree at 0.3 LSB from a transition
     conv = read_measures((run / "conv" / "tt" / "run.log").read_text(errors="replace"))
     centres = [3.5, 341.5, 682.5, 1020.5]
-    axes[0].plot([c * lsb for c in centres], [conv[f"code{k}"] for k in range(4)], "o", ms=4,
+    axes[0].plot([c * lsb for c in centres], [conv[f"code{k}"] for k in range(4)], "o", ms=4, color=CONV,
                  label="conv, transistors")
     agree = read_measures((run / "agree" / "tt" / "command.log").read_text(errors="replace"))
     levels = read_measures((run / "agree" / "tt" / "agree.log").read_text(errors="replace"))
     points = [(levels[f"vin{k}_level"], agree[f"code{k}"]) for k in range(4)]
-    axes[0].plot(*zip(*points), "s", ms=4, mfc="none", label="agree, transistors")
+    axes[0].plot(*zip(*points), "s", ms=4, mfc="none", color=AGREE, label="agree, transistors")
     for level, code in points:
         if 510 * lsb < level < 514 * lsb:
-            axes[1].plot(level / lsb, code, "s", ms=5, mfc="none")
+            axes[1].plot(level / lsb, code, "s", ms=5, mfc="none", color=AGREE)
     axes[1].set_xlabel("VIN (LSB)")
     axes[0].legend(fontsize=7)
     for axis in axes:
@@ -131,6 +136,9 @@ def power_plot(plt, run):
     figure.savefig(DOC / "power.png", dpi=100)
 
 
+PLOTS = ("dnl_inl", "spectrum", "transfer", "power")
+
+
 def main(argv):
     import matplotlib
 
@@ -139,13 +147,21 @@ def main(argv):
 
     run = pathlib.Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "ancad"
     run = run / "spec" if (run / "spec").is_dir() else run
+    chosen = set(argv[2:]) or set(PLOTS)
+    if chosen - set(PLOTS):
+        raise SystemExit(f"plots are {', '.join(PLOTS)}")
     model = run / "model"
-    runs = figures_of(model)
-    dies = {name: values for name, values in runs.items() if re.search(r"_sample_\d+$", name)}
-    linearity_plot(plt, model, worst_run(dies, "dnl_lsb", max))
-    spectrum_plot(plt, model, worst_run(dies, "sndr_db", min))
-    transfer_plot(plt, run)
-    power_plot(plt, run)
+    if chosen & {"dnl_inl", "spectrum"}:
+        runs = figures_of(model)
+        dies = {name: values for name, values in runs.items() if re.search(r"_sample_\d+$", name)}
+    if "dnl_inl" in chosen:
+        linearity_plot(plt, model, worst_run(dies, "dnl_lsb", max))
+    if "spectrum" in chosen:
+        spectrum_plot(plt, model, worst_run(dies, "sndr_db", min))
+    if "transfer" in chosen:
+        transfer_plot(plt, run)
+    if "power" in chosen:
+        power_plot(plt, run)
     return 0
 
 
