@@ -250,7 +250,8 @@ its row or test stays in the configuration. The figures are from the schematic.
      - ``model`` (row mismatch_offset_cm, open).
    * - 12
      - Found by the capacitor-weight bench on the extracted core: the bottoms couple to T0 through
-       the array's routing unevenly per unit, and code 511 was 1.1 LSB narrow.
+       the array's routing unevenly per unit, which put a step error of 1.09 LSB on code 511
+       (cap_weights at tt, recorded with commit 0f5ce2d on 2026-12-24).
      - high
      - T0 leaves the array at its edge with its collector beside VSS (0.50 LSB), then the top
        straps were narrowed to 2 um and every open side of a unit got a stub, so that each unit
@@ -278,3 +279,116 @@ its row or test stays in the configuration. The figures are from the schematic.
      - low
      - None in the design: the sweep is within 0.08 to 0.13 LSB of the die, and the row stays open.
      - ``tester`` (row tester_dnl, open; three settings in the design notes).
+
+Review of the landed design
+---------------------------
+
+The landed design was read once more, looking for rows and tests that could not fail, circuit
+constants typed into benches and figures that name no run. Each case below was rerun on its own
+bench at one corner on 2026-12-25 (``signoff sim signoff/ancad.toml BENCH --corner C``, extracted
+core), and the other corners wait for the next sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - 1
+     - review_vref_hold read VREF at clock rise 29 and 30 ns before it, but the hold's switches
+       open after the rise (PRE_N crosses VDD/2 0.65 ns after it in conv), so both readings came
+       before anything moved and the row read 0.0008 mV by construction, with ``as_printed`` to let
+       so small a figure pass.
+     - medium
+     - conv takes the largest move of VREF from the rise to 6 ns after it against VREF 1 ns before
+       the rise, and the post script fails unless the hold lies in that window with 3 ns to spare.
+       ``as_printed`` is gone and the limit stays at 0.1 mV. VREF rises 6.0 mV 0.47 ns after the
+       rise, so the row is open; the path onto VREF is not traced yet.
+     - ``conv`` at tt (row review_vref_hold, 6.0 mV, open); ``tests/test_measure.py`` (the larger
+       move either way, a hold outside the window, a missing measure).
+   * - 2
+     - review_vgb_margin subtracted a typed 1.485 V from the lowest VGB of the gboost bench, which
+       simulates neither P nor X, while bad_input shows P at 1.528 V.
+     - medium
+     - conv and wake take the lowest VGB and the highest of P, N, N', X and the four tops, the
+       nodes behind a PMOS whose off-gate is at VGB, over each conversion from its range shift to
+       15 ns after its clock 12, and print the worst conversion's difference. gboost no
+       longer prints a margin. In wake's repeat of code 3 a node other than P and the tops (N, N'
+       or X) reaches 1.463 V, above P's 1.439 V.
+     - ``conv`` at tt (row review_vgb_margin, 0.105 V) and ``wake`` at tt (new row
+       review_vgb_margin_wake, 0.074 V), both at every corner in sign-off;
+       ``tests/test_measure.py`` (worst conversion in either order, a negative margin).
+   * - 3
+     - The charge share g was typed: one LSB at P of 0.886 mV in ``ancad/measure.py`` (g 0.907)
+       and ``gain=0.907`` in ``tb/comp_delay.sp`` and ``tb/comp_offset.sp``, while the drawn array
+       gives 0.875 at tt and 0.879 at ss_cold. review_comp_offset, core_comp_offset and
+       review_vgb_step read about 3.6 % low, and comp_delay's overdrive was 0.48 mV.
+     - high
+     - comp_delay and comp_offset step every bottom by 10 mV before the clock starts and take g
+       from P - N. comp_delay's second run steps by 0.5 mV / g and trims by the offset / g, and
+       its post script now wants the overdrive within 5 % of 0.5 mV. wake takes one LSB at P
+       from P - N before c4 and c5 of each conversion, 32 LSB apart. review_vgb_step moved from
+       0.23 to 0.17 LSB, because its two residues of about 1 LSB lie on either side of the
+       threshold and the 2 LSB between the thresholds does not scale with g.
+     - ``comp_offset`` at tt (g 0.875, 0.156 LSB, also under ``signoff/core.toml``),
+       ``comp_delay`` at ss_cold (g 0.879, overdrives +0.490 and -0.510 mV, 4.64 ns), ``wake``
+       at tt (g 0.875, 0.17 LSB, open); ``tests/test_measure.py`` (thresholds of each decision,
+       the LSB from c4 and c5 in either sign, each conversion at its own LSB).
+   * - 4
+     - ``tests/test_model.py`` asserted an SNDR above 54 dB on stored ss_cold figures, which is the
+       sndr row checked by a test of ours on stale inputs.
+     - low
+     - The test now holds the model to a known answer: a spread of 2 ns over the range in the
+       sampling time constant makes a second harmonic of spread A^2 w / 2, which costs 5.38 dB
+       against the quantisation noise by hand, and the model loses 5.38 dB; twice the spread
+       would cost 10.3 dB. A second test checks that the sample lags a rising input.
+     - ``tests/test_model.py``.
+   * - 5
+     - Figures without their run: the tester's by-hand figures in ``signoff/pending``, the flow's
+       slacks by corner, the kick's 8 pC, code 511 "1.1 LSB narrow", a sleep budget, the core's
+       picture, the transfer plot's squares in the wrong colour, and DNL and spectrum plots of one
+       die next to rows at 3 sigma.
+     - low
+     - Each now names its command and date or is gone: the tester figures are rerun (item 7), the
+       slacks come from ``make flow``, the kick draws 8.8 pC (gboost at tt), the 1.09 LSB step
+       names commit 0f5ce2d, the sleep budget is dropped, the picture names its commit, the
+       transfer plot fixes its colours and is drawn again, and the datasheet says the two plots
+       show one worst die. The rows of ``signoff/pending`` name their runs.
+     - Runs of 2026-12-25 named in the README, the datasheet and ``signoff/pending``.
+   * - 6
+     - ``make``, the README's main command, failed on a fresh clone in 0.7 s: it needs the drawn
+       core's GDS, which ``all`` did not build, and every row read "not measured". Its output
+       also said "met on the schematic" while the core was extracted.
+     - medium
+     - ``make`` builds the controller and the core, runs conv at tt into ``build/make/conv`` and
+       prints ``python3 -m ancad.summary``: the four inputs in mV and LSB, the ideal codes beside
+       the codes read, every conv row with its unit and limit, and which blocks were extracted.
+     - A fresh clone of commit 7cfb676 (``git clone``, then ``HOME=$(mktemp -d) make`` and
+       ``make test``): ``make`` exits 0 after 372 s with codes 4, 341, 682 and 1020, and ``make
+       test`` passes 132 tests in 9 s, also on a clone where ``make`` has not run;
+       ``tests/test_summary.py``.
+   * - 7
+     - tester_dnl cannot be met as written, because its reference, a 64-hit histogram, lies
+       0.155 LSB from the die's exact DNL, and nothing held the sweep against the die itself. The
+       comparison lived in the bench script, without tests.
+     - medium
+     - The lock now carries the row's out_of_reach records and ``signoff/pending`` its figure. The
+       comparisons against the die, the histogram and the cycle ratio are in ``ancad/tester.py``
+       with tests, and a new row holds the sweep within 0.1 LSB of the die's exact DNL. Frames take
+       20 decisions instead of 8, which takes the sweep from 0.151 to 0.076 LSB of the die at a
+       cycle ratio of 0.152.
+     - ``tester`` (rows tester_sweep_dnl, 0.076 LSB, and tester_dnl, 0.159 LSB, open);
+       ``tests/test_tester.py`` (a known level error and moved hits, the worst code in either
+       order, missing and garbled inputs).
+   * - 8
+     - The power row's text did not say why the macro's power grew from the first cut's 15.0 uW
+       to 21.5 uW.
+     - low
+     - The present schematic reads 19.46 uW and the extracted core 21.47 uW; VDD gains 1.35 uW and
+       VREF 0.67 uW with the extracted wiring. The rest of the growth came with the circuit changes
+       after the first cut, whose run recorded no split by supply.
+     - ``power`` at tt on the extracted core and on a copy of the configuration without the core's
+       layout (README, Results).

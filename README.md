@@ -111,10 +111,39 @@ also moves the transition's own capacitor fails the logic bench; and a comparato
 its substrate ties fails the core's DRC on the latch-up rule. Each block's shortest bench was also
 run at the crossings of the ranges, once and outside CI (`make crossings`, `doc/crossings.md`).
 
+Since that run the review of the landed design (`doc/design_review.rst`, fourth section) changed
+the benches behind seven rows and added two. `doc/datasheet.md` gives their figures from `signoff
+sim` runs of 2026-12-25 under its table, which like this one keeps the sign-off run's figures
+until the next run.
+
 VDDD, which feeds the controller's output inverters, takes 0.46 uW at 1 MS/s and tt (power bench,
 transistors with the extracted core, the same run); the controller's own logic runs in Icarus and
-is not counted in any power row. The kick takes about 8 pC, or 8 pJ, from VREF a conversion
-(gboost bench at tt, schematic; see the design notes).
+is not counted in any power row. The kick draws 8.8 pC from VREF a conversion, 8.8 pJ at 1.0 V
+(the charge from VREF over one refresh-to-refresh cycle of the gboost bench, nearly all of it the
+kick; `signoff sim signoff/ancad.toml gboost --corner tt`, schematic, 2026-12-25).
+
+The power row reads 21.47 uW on the extracted core and 19.46 uW on the schematic of the same
+design, both at tt on 2026-12-25: `signoff sim signoff/ancad.toml power --corner tt`, and `signoff
+sim build/repairs/ancad_schematic.toml power --corner tt` on a copy of the configuration without
+the core's `[[cell]]` entry (kept in `build/`, not committed):
+
+| run | p_vdd_uw | p_vref_uw | p_uw |
+|---|---|---|---|
+| schematic | 5.37 | 14.09 | 19.46 |
+| extracted core | 6.72 | 14.76 | 21.47 |
+| rise | 1.35 (25 %) | 0.67 (5 %) | 2.01 |
+
+VDD, which feeds the comparator, its clock gate and the level shifters, gains the most: the
+comparator decides ten times a conversion, and the extraction adds the wiring of its integration
+nodes and outputs (22 to 34 fF each, design notes), so 1.35 uW is about 94 fF switched at 1.2 V
+every decision. VREF charges the bottoms and precharges P, N, N', X and the tops, and its 0.67 uW is
+about 0.67 pC more a conversion, in line with the wiring on the bottoms and tops (the core's
+wiring comes to 2,815 fF). We have not split the rise by net. The 15.0 uW that the row read in
+the first cut (clean-clone run of 2026-12-24, commit 1a69cfa) was a schematic of an earlier
+circuit, before the changes that followed it (among them the comparator's larger latch and
+integration caps, the four-finger top switches and the 40 % larger kick capacitor, commits
+17972ee and cb76c2a), and that run recorded no split by supply, so the step from 15.0 to
+19.46 uW is those changes together.
 
 ## Conversion
 
@@ -136,7 +165,7 @@ centre of code k is (k + 0.5) VREF/1024.
 
 While EN is high the gate-boost rail is refreshed at every rise that brings the controller's phase
 counter to 13 and kicked at the following fall, idle or converting, and a conversion start takes
-priority over an idle refresh. The kick draws about 8 pC from VREF (gboost bench at tt, schematic), and held nodes that are still
+priority over an idle refresh. The kick draws 8.8 pC from VREF (gboost at tt, schematic, 2026-12-25), and held nodes that are still
 recovering from that dip at a sampling edge cost several LSB, so no kick comes in the half clock
 before a sampling rise. Two cases need care:
 
@@ -193,9 +222,9 @@ major carry and a carry between the arrays, and the model of the same netlist wi
 converts the same levels. It prints the largest code difference, agree_lsb.
 
 The model's own tests (`tests/test_model.py`) hold its charge equations against an ideal array as
-the top parasitic sweeps 0 to 40 fF, its SNDR at ss_cold against the sampling time constant, the
-DNL at codes 32m - 1 against an offset that moves with N's level, and the SNDR measurement's
-clipping.
+the top parasitic sweeps 0 to 40 fF, the SNDR that a 2 ns spread of the sampling time constant
+over the range must cost (5.38 dB, worked out by hand from the second harmonic it makes), the DNL
+at codes 32m - 1 against an offset that moves with N's level, and the SNDR measurement's clipping.
 
 ## Forced-code test mode and the controller's benches
 
@@ -210,8 +239,9 @@ analog side. `logic` converts random DC levels on all four channels, back to bac
 drops EN at every phase, moves SOC and CH during a conversion, and goes in and out of test mode,
 checking every code against the model's own conversion (failures), and fails on any X or Z on an
 output after EN rises (reset_unknown). `tester` is the production sweep of `ancad/tester.py`
-through the forced-code mode against a histogram of the same die with 64 hits a code, and prints
-the largest DNL difference and the ratio of clock cycles the two needed.
+through the forced-code mode, 20 decisions a frame, and prints the largest DNL error of the sweep
+and of a histogram of the same die with 64 hits a code against the die's exact DNL, the largest
+difference between the two, and the ratio of clock cycles they needed.
 
 ## Pins
 
@@ -249,8 +279,8 @@ EN rises samples on the first clock, so an integrator that waits more than a few
 should drop EN rather than idle.
 
 The limits suit a battery-powered microcontroller. Powered down, the macro may take at most 1 uA
-from VDD, VDDD and VREF together at every corner, a small share of a sleep budget of a few uA at
-85 C. Idle may cost at most 15 uW, half of the conversion power limit.
+from VDD, VDDD and VREF together at every corner. Idle may cost at most 15 uW, half of the
+conversion power limit.
 
 ## Layout
 
@@ -261,6 +291,10 @@ Channels 1 to 3, the drivers, the gate boost and the controller are not drawn an
 estimated wire loads in `ancad_top`.
 
 ![Ancad core](doc/core_layout.png)
+
+The picture is drawn by `layout/plot_core.py` from the core that `make layout` builds from
+`layout/core.py` as commit 708afe0 left it, the last to change it; drawn again on 2026-12-25 at
+commit edba6e8, it came out byte for byte the same.
 
 The two capacitor arrays sit at the top, each inside a ring of dummy units whose plates are
 shorted and tied to VSS. Channel 0's 32 units (4 x 8) are placed in point-symmetric pairs, the
@@ -281,16 +315,18 @@ tracks between VSS shields, and the P and N ballast hang under the gate channel.
 |---|---|---|
 | core area | 74,975 um2 (363.5 x 206.3 um) | ancad_core.area_um2, `signoff run signoff/core.toml` in `.ci/run`, 2026-12-25 |
 | wiring capacitance | 2,815 fF | ancad_core.wiring_fF, same run |
-| core_comp_offset at tt | 0.147 LSB (limit 0.3 LSB) | extracted core, same run |
+| core_comp_offset at tt | 0.156 LSB (limit 0.3 LSB), with g 0.875 from the deck's own step | `signoff sim signoff/core.toml comp_offset --corner tt`, extracted core, 2026-12-25 (the sign-off run read 0.147 LSB with a fixed g of 0.907) |
 
 Every bench of the macro that includes the core ran on the extracted core in the same sign-off (see
 Results). T0 leaves the channel array from the last units of its middle rows, with its collector
-beside VSS, because the line had coupled to the bottoms it passed and made code 511 1.1 LSB narrow
-(cap_weights on the extracted core, design notes).
+beside VSS, because the line had coupled to the bottoms it passed and put a step error of 1.09 LSB
+on code 511 (cap_weights at tt on the extracted core as first drawn, recorded with commit 0f5ce2d
+on 2026-12-24; design notes).
 The top straps are 2 um wide with a stub on every open side of a unit, so that every unit carries
 the same coupling from its bottom to T0; that took the step at the carries between the arrays from
 0.50 to 0.14 LSB at tt (mismatch_carry_step, limit 0.16; cap_weights on the extracted core, the
-0.50 from `signoff sim` before the change and the 0.14 from the sign-off run above). Channels 1 to 3 are not drawn, and their
+0.50 from `signoff sim signoff/ancad.toml cap_weights --corner tt` before the change, recorded with
+commit 0f5ce2d on 2026-12-24, and the 0.14 from the sign-off run above). Channels 1 to 3 are not drawn, and their
 top node carries an estimated 103 fF, which gives them channel 0's charge share g of 0.875 on the
 drawn array (model_weights at tt in `signoff sim signoff/ancad.toml model`, 2026-12-24).
 
@@ -328,11 +364,12 @@ plain fill cells without decaps and are placed before detailed routing.
 | hold slack, removal included | 0.358 ns | 0.120 ns | at least 0 |
 | detailed-route DRC plus antenna violations | 0 | | 0 |
 
-The figures come from the `flow` bench of the sign-off run of `.ci/run` on 2026-12-25, whose
-span was 185 s on two cores. The block is 69,543 um2 (about 264 um square) with 236 registers and
-49 % of its core in cells. Both corners take the nominal wire parasitics, because the flow has one
-set of extraction rules for this kit, and the flow's GDS is not run through the kit's KLayout deck
-here.
+The worst slacks and the violations are the `flow` rows of the sign-off run of `.ci/run` on
+2026-12-25. The figures of each corner come from `make flow` (`python3 flow/flow.py`, which prints
+them as comments) on 2026-12-25, which gave the same worst slacks. The block is 69,543 um2 (about
+264 um square) with 236 registers and 49 % of its core in cells (`6_report.json` of that run).
+Both corners take the nominal wire parasitics, because the flow has one set of extraction rules
+for this kit, and the flow's GDS is not run through the kit's KLayout deck here.
 
 ## Tools and set-up
 
@@ -350,7 +387,7 @@ PASS means signed off. The macro ends in SIGNOFF OPEN, with every unmet row list
 
 | command | what it does |
 |---|---|
-| `make` | builds the controller for d_cosim and converts the four channels at tt, printing the codes |
+| `make` | builds the controller for d_cosim and the core, converts the four channels at tt on the extracted core (conv), and prints each input and ideal code beside the code read, the conv rows and which blocks were extracted; about 6 minutes (372 s of wall time on a fresh clone with an empty HOME, 2026-12-25, almost all of it the conv run) |
 | `make test` | the project's tests (measurements, model, tester, RTL, generated files); CI runs it |
 | `make signoff` | the whole sign-off run of the macro |
 | `make netlists` | types out the regular netlists and decks again from their scripts |
@@ -358,7 +395,7 @@ PASS means signed off. The macro ends in SIGNOFF OPEN, with every unmet row list
 | `make flow` | routes the controller with the stock OpenROAD flow and prints its violations and slack |
 | `make crossings` | runs the block benches once at the crossings of the ranges, outside CI, and rewrites the Crossings page |
 | `make datasheet` | writes the rows table of `doc/datasheet.md` and of this README from `build/signoff` |
-| `make plots` | draws the datasheet's plots from `build/signoff/ancad` (matplotlib) |
+| `make plots` | draws the datasheet's plots from `build/signoff/ancad` (matplotlib); the DNL and spectrum plots show one worst die, while their rows give 3 sigma over 30 dies |
 
 `.ci/run` builds everything from source, runs the sign-off on every configuration in `signoff/`,
 prints `signoff/pending` and the CPU time of every bench, and then runs `make test`.

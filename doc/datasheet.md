@@ -61,7 +61,8 @@ by the next falling edge.
 | continuous input range | VSS - 30 mV to VREF + 100 mV (0 to VREF converts) |
 
 Below VSS - 30 mV the channel's sampling NMOS sees more than the kit's 1.6 V from gate to source
-while the rail is kicked (1.66 V at VSS - 100 mV), so such an undershoot is a fault condition only.
+while the rail is kicked (1.66 V at VSS - 100 mV, bad_input at tt on the extracted core,
+`signoff sim` of 2026-12-25), so such an undershoot is a fault condition only.
 Inputs up to 100 mV beyond either end clip to code 0 or 1023 and leave the other channels' codes
 alone (rows bad_input_low, bad_input_high and bad_input_neighbours).
 
@@ -98,7 +99,7 @@ code. `doc/test_mode.md` gives the details and the tester's sweep.
 
 The gate-boost rail is refreshed only between frames, so a frame must end within 23 decisions,
 which keeps the kicks at most 29 clocks apart as in a conversion (the rail's droop row covers 29
-clocks). The tester sweep uses 8 decisions a frame.
+clocks). The tester sweep uses 20 decisions a frame.
 
 ## Results
 
@@ -161,23 +162,47 @@ nothing.
 | core_comp_offset | Systematic comparator offset on the extracted core with both arrays, nominal devices | 0.147025 LSB (at most 0.3) at tt | transistors, extracted core | met |
 <!-- end of rows -->
 
+Since that run the review of the landed design (`doc/design_review.rst`, fourth section) changed
+the benches behind seven rows and added two. Their figures below come from `signoff sim
+signoff/ancad.toml BENCH --corner C` on 2026-12-25 at one corner each (the model die of tester
+and every other netlist with the core extracted). The other corners have not been run since, and
+the table above keeps the sign-off run's figures until the next one.
+
+| row | figure | bench and corner | status |
+|---|---|---|---|
+| review_vref_hold | 6.0 mV (at most 0.1) | conv, tt | missed, open |
+| review_vgb_margin | 0.105 V (at least 0) | conv, tt | met |
+| review_vgb_margin_wake (new) | 0.074 V (at least 0) | wake, tt | met |
+| review_vgb_step | 0.17 LSB (at most 0.1) | wake, tt | missed, open |
+| review_comp_offset, core_comp_offset | 0.156 LSB (at most 0.3) | comp_offset, tt (and `signoff/core.toml`) | met |
+| comp_delay | 4.64 ns (at most 15) | comp_delay, ss_cold | met |
+| tester_sweep_dnl (new) | 0.076 LSB (at most 0.1) | tester, 20 decisions a frame | met |
+| tester_dnl | 0.159 LSB (at most 0.1) | tester, 20 decisions a frame | missed, open |
+
 ## Plots
 
 The plots are made by `python3 -m ancad.plots` (matplotlib) from the same run, and the core's
 picture by `layout/plot_core.py`.
 
 DNL and INL of the die with the worst DNL of the run (30 dies at each of the four corners), on
-its worst channel (model; die 30 at ss_cold in the run of 2026-12-25):
+its worst channel (model; die 30 at ss_cold in the run of 2026-12-25). The plot shows that one
+worst die, while the dnl and inl rows give 3 sigma over 30 dies at each corner, so its peak
+(about 1.0 LSB at code 511) is not the row's figure:
 
 ![DNL and INL](dnl_inl.png)
 
 Spectrum of the die with the lowest SNDR over the run, on its worst channel (model, noise from a
-fixed seed):
+fixed seed; die 27 at ff_hot_low, channel 1, 55.6 dB, in the run of 2026-12-25). It too is one
+worst die, while the sndr row gives 3 sigma over 30 dies (55.10 dB at ff_hot_low):
 
 ![Spectrum](spectrum.png)
 
 Transfer curve of channel 0 of the nominal die at tt (model), with the codes that the transistors
-gave in conv and agree at tt:
+gave in conv (circles) and agree (squares) at tt. This plot alone was drawn again on 2026-12-25
+with `python3 -m ancad.plots build/repairs/plots_tt transfer` from `signoff sim
+signoff/ancad.toml agree model --corner tt --samples 0` and `signoff sim signoff/ancad.toml conv
+--corner tt` of that day (extracted core), so that the squares of both panels take the legend's
+colour:
 
 ![Transfer curve](transfer.png)
 
@@ -186,6 +211,8 @@ with the extracted core:
 
 ![Power by supply](power.png)
 
-The drawn core (channel 0's array, the LSB array, the select switches and the comparator):
+The drawn core (channel 0's array, the LSB array, the select switches and the comparator), drawn
+by `layout/plot_core.py` from `build/layout/ancad_core.gds` as `make layout` builds it from
+`layout/core.py` of commit 708afe0 (drawn again on 2026-12-25, unchanged):
 
 ![Core layout](core_layout.png)

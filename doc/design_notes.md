@@ -125,7 +125,8 @@ one finger, since every finger's gate is charged from VGB at each hold.
 that refresh, so its kick follows the last one by 29 clocks, and the four-finger TPk and TPN draw
 more gate charge at each hold. The gboost bench with that gap read 19.4 mV at ff_hot. Ck and the
 ballast are both 40 % larger (about 33 pF on VGB), which keeps the kick ratio and gives 13.3 mV.
-The kick now draws about 8 pC from VREF every 16 clocks.
+The kick now draws 8.8 pC from VREF every 16 clocks (gboost at tt, `signoff sim signoff/ancad.toml
+gboost --corner tt`, 2026-12-25).
 
 **LSB bottoms 0.54 V below VSS.** At clock 12 fall the D' bottoms return to VSS and X drops by up to
 0.48 V, and an LSB bottom already at VSS follows it down to the junction clamp before its driver
@@ -195,7 +196,8 @@ on the extracted core decided in 4.42 and 4.12 ns, but after the first decision 
 match N's) left the shift unchanged. With X shielded it is gone: the overdrives read -0.496,
 +0.479 and -0.496 mV, and the decision takes 4.66 ns (2.97 ns on the schematic).
 
-**Code 511 1.1 LSB narrow on the extracted core.** cap_weights on the extracted core at tt read
+**A step error of 1.09 LSB at code 511 on the extracted core.** The 1.09 LSB runs were recorded
+with commit 0f5ce2d on 2026-12-24. cap_weights on the extracted core at tt read
 D1S at 33.6 LSB against 32 and the D half 0.5 LSB heavier than the U half, which put 1.09 LSB on
 the step at code 511 (0.034 on the schematic). Every bottom couples to T0 through the array's
 routing, and what matters is that coupling per unit. We took four steps, each checked with
@@ -227,20 +229,27 @@ model's DNL fell from 0.49 to 0.14 LSB, INL from 0.72 to 0.26 LSB and SNDR rose 
 
 **The tester sweep misses tester_dnl (0.1 LSB) against its own reference.** The row holds the
 sweep's DNL against a histogram of the same model die with 64 conversions a code. The die's
-comparator noise (0.107 mV at P, a .noise estimate, 0.125 LSB) spreads each code edge of the ramp
-over about 16 of its 64 steps, so the histogram's own DNL is off the die's exact DNL by up to
-0.17 LSB somewhere among 1022 codes, which is about what binomial counting at the edges predicts.
-With the noise set to zero the sweep and the histogram agree within 0.031 LSB. Three runs of
-`tb/logic/run.py tester` at tt:
+comparator noise (the sweep fits a decision curve 0.126 LSB wide) spreads each code edge of the
+ramp over about 16 of its 64 steps, so the histogram's own DNL is off the die's exact DNL by
+0.155 LSB at its worst code among 1022, which is about what binomial counting at the edges
+predicts. A test engineer judges a sweep against the die instead, so the tester bench prints both
+against the die's exact DNL, and the row tester_sweep_dnl holds the sweep within 0.1 LSB of it.
+Three runs of `signoff sim signoff/ancad.toml tester` on 2026-12-25, the same die at tt with only
+DECISIONS of `tb/logic/tester_bench.py` changed (1/32 LSB bracket):
 
-| sweep | sweep against the die | histogram against the die | dnl_diff_lsb | cycle ratio |
-|---|---|---|---|---|
-| 8 decisions a frame, 1/32 LSB bracket | 0.13 LSB | 0.17 LSB | 0.19 LSB | 0.082 |
-| 16 decisions a frame (by hand) | 0.09 LSB | 0.18 LSB | 0.18 LSB | |
-| 20 decisions a frame | 0.083 LSB | 0.174 LSB | 0.194 LSB | 0.152 |
+| decisions a frame | sweep against the die | histogram against the die | dnl_diff_lsb | cycle ratio | CPU s |
+|---|---|---|---|---|---|
+| 8 | 0.151 LSB | 0.155 LSB | 0.201 LSB | 0.082 | 51 |
+| 16 | 0.082 LSB | 0.155 LSB | 0.229 LSB | 0.128 | 61 |
+| 20 | 0.076 LSB | 0.155 LSB | 0.159 LSB | 0.152 | 71 |
 
-A better sweep does not help, because the reference itself is the larger error, so the row stays
-open with 8 decisions a frame, the cheapest setting.
+The bench takes 20 decisions a frame, which keeps the sweep within 0.1 LSB of the die with some
+room, still costs less than a sixth of the histogram's clocks, and stays within the 23 decisions
+that the rail allows a frame. tester_dnl stays open: a better sweep does not bring it closer to a
+reference that is itself 0.155 LSB off, and its dnl_diff_lsb moves with the sweep's own errors
+at the codes where the histogram is worst. The locked limits record three earlier attempts with
+other figures (0.13 and 0.17 LSB against the die with 8 decisions), which the runs above do not
+reproduce; the sign-off run of 2026-12-25 read the same 0.201 LSB as the first row.
 
 **Kit buffers held half of the macro's transistors.** Every control went to the analog cells
 through a kit buffer (four devices), which made device evaluation in the full-macro transients
