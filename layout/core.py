@@ -12,7 +12,6 @@ OUTPUT = ROOT / "build" / "layout" / "ancad_core.gds"
 UNIT = 10.0                 # C0, cap_cmim w = l
 TRIM = 2.25                 # Cfix trim
 BALLAST = 16.2              # P and N ballast
-INTEGRATION = 7.2           # comparator integration caps
 SEL_N = {"w": "1.2u", "l": "0.13u", "ng": "1"}
 SEL_P = {"w": "2.4u", "l": "0.13u", "ng": "2"}
 TOP_SWITCH = {"w": "2u", "l": "0.3u", "ng": "1"}
@@ -22,11 +21,29 @@ FIX_UP = {"w": f"{0.6 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
 FIX_DN = {"w": f"{0.3 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
 FIX_SN = {"w": f"{0.48 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
 FIX_SP = {"w": f"{1.2 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
-CMP_TAIL_HALF = {"w": "0.5u", "l": "1u", "ng": "1"}        # the tail is two halves
-CMP_INPUT_HALF = {"w": "5u", "l": "0.52u", "ng": "1"}      # each input device is two halves
-CMP_CROSS_N = {"w": "4u", "l": "0.4u", "ng": "2"}
-CMP_CROSS_P = {"w": "4u", "l": "0.4u", "ng": "2"}
-CMP_RESET = {"w": "1u", "l": "0.13u", "ng": "1"}
+
+# Comparator, as in cells/comparator.spice. Devices marked as halves are drawn as two parallel
+# halves placed mirror-symmetrically.
+CLOCK_INV_P = {"w": "1u", "l": "0.13u", "ng": "1"}       # xic1p
+CLOCK_INV_N = {"w": "0.5u", "l": "0.13u", "ng": "1"}     # xic1n
+DELAY_P = [{"w": "0.5u", "l": "0.13u", "ng": "1"},       # xd1p, xd2p, xd3p
+           {"w": "0.5u", "l": "0.13u", "ng": "1"},
+           {"w": "2u", "l": "0.13u", "ng": "1"}]
+DELAY_N = [{"w": "0.3u", "l": "0.5u", "ng": "1"},        # xd1n, xd2n, xd3n
+           {"w": "0.3u", "l": "0.5u", "ng": "1"},
+           {"w": "1u", "l": "0.13u", "ng": "1"}]
+PRE_INPUT = {"w": "5u", "l": "0.52u", "ng": "1"}         # xpa1, xpa2, xpb1, xpb2
+PRE_TAIL = {"w": "2u", "l": "0.13u", "ng": "1"}          # xpt, halves
+PRE_RESET = {"w": "1u", "l": "0.13u", "ng": "1"}         # xpr, halves
+PRE_PRECHARGE = {"w": "1u", "l": "0.13u", "ng": "1"}     # xpop, xpon
+PRE_TAIL_CAP = 5.0                                       # xcta, xctb, cap_cmim w = l
+PRE_OUTPUT_CAP = 5.0                                     # xcop, xcon
+CMP_TAIL = {"w": "1u", "l": "1u", "ng": "1"}             # xm0, halves
+CMP_INPUT = {"w": "10u", "l": "0.52u", "ng": "1"}        # xm1, xm2, halves
+INTEGRATION = 4.0                                        # xcx, xcy
+CMP_CROSS_N = {"w": "4u", "l": "0.4u", "ng": "2"}        # xm3, xm4
+CMP_CROSS_P = {"w": "4u", "l": "0.4u", "ng": "2"}        # xm5, xm6
+CMP_RESET = {"w": "1u", "l": "0.13u", "ng": "1"}         # xm7 to xm10
 
 # Grid of the capacitor arrays and routing pitches
 PITCH = 14.0
@@ -166,8 +183,8 @@ GAP = 0.9
 GROUP_GAP = 3.0
 
 
-def mos(kind, params, drain, gate, source, mirror=False):
-    row.append(("mos", kind, params, (drain, gate, source, mirror)))
+def mos(kind, params, drain, gate, source, mirror=False, name=None):
+    row.append(("mos", kind, params, (drain, gate, source, mirror, name)))
 
 
 def tap(kind, net):
@@ -180,6 +197,16 @@ def gap(width=GROUP_GAP):
 
 def well(net):
     row.append(("well", None, None, (net,)))
+
+
+def half(params):
+    ng = int(params["ng"])
+    return {"w": f"{float(params['w'].rstrip('u')) / 2:g}u", "l": params["l"],
+            "ng": str(ng // 2 if ng % 2 == 0 else ng)}
+
+
+def cap(size, net, mirror=False):
+    row.append(("cap", mirror, size, (net, "VSS")))
 
 
 SELECTS = [("xdummy0_1", "t0", "VREF", "VSS", "VGB"), ("xdummy0_2", "t0", "VREF", "VSS", "VGB"),
@@ -230,31 +257,71 @@ for bottom, dn in (("cfix_up", "VSS"), ("cfix_down", "VDD")):
     tap("ptap1", "VSS")
 gap()
 
-# comparator NMOS between its integration caps, the right half mirrored: cross pair, input
-# pair as A B B A around the split tail. The integration nodes then see the same neighbours.
-row.append(("cap", False, INTEGRATION, ("cmp_x", "VSS")))
+# Comparator preamplifier NMOS, the right half mirrored: the input quad A B B A between taps, the
+# tail switch and reset halves outside them, then the output and tail caps. The taps keep the
+# clocked gates away from the input gates, and the output pair sees the same neighbours on
+# either side.
+cap(PRE_TAIL_CAP, "cmp_ct")
+cap(PRE_OUTPUT_CAP, "cmp_op")
+mos("nmos", half(PRE_RESET), "VSS", "cmp_clkb", "cmp_ct")
+mos("nmos", half(PRE_TAIL), "cmp_ct", "CLKC", "cmp_s")
 tap("ptap1", "VSS")
-mos("nmos", CMP_CROSS_N, "DP", "DN", "cmp_x")
-mos("nmos", CMP_INPUT_HALF, "cmp_tail", "p", "cmp_x")
-mos("nmos", CMP_INPUT_HALF, "cmp_y", "n", "cmp_tail")
-mos("nmos", CMP_TAIL_HALF, "cmp_tail", "CLKC", "VSS")
-mos("nmos", CMP_TAIL_HALF, "cmp_tail", "CLKC", "VSS", mirror=True)
-mos("nmos", CMP_INPUT_HALF, "cmp_y", "n", "cmp_tail", mirror=True)
-mos("nmos", CMP_INPUT_HALF, "cmp_tail", "p", "cmp_x", mirror=True)
-mos("nmos", CMP_CROSS_N, "DN", "DP", "cmp_y", mirror=True)
+mos("nmos", PRE_INPUT, "cmp_s", "p", "cmp_op")
+mos("nmos", PRE_INPUT, "cmp_on", "n", "cmp_s")
 tap("ptap1", "VSS")
-row.append(("cap", True, INTEGRATION, ("cmp_y", "VSS")))
+mos("nmos", PRE_INPUT, "cmp_on", "n", "cmp_s", mirror=True)
+mos("nmos", PRE_INPUT, "cmp_s", "p", "cmp_op", mirror=True)
+tap("ptap1", "VSS")
+mos("nmos", half(PRE_TAIL), "cmp_ct", "CLKC", "cmp_s", mirror=True)
+mos("nmos", half(PRE_RESET), "VSS", "cmp_clkb", "cmp_ct", mirror=True)
+cap(PRE_OUTPUT_CAP, "cmp_on", mirror=True)
+cap(PRE_TAIL_CAP, "cmp_ct", mirror=True)
 gap()
 
-# comparator PMOS in a VDD well, mirrored likewise
+# Latch NMOS likewise: the input pair as A B B A, the cross pair and the tail halves outside it
+# and the integration caps at either end, with taps between. ON drives the X side. Beside the
+# cross pair's gates, ON carried 0.3 fF more than OP, so the pair's gates now face only taps and
+# each other.
+cap(INTEGRATION, "cmp_x")
+mos("nmos", half(CMP_TAIL), "VSS", "cmp_clkl", "cmp_tail")
+tap("ptap1", "VSS")
+mos("nmos", CMP_CROSS_N, "DP", "DN", "cmp_x")
+tap("ptap1", "VSS")
+mos("nmos", half(CMP_INPUT), "cmp_tail", "cmp_on", "cmp_x", name="on left")
+mos("nmos", half(CMP_INPUT), "cmp_y", "cmp_op", "cmp_tail", name="op left")
+tap("ptap1", "VSS")
+mos("nmos", half(CMP_INPUT), "cmp_y", "cmp_op", "cmp_tail", mirror=True, name="op right")
+mos("nmos", half(CMP_INPUT), "cmp_tail", "cmp_on", "cmp_x", mirror=True, name="on right")
+tap("ptap1", "VSS")
+mos("nmos", CMP_CROSS_N, "DN", "DP", "cmp_y", mirror=True)
+tap("ptap1", "VSS")
+mos("nmos", half(CMP_TAIL), "VSS", "cmp_clkl", "cmp_tail", mirror=True)
+cap(INTEGRATION, "cmp_y", mirror=True)
+gap()
+
+# Clock inverter and the latch clock's delay, NMOS then PMOS, beside the comparator's PMOS so
+# that the clocks stay off the preamplifier's and latch's pairs
+CLOCK_CHAIN = [("cmp_clkb", "CLKC"), ("cmp_d1", "cmp_clkb"), ("cmp_d2", "cmp_d1"), ("cmp_clkl", "cmp_d2")]
+tap("ptap1", "VSS")
+for (output, clock), size in zip(reversed(CLOCK_CHAIN), reversed([CLOCK_INV_N] + DELAY_N)):
+    mos("nmos", size, output, clock, "VSS")
+tap("ptap1", "VSS")
+gap()
 well("VDD")
 tap("ntap1", "VDD")
-mos("pmos", CMP_RESET, "cmp_x", "CLKC", "VDD")
-mos("pmos", CMP_RESET, "DP", "CLKC", "VDD")
+for (output, clock), size in zip(CLOCK_CHAIN, [CLOCK_INV_P] + DELAY_P):
+    mos("pmos", size, "VDD", clock, output)
+tap("ntap1", "VDD")
+
+# comparator PMOS in the same well, mirrored: output precharge, latch resets and cross pair
+mos("pmos", PRE_PRECHARGE, "VDD", "CLKC", "cmp_op")
+mos("pmos", CMP_RESET, "cmp_x", "cmp_clkl", "VDD")
+mos("pmos", CMP_RESET, "DP", "cmp_clkl", "VDD")
 mos("pmos", CMP_CROSS_P, "DP", "DN", "VDD")
 mos("pmos", CMP_CROSS_P, "DN", "DP", "VDD", mirror=True)
-mos("pmos", CMP_RESET, "DN", "CLKC", "VDD", mirror=True)
-mos("pmos", CMP_RESET, "cmp_y", "CLKC", "VDD", mirror=True)
+mos("pmos", CMP_RESET, "DN", "cmp_clkl", "VDD", mirror=True)
+mos("pmos", CMP_RESET, "cmp_y", "cmp_clkl", "VDD", mirror=True)
+mos("pmos", PRE_PRECHARGE, "VDD", "CLKC", "cmp_on", mirror=True)
 tap("ntap1", "VDD")
 well(None)
 
@@ -270,10 +337,10 @@ ROW_TOP = max(mos_height(p) for k, _, p, _ in row if k == "mos")
 above = Channel(ROW_TOP + 1.5, TRACK)
 below = Channel(-1.6, -TRACK)
 
-# P and N side by side in both channels, then the comparator's integration nodes and outputs,
-# every one between VSS shields so that each of a pair sees the same neighbours and not the other
-PAIRS = [("p", "n"), ("cmp_x", "cmp_y"), ("DP", "DN")]
-SHIELDS = [f"VSS~{k}" for k in range(9)]
+# P and N side by side in both channels, then the preamplifier's outputs and the latch's
+# integration nodes and outputs, every one between VSS shields so that each of a pair sees the same neighbours and not the other
+PAIRS = [("p", "n"), ("cmp_op", "cmp_on"), ("cmp_x", "cmp_y"), ("DP", "DN")]
+SHIELDS = [f"VSS~{k}" for k in range(12)]
 
 
 def cap_terminals(channel, x, y, size, top_net, bottom_net, mirror=False):
@@ -299,6 +366,7 @@ def cap_terminals(channel, x, y, size, top_net, bottom_net, mirror=False):
 
 
 x = 0.0
+device_span = {}
 well_start, well_bottom, wells = None, 0.0, []
 for kind, name, params, nets in row:
     if kind == "gap":
@@ -322,7 +390,7 @@ for kind, name, params, nets in row:
         above.attach(nets[0], cx, cy)
         x += cell.dbbox().width() + GAP
     else:
-        drain, gate, source, mirror = nets
+        drain, gate, source, mirror, device = nets
         # tops in line under the channel, so that sources and drains reach it on short lines
         height = mos_height(params)
         bottom = ROW_TOP - height
@@ -347,6 +415,8 @@ for kind, name, params, nets in row:
             box("Metal1", gx - WIRE / 2, bottom - 0.575, gx + WIRE / 2, bottom - 0.245)
             square("Via1", gx, bottom - 0.41, VIA)
             below.attach(gate, gx, bottom - 0.41)
+        if device:
+            device_span[device] = (x, x + cell.dbbox().right)
         x += cell.dbbox().right + GAP
 row_end = x
 # each pair goes in one order above the row and the other below, so what the second track of a
@@ -575,11 +645,14 @@ for found, rows in ((channel_collectors, 6), (lsb_collectors, 10)):
         collectors.append((net, cx, joined, top_y))
 
 # nets in both channels meet through a Metal4 jumper at their last gate (DP and DN at the
-# comparator's PMOS pair), P and N at their ballast caps
+# comparator's PMOS pair), P and N at their ballast caps. OP and ON meet in the gaps of the latch's
+# input quad, at mirror positions, so that each jumper passes an A and a B half.
+JUMPER_AT = {"cmp_op": (device_span["on left"][1] + device_span["op left"][0]) / 2,
+             "cmp_on": (device_span["op right"][1] + device_span["on right"][0]) / 2}
 jumpers = []
 for net in below.points:
     if net in above.points:
-        jx = column(below.points[net][-1][0], *CHANNEL_BAND)
+        jx = column(JUMPER_AT.get(net, below.points[net][-1][0]), *CHANNEL_BAND)
         above.extend(net, jx)
         below.extend(net, jx)
         jumpers.append((net, jx))
