@@ -24,23 +24,25 @@ FIX_SP = {"w": f"{1.2 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
 
 # Comparator, as in cells/comparator.spice. Devices marked as halves are drawn as two parallel
 # halves placed mirror-symmetrically.
-CLOCK_INV_P = {"w": "1u", "l": "0.13u", "ng": "1"}       # xic1p
-CLOCK_INV_N = {"w": "0.5u", "l": "0.13u", "ng": "1"}     # xic1n
-DELAY_P = [{"w": "0.5u", "l": "0.13u", "ng": "1"},       # xd1p, xd2p, xd3p
+PRE_INPUT = {"w": "5u", "l": "0.5u", "ng": "1"}          # xpa1, xpa2, xpb1, xpb2
+PRE_TAIL = {"w": "1u", "l": "0.13u", "ng": "1"}          # xtail, halves
+PRE_TAIL_CAP = 5.0                                       # xct1, xct2, cap_cmim w = l
+PRE_RESET = {"w": "0.5u", "l": "0.13u", "ng": "1"}       # xreset
+PRE_PRECHARGE = {"w": "1u", "l": "0.13u", "ng": "1"}     # xprea, xpreb
+PRE_OUTPUT_CAP = 8.0                                     # xcoa, xcob
+CLOCK_INV_P = {"w": "0.5u", "l": "0.13u", "ng": "1"}     # xclkn_p
+CLOCK_INV_N = {"w": "0.5u", "l": "0.13u", "ng": "1"}     # xclkn_n
+DELAY_P = [{"w": "0.5u", "l": "0.13u", "ng": "1"},       # xdelay1_p to xdelay4_p
+           {"w": "0.5u", "l": "0.13u", "ng": "1"},
            {"w": "0.5u", "l": "0.13u", "ng": "1"},
            {"w": "2u", "l": "0.13u", "ng": "1"}]
-DELAY_N = [{"w": "0.3u", "l": "0.5u", "ng": "1"},        # xd1n, xd2n, xd3n
-           {"w": "0.3u", "l": "0.5u", "ng": "1"},
+DELAY_N = [{"w": "0.3u", "l": "4u", "ng": "1"},          # xdelay1_n to xdelay4_n
+           {"w": "0.3u", "l": "0.13u", "ng": "1"},
+           {"w": "0.3u", "l": "4u", "ng": "1"},
            {"w": "1u", "l": "0.13u", "ng": "1"}]
-PRE_INPUT = {"w": "5u", "l": "0.52u", "ng": "1"}         # xpa1, xpa2, xpb1, xpb2
-PRE_TAIL = {"w": "2u", "l": "0.13u", "ng": "1"}          # xpt, halves
-PRE_RESET = {"w": "1u", "l": "0.13u", "ng": "1"}         # xpr, halves
-PRE_PRECHARGE = {"w": "1u", "l": "0.13u", "ng": "1"}     # xpop, xpon
-PRE_TAIL_CAP = 5.0                                       # xcta, xctb, cap_cmim w = l
-PRE_OUTPUT_CAP = 5.0                                     # xcop, xcon
+DELAY_CAP = 2.0                                          # xcdelay1, xcdelay3
 CMP_TAIL = {"w": "1u", "l": "1u", "ng": "1"}             # xm0, halves
 CMP_INPUT = {"w": "10u", "l": "0.52u", "ng": "1"}        # xm1, xm2, halves
-INTEGRATION = 4.0                                        # xcx, xcy
 CMP_CROSS_N = {"w": "4u", "l": "0.4u", "ng": "2"}        # xm3, xm4
 CMP_CROSS_P = {"w": "4u", "l": "0.4u", "ng": "2"}        # xm5, xm6
 CMP_RESET = {"w": "1u", "l": "0.13u", "ng": "1"}         # xm7 to xm10
@@ -257,33 +259,30 @@ for bottom, dn in (("cfix_up", "VSS"), ("cfix_down", "VDD")):
     tap("ptap1", "VSS")
 gap()
 
-# Comparator preamplifier NMOS, the right half mirrored: the input quad A B B A between taps, the
-# tail switch and reset halves outside them, then the output and tail caps. The taps keep the
-# clocked gates away from the input gates, and the output pair sees the same neighbours on
-# either side.
+# Comparator preamplifier NMOS, the right half mirrored: the input quad A B B A around the CT
+# reset, between taps, the tail switch halves outside them, then the output and tail caps. The
+# taps keep CLK's gates away from the input gates, and the output pair sees the same neighbours
+# on either side. The reset is whole, because the kit's PCell draws a 0.25 um half with broken
+# gate poly.
 cap(PRE_TAIL_CAP, "cmp_ct")
 cap(PRE_OUTPUT_CAP, "cmp_op")
-mos("nmos", half(PRE_RESET), "VSS", "cmp_clkb", "cmp_ct")
 mos("nmos", half(PRE_TAIL), "cmp_ct", "CLKC", "cmp_s")
 tap("ptap1", "VSS")
 mos("nmos", PRE_INPUT, "cmp_s", "p", "cmp_op")
 mos("nmos", PRE_INPUT, "cmp_on", "n", "cmp_s")
-tap("ptap1", "VSS")
+mos("nmos", PRE_RESET, "cmp_ct", "cmp_clk_n", "VSS")
 mos("nmos", PRE_INPUT, "cmp_on", "n", "cmp_s", mirror=True)
 mos("nmos", PRE_INPUT, "cmp_s", "p", "cmp_op", mirror=True)
 tap("ptap1", "VSS")
 mos("nmos", half(PRE_TAIL), "cmp_ct", "CLKC", "cmp_s", mirror=True)
-mos("nmos", half(PRE_RESET), "VSS", "cmp_clkb", "cmp_ct", mirror=True)
 cap(PRE_OUTPUT_CAP, "cmp_on", mirror=True)
 cap(PRE_TAIL_CAP, "cmp_ct", mirror=True)
 gap()
 
-# Latch NMOS likewise: the input pair as A B B A, the cross pair and the tail halves outside it
-# and the integration caps at either end, with taps between. ON drives the X side. Beside the
-# cross pair's gates, ON carried 0.3 fF more than OP, so the pair's gates now face only taps and
-# each other.
-cap(INTEGRATION, "cmp_x")
-mos("nmos", half(CMP_TAIL), "VSS", "cmp_clkl", "cmp_tail")
+# Latch NMOS likewise: the input pair as A B B A, then the cross pair and the tail halves, with
+# taps between. ON drives the X side. Beside the cross pair's gates, ON carried 0.3 fF more than
+# OP, so the pair's gates now face only taps and each other.
+mos("nmos", half(CMP_TAIL), "VSS", "cmp_clk_latch", "cmp_tail")
 tap("ptap1", "VSS")
 mos("nmos", CMP_CROSS_N, "DP", "DN", "cmp_x")
 tap("ptap1", "VSS")
@@ -295,32 +294,37 @@ mos("nmos", half(CMP_INPUT), "cmp_tail", "cmp_on", "cmp_x", mirror=True, name="o
 tap("ptap1", "VSS")
 mos("nmos", CMP_CROSS_N, "DN", "DP", "cmp_y", mirror=True)
 tap("ptap1", "VSS")
-mos("nmos", half(CMP_TAIL), "VSS", "cmp_clkl", "cmp_tail", mirror=True)
-cap(INTEGRATION, "cmp_y", mirror=True)
+mos("nmos", half(CMP_TAIL), "VSS", "cmp_clk_latch", "cmp_tail", mirror=True)
 gap()
 
-# Clock inverter and the latch clock's delay, NMOS then PMOS, beside the comparator's PMOS so
-# that the clocks stay off the preamplifier's and latch's pairs
-CLOCK_CHAIN = [("cmp_clkb", "CLKC"), ("cmp_d1", "cmp_clkb"), ("cmp_d2", "cmp_d1"), ("cmp_clkl", "cmp_d2")]
+# CT reset's clock inverter and the latch clock's delay, NMOS then PMOS, beside the comparator's
+# PMOS so that the clocks stay off the preamplifier's and latch's pairs
+CLOCK_INVERTERS = [("cmp_clk_n", "CLKC", CLOCK_INV_P, CLOCK_INV_N, None),
+                   ("cmp_late1", "CLKC", DELAY_P[0], DELAY_N[0], DELAY_CAP),
+                   ("cmp_late2", "cmp_late1", DELAY_P[1], DELAY_N[1], None),
+                   ("cmp_late3", "cmp_late2", DELAY_P[2], DELAY_N[2], DELAY_CAP),
+                   ("cmp_clk_latch", "cmp_late3", DELAY_P[3], DELAY_N[3], None)]
 tap("ptap1", "VSS")
-for (output, clock), size in zip(reversed(CLOCK_CHAIN), reversed([CLOCK_INV_N] + DELAY_N)):
+for output, clock, _, size, load in CLOCK_INVERTERS:
     mos("nmos", size, output, clock, "VSS")
+    if load:
+        cap(load, output)
 tap("ptap1", "VSS")
 gap()
 well("VDD")
 tap("ntap1", "VDD")
-for (output, clock), size in zip(CLOCK_CHAIN, [CLOCK_INV_P] + DELAY_P):
+for output, clock, size, _, _ in CLOCK_INVERTERS:
     mos("pmos", size, "VDD", clock, output)
 tap("ntap1", "VDD")
 
 # comparator PMOS in the same well, mirrored: output precharge, latch resets and cross pair
 mos("pmos", PRE_PRECHARGE, "VDD", "CLKC", "cmp_op")
-mos("pmos", CMP_RESET, "cmp_x", "cmp_clkl", "VDD")
-mos("pmos", CMP_RESET, "DP", "cmp_clkl", "VDD")
+mos("pmos", CMP_RESET, "cmp_x", "cmp_clk_latch", "VDD")
+mos("pmos", CMP_RESET, "DP", "cmp_clk_latch", "VDD")
 mos("pmos", CMP_CROSS_P, "DP", "DN", "VDD")
 mos("pmos", CMP_CROSS_P, "DN", "DP", "VDD", mirror=True)
-mos("pmos", CMP_RESET, "DN", "cmp_clkl", "VDD", mirror=True)
-mos("pmos", CMP_RESET, "cmp_y", "cmp_clkl", "VDD", mirror=True)
+mos("pmos", CMP_RESET, "DN", "cmp_clk_latch", "VDD", mirror=True)
+mos("pmos", CMP_RESET, "cmp_y", "cmp_clk_latch", "VDD", mirror=True)
 mos("pmos", PRE_PRECHARGE, "VDD", "CLKC", "cmp_on", mirror=True)
 tap("ntap1", "VDD")
 well(None)
@@ -349,12 +353,16 @@ def cap_terminals(channel, x, y, size, top_net, bottom_net, mirror=False):
     centre = y + size / 2
     cell = pcell("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, x, y)
     plate = shapes_of(cell, "TopMetal1")[0]
+    # a small cap's own plate is under TopMetal1's minimum width, so the exit covers it whole
+    inner = (plate.right if mirror else plate.left) if plate.height() < 1.64 else None
     if mirror:
         exit_x, tab_x = x - 1.15, x + size + 0.9
-        box("TopMetal1", exit_x - 0.63, centre - 0.82, x + plate.left + 0.1, centre + 0.82)
+        box("TopMetal1", exit_x - 0.63, centre - 0.82,
+            x + (plate.left + 0.1 if inner is None else inner), centre + 0.82)
     else:
         exit_x, tab_x = x + size + 1.15, x - 0.9
-        box("TopMetal1", x + plate.right - 0.1, centre - 0.82, exit_x + 0.63, centre + 0.82)
+        box("TopMetal1", x + (plate.right - 0.1 if inner is None else inner), centre - 0.82,
+            exit_x + 0.63, centre + 0.82)
     square("TopVia1", exit_x, centre, 0.42)
     square("Metal5", exit_x, centre, 0.62)
     via_stack(exit_x, centre, "Metal2", "Metal5")
