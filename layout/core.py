@@ -270,7 +270,7 @@ mos("nmos", half(PRE_TAIL), "cmp_ct", "CLKC", "cmp_s")
 tap("ptap1", "VSS")
 mos("nmos", PRE_INPUT, "cmp_s", "p", "cmp_op")
 mos("nmos", PRE_INPUT, "cmp_on", "n", "cmp_s")
-mos("nmos", PRE_RESET, "cmp_ct", "cmp_clk_n", "VSS")
+mos("nmos", PRE_RESET, "cmp_ct", "cmp_clk_n", "VSS", name="ct reset")
 mos("nmos", PRE_INPUT, "cmp_on", "n", "cmp_s", mirror=True)
 mos("nmos", PRE_INPUT, "cmp_s", "p", "cmp_op", mirror=True)
 tap("ptap1", "VSS")
@@ -329,10 +329,6 @@ mos("pmos", PRE_PRECHARGE, "VDD", "CLKC", "cmp_on", mirror=True)
 tap("ntap1", "VDD")
 well(None)
 
-# P and N ballast, under the gate channel
-CAPS = [(BALLAST, "p", "VSS"), (BALLAST, "n", "VSS")]
-
-
 def mos_height(params):
     return float(params["w"].rstrip("u")) / int(params["ng"])
 
@@ -374,7 +370,7 @@ def cap_terminals(channel, x, y, size, top_net, bottom_net, mirror=False):
 
 
 x = 0.0
-device_span = {}
+device_span, row_cap_terminals = {}, []
 well_start, well_bottom, wells = None, 0.0, []
 for kind, name, params, nets in row:
     if kind == "gap":
@@ -388,6 +384,7 @@ for kind, name, params, nets in row:
         mirror = name
         x += 2.1 if mirror else 1.2
         cap_terminals(above, x, ROW_TOP - params - 0.6, params, *nets, mirror=mirror)
+        row_cap_terminals.extend([x - 1.15, x + params + 0.9] if mirror else [x - 0.9, x + params + 1.15])
         x += params + (1.2 if mirror else 1.78) + GAP
     elif kind == "tap":
         size = 1.0 if name == "ntap1" else 0.78
@@ -441,12 +438,21 @@ for channel in (above, below):
     if "x" in channel.points:
         channel.fixed += ["x", next(shields)]
 
-# the caps hang under the gate channel right of the row, clear of the gates' Metal2
+# The ballast hangs under the gate channel on either side of the preamplifier, P's and N's
+# mirror images, where no gate's Metal2 comes down and no row cap has its vias. Their lines then
+# cross the same tracks, and the core stays within the arrays' width.
 cap_top = below.base - TRACK * (len(below.fixed) + len(set(below.points)) + 2) - 2.0
-x = row_end
-for size, top_net, bottom_net in CAPS:
-    cap_terminals(below, x + 1.2, cap_top - size, size, top_net, bottom_net)
-    x += size + 6.0
+centre = sum(device_span["ct reset"]) / 2
+keep_out = [x for points in below.points.values() for x, _ in points] + row_cap_terminals
+offset = 2.0
+while True:
+    left, right = centre - offset - BALLAST, centre + offset
+    terminals = [left - 0.9, left + BALLAST + 1.15, right - 1.15, right + BALLAST + 0.9]
+    if all(abs(a - b) > 0.8 for a in terminals for b in keep_out):
+        break
+    offset += 0.1
+cap_terminals(below, left, cap_top - BALLAST, BALLAST, "p", "VSS")
+cap_terminals(below, right, cap_top - BALLAST, BALLAST, "n", "VSS", mirror=True)
 
 for x1, x2, bottom in wells:
     box("NWell", x1, bottom, x2, ROW_TOP + 0.31)
