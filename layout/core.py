@@ -117,6 +117,7 @@ class Channel:
     def __init__(self, base, step):
         self.base, self.step = base, step
         self.fixed = []
+        self.local = set()
         self.partner = {}
         self.points = {}
         self.slot = {}
@@ -133,15 +134,25 @@ class Channel:
         return min(xs), max(max(xs), min(xs) + 0.6)
 
     def assign(self):
-        """Fixed nets take the first tracks; the others share tracks where their spans allow."""
+        """Fixed nets take the first tracks; the others share tracks where their spans allow.
+        Local nets then take the nearest track that is free over their span, fixed ones too,
+        with a free track between them and any other net."""
         self.slot = {net: k for k, net in enumerate(self.fixed)}
         ends = {}
-        for net in sorted((n for n in self.points if n not in self.slot), key=lambda n: self.span(n)):
+        for net in sorted((n for n in self.points if n not in self.slot and n not in self.local),
+                          key=lambda n: self.span(n)):
             left, right = self.span(net)
             k = len(self.fixed)
             while ends.get(k, -1e9) > left - 1.0:
                 k += 1
             self.slot[net], ends[k] = k, right
+        for net in sorted(n for n in self.local if n in self.points):
+            left, right = self.span(net)
+            k = 0
+            while any(abs(self.slot[other] - k) < 3 and self.span(other)[0] - 1.0 < right
+                      and left < self.span(other)[1] + 1.0 for other in self.slot):
+                k += 1
+            self.slot[net] = k
 
     def track(self, net):
         return self.base + self.step * self.slot[net]
@@ -262,8 +273,7 @@ gap()
 # Comparator preamplifier NMOS, the right half mirrored: the input quad A B B A around the CT
 # reset, between taps, the tail switch halves outside them, then the output and tail caps. The
 # taps keep CLK's gates away from the input gates, and the output pair sees the same neighbours
-# on either side. The reset is whole, because the kit's PCell draws a 0.25 um half with broken
-# gate poly.
+# on either side. The reset is small, so it is drawn whole at the centre.
 cap(PRE_TAIL_CAP, "cmp_ct")
 cap(PRE_OUTPUT_CAP, "cmp_op")
 mos("nmos", half(PRE_TAIL), "cmp_ct", "CLKC", "cmp_s")
@@ -297,27 +307,9 @@ tap("ptap1", "VSS")
 mos("nmos", half(CMP_TAIL), "VSS", "cmp_clk_latch", "cmp_tail", mirror=True)
 gap()
 
-# CT reset's clock inverter and the latch clock's delay, NMOS then PMOS, beside the comparator's
-# PMOS so that the clocks stay off the preamplifier's and latch's pairs
-CLOCK_INVERTERS = [("cmp_clk_n", "CLKC", CLOCK_INV_P, CLOCK_INV_N, None),
-                   ("cmp_late1", "CLKC", DELAY_P[0], DELAY_N[0], DELAY_CAP),
-                   ("cmp_late2", "cmp_late1", DELAY_P[1], DELAY_N[1], None),
-                   ("cmp_late3", "cmp_late2", DELAY_P[2], DELAY_N[2], DELAY_CAP),
-                   ("cmp_clk_latch", "cmp_late3", DELAY_P[3], DELAY_N[3], None)]
-tap("ptap1", "VSS")
-for output, clock, _, size, load in CLOCK_INVERTERS:
-    mos("nmos", size, output, clock, "VSS")
-    if load:
-        cap(load, output)
-tap("ptap1", "VSS")
-gap()
+# comparator PMOS in a VDD well, mirrored: output precharge, latch resets and cross pair
 well("VDD")
 tap("ntap1", "VDD")
-for output, clock, size, _, _ in CLOCK_INVERTERS:
-    mos("pmos", size, "VDD", clock, output)
-tap("ntap1", "VDD")
-
-# comparator PMOS in the same well, mirrored: output precharge, latch resets and cross pair
 mos("pmos", PRE_PRECHARGE, "VDD", "CLKC", "cmp_op")
 mos("pmos", CMP_RESET, "cmp_x", "cmp_clk_latch", "VDD")
 mos("pmos", CMP_RESET, "DP", "cmp_clk_latch", "VDD")
@@ -327,7 +319,30 @@ mos("pmos", CMP_RESET, "DN", "cmp_clk_latch", "VDD", mirror=True)
 mos("pmos", CMP_RESET, "cmp_y", "cmp_clk_latch", "VDD", mirror=True)
 mos("pmos", PRE_PRECHARGE, "VDD", "CLKC", "cmp_on", mirror=True)
 tap("ntap1", "VDD")
+
+# CT reset's clock inverter and the latch clock's delay at the end of the row, PMOS in the same
+# well and NMOS in the mirror order, so that the clocks stay off the comparator's pairs and the
+# delay's own nodes are short. Those nodes take the nearest free tracks: on tracks beyond the
+# pairs' the slow stages carried 30 fF of wiring against their 6 fF caps, and the latch clock
+# came 9 ns late at ss_cold.
+CLOCK_INVERTERS = [("cmp_clk_n", "CLKC", CLOCK_INV_P, CLOCK_INV_N, None),
+                   ("cmp_late1", "CLKC", DELAY_P[0], DELAY_N[0], DELAY_CAP),
+                   ("cmp_late2", "cmp_late1", DELAY_P[1], DELAY_N[1], None),
+                   ("cmp_late3", "cmp_late2", DELAY_P[2], DELAY_N[2], DELAY_CAP),
+                   ("cmp_clk_latch", "cmp_late3", DELAY_P[3], DELAY_N[3], None)]
+LOCAL_NETS = {"cmp_late1", "cmp_late2", "cmp_late3"}
+for output, clock, size, _, _ in CLOCK_INVERTERS:
+    mos("pmos", size, "VDD", clock, output)
+tap("ntap1", "VDD")
 well(None)
+gap()
+tap("ptap1", "VSS")
+for output, clock, _, size, load in reversed(CLOCK_INVERTERS):
+    if load:
+        cap(load, output)
+    mos("nmos", size, output, clock, "VSS")
+tap("ptap1", "VSS")
+
 
 def mos_height(params):
     return float(params["w"].rstrip("u")) / int(params["ng"])
@@ -336,9 +351,11 @@ def mos_height(params):
 ROW_TOP = max(mos_height(p) for k, _, p, _ in row if k == "mos")
 above = Channel(ROW_TOP + 1.5, TRACK)
 below = Channel(-1.6, -TRACK)
+above.local = below.local = LOCAL_NETS
 
 # P and N side by side in both channels, then the preamplifier's outputs and the latch's
-# integration nodes and outputs, every one between VSS shields so that each of a pair sees the same neighbours and not the other
+# integration nodes and outputs, every one between VSS shields so that each of a pair sees the
+# same neighbours and not the other
 PAIRS = [("p", "n"), ("cmp_op", "cmp_on"), ("cmp_x", "cmp_y"), ("DP", "DN")]
 SHIELDS = [f"VSS~{k}" for k in range(12)]
 
@@ -415,7 +432,9 @@ for kind, name, params, nets in row:
         for poly in shapes_of(cell, "GatPoly"):
             gx = placed(poly.center().x)
             half = max(0.15, poly.width() / 2)
-            box("GatPoly", gx - half, bottom - 0.56, gx + half, bottom - 0.17)
+            # under 0.3 um the PCell's poly ends 0.155 um below the channel, short of the pad
+            reach = max(-0.17, poly.bottom + 0.01)
+            box("GatPoly", gx - half, bottom - 0.56, gx + half, bottom + reach)
             square("Cont", gx, bottom - 0.41, 0.16)
             box("Metal1", gx - WIRE / 2, bottom - 0.575, gx + WIRE / 2, bottom - 0.245)
             square("Via1", gx, bottom - 0.41, VIA)
@@ -440,11 +459,12 @@ for channel in (above, below):
 
 # The ballast hangs under the gate channel on either side of the preamplifier, P's and N's
 # mirror images, where no gate's Metal2 comes down and no row cap has its vias. Their lines then
-# cross the same tracks, and the core stays within the arrays' width.
+# cross the same tracks, and the core stays within the arrays' width. Their top plates' exits
+# face each other, at least TopMetal1's spacing apart.
 cap_top = below.base - TRACK * (len(below.fixed) + len(set(below.points)) + 2) - 2.0
 centre = sum(device_span["ct reset"]) / 2
 keep_out = [x for points in below.points.values() for x, _ in points] + row_cap_terminals
-offset = 2.0
+offset = 3.0
 while True:
     left, right = centre - offset - BALLAST, centre + offset
     terminals = [left - 0.9, left + BALLAST + 1.15, right - 1.15, right + BALLAST + 0.9]
@@ -660,9 +680,12 @@ for found, rows in ((channel_collectors, 6), (lsb_collectors, 10)):
 
 # nets in both channels meet through a Metal4 jumper at their last gate (DP and DN at the
 # comparator's PMOS pair), P and N at their ballast caps. OP and ON meet in the gaps of the latch's
-# input quad, at mirror positions, so that each jumper passes an A and a B half.
+# input quad, at mirror positions, so that each jumper passes an A and a B half. The latch clock
+# meets at its driver, because at its last gate, among the resets, the jumper gave DP 0.24 fF
+# more of it than DN.
 JUMPER_AT = {"cmp_op": (device_span["on left"][1] + device_span["op left"][0]) / 2,
-             "cmp_on": (device_span["op right"][1] + device_span["on right"][0]) / 2}
+             "cmp_on": (device_span["op right"][1] + device_span["on right"][0]) / 2,
+             "cmp_clk_latch": max(x for x, _ in above.points["cmp_clk_latch"])}
 jumpers = []
 for net in below.points:
     if net in above.points:
