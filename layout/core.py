@@ -25,22 +25,18 @@ FIX_SP = {"w": f"{1.2 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
 # Comparator, as in cells/comparator.spice. Devices marked as halves are drawn as two parallel
 # halves placed mirror-symmetrically.
 PRE_INPUT = {"w": "5u", "l": "0.5u", "ng": "1"}          # xpa1, xpa2, xpb1, xpb2
-PRE_TAIL = {"w": "1u", "l": "0.13u", "ng": "1"}          # xtail, halves
-PRE_TAIL_CAP = 5.0                                       # xct1, xct2, cap_cmim w = l
-PRE_RESET = {"w": "0.5u", "l": "0.13u", "ng": "1"}       # xreset
+PRE_TAIL = {"w": "0.3u", "l": "1u", "ng": "1"}           # xtail
+PRE_TAIL_CAP = 6.5                                       # xct1, xct2, cap_cmim w = l
+PRE_RESET = {"w": "0.5u", "l": "0.13u", "ng": "1"}       # xreset, halves
 PRE_PRECHARGE = {"w": "1u", "l": "0.13u", "ng": "1"}     # xprea, xpreb
 PRE_OUTPUT_CAP = 8.0                                     # xcoa, xcob
 CLOCK_INV_P = {"w": "0.5u", "l": "0.13u", "ng": "1"}     # xclkn_p
 CLOCK_INV_N = {"w": "0.5u", "l": "0.13u", "ng": "1"}     # xclkn_n
-DELAY_P = [{"w": "0.5u", "l": "0.13u", "ng": "1"},       # xdelay1_p to xdelay4_p
-           {"w": "0.5u", "l": "0.13u", "ng": "1"},
-           {"w": "0.5u", "l": "0.13u", "ng": "1"},
-           {"w": "2u", "l": "0.13u", "ng": "1"}]
-DELAY_N = [{"w": "0.3u", "l": "4u", "ng": "1"},          # xdelay1_n to xdelay4_n
-           {"w": "0.3u", "l": "0.13u", "ng": "1"},
-           {"w": "0.3u", "l": "4u", "ng": "1"},
-           {"w": "1u", "l": "0.13u", "ng": "1"}]
-DELAY_CAP = 2.0                                          # xcdelay1, xcdelay3
+DELAY_P = {"w": "0.5u", "l": "0.13u", "ng": "1"}         # xdelay_p
+DELAY_N = {"w": "0.15u", "l": "4u", "ng": "1"}           # xdelay_n
+DELAY_CAP = 3.0                                          # xcdelay
+DRIVE_P = {"w": "2u", "l": "0.13u", "ng": "1"}           # xdrive_p
+DRIVE_N = {"w": "0.15u", "l": "1u", "ng": "1"}           # xdrive_n
 CMP_TAIL = {"w": "1u", "l": "1u", "ng": "1"}             # xm0, halves
 CMP_INPUT = {"w": "10u", "l": "0.52u", "ng": "1"}        # xm1, xm2, halves
 CMP_CROSS_N = {"w": "4u", "l": "0.4u", "ng": "2"}        # xm3, xm4
@@ -270,21 +266,21 @@ for bottom, dn in (("cfix_up", "VSS"), ("cfix_down", "VDD")):
     tap("ptap1", "VSS")
 gap()
 
-# Comparator preamplifier NMOS, the right half mirrored: the input quad A B B A around the CT
-# reset, between taps, the tail switch halves outside them, then the output and tail caps. The
-# taps keep CLK's gates away from the input gates, and the output pair sees the same neighbours
-# on either side. The reset is small, so it is drawn whole at the centre.
+# Comparator preamplifier NMOS, the right half mirrored: the input quad A B B A around the tail
+# switch, between taps, the CT reset halves outside them, then the output and tail caps. The
+# output pair sees the same neighbours on either side. The tail switch is narrow, so it is drawn
+# whole at the centre.
 cap(PRE_TAIL_CAP, "cmp_ct")
 cap(PRE_OUTPUT_CAP, "cmp_op")
-mos("nmos", half(PRE_TAIL), "cmp_ct", "CLKC", "cmp_s")
+mos("nmos", half(PRE_RESET), "VSS", "cmp_clk_n", "cmp_ct")
 tap("ptap1", "VSS")
 mos("nmos", PRE_INPUT, "cmp_s", "p", "cmp_op")
 mos("nmos", PRE_INPUT, "cmp_on", "n", "cmp_s")
-mos("nmos", PRE_RESET, "cmp_ct", "cmp_clk_n", "VSS", name="ct reset")
+mos("nmos", PRE_TAIL, "cmp_s", "CLKC", "cmp_ct", name="tail switch")
 mos("nmos", PRE_INPUT, "cmp_on", "n", "cmp_s", mirror=True)
 mos("nmos", PRE_INPUT, "cmp_s", "p", "cmp_op", mirror=True)
 tap("ptap1", "VSS")
-mos("nmos", half(PRE_TAIL), "cmp_ct", "CLKC", "cmp_s", mirror=True)
+mos("nmos", half(PRE_RESET), "VSS", "cmp_clk_n", "cmp_ct", mirror=True)
 cap(PRE_OUTPUT_CAP, "cmp_on", mirror=True)
 cap(PRE_TAIL_CAP, "cmp_ct", mirror=True)
 gap()
@@ -322,15 +318,13 @@ tap("ntap1", "VDD")
 
 # CT reset's clock inverter and the latch clock's delay at the end of the row, PMOS in the same
 # well and NMOS in the mirror order, so that the clocks stay off the comparator's pairs and the
-# delay's own nodes are short. Those nodes take the nearest free tracks: on tracks beyond the
-# pairs' the slow stages carried 30 fF of wiring against their 6 fF caps, and the latch clock
-# came 9 ns late at ss_cold.
+# delay's slow node is short. That node takes the nearest free tracks: on tracks beyond the
+# pairs', an earlier delay's slow nodes carried 30 fF of wiring against their 6 fF caps, and the
+# latch clock came 9 ns late at ss_cold.
 CLOCK_INVERTERS = [("cmp_clk_n", "CLKC", CLOCK_INV_P, CLOCK_INV_N, None),
-                   ("cmp_late1", "CLKC", DELAY_P[0], DELAY_N[0], DELAY_CAP),
-                   ("cmp_late2", "cmp_late1", DELAY_P[1], DELAY_N[1], None),
-                   ("cmp_late3", "cmp_late2", DELAY_P[2], DELAY_N[2], DELAY_CAP),
-                   ("cmp_clk_latch", "cmp_late3", DELAY_P[3], DELAY_N[3], None)]
-LOCAL_NETS = {"cmp_late1", "cmp_late2", "cmp_late3"}
+                   ("cmp_late", "CLKC", DELAY_P, DELAY_N, DELAY_CAP),
+                   ("cmp_clk_latch", "cmp_late", DRIVE_P, DRIVE_N, None)]
+LOCAL_NETS = {"cmp_late"}
 for output, clock, size, _, _ in CLOCK_INVERTERS:
     mos("pmos", size, "VDD", clock, output)
 tap("ntap1", "VDD")
@@ -462,7 +456,7 @@ for channel in (above, below):
 # cross the same tracks, and the core stays within the arrays' width. Their top plates' exits
 # face each other, at least TopMetal1's spacing apart.
 cap_top = below.base - TRACK * (len(below.fixed) + len(set(below.points)) + 2) - 2.0
-centre = sum(device_span["ct reset"]) / 2
+centre = sum(device_span["tail switch"]) / 2
 keep_out = [x for points in below.points.values() for x, _ in points] + row_cap_terminals
 offset = 3.0
 while True:
