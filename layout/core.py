@@ -392,8 +392,9 @@ for kind, name, params, nets in row:
         else:
             well_start, well_bottom = x - 0.6, ROW_TOP - 1.0
     elif kind == "cap":
+        # a mirrored cap takes the same margins as its image, exit side 1.78 um, tab side 1.2 um
         mirror = name
-        x += 2.1 if mirror else 1.2
+        x += 1.78 if mirror else 1.2
         cap_terminals(above, x, ROW_TOP - params - 0.6, params, *nets, mirror=mirror)
         row_cap_terminals.extend([x - 1.15, x + params + 0.9] if mirror else [x - 0.9, x + params + 1.15])
         x += params + (1.2 if mirror else 1.78) + GAP
