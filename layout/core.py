@@ -427,7 +427,8 @@ for kind, name, params, nets in row:
         for poly in shapes_of(cell, "GatPoly"):
             gx = placed(poly.center().x)
             half = max(0.15, poly.width() / 2)
-            # under 0.3 um the PCell's poly ends 0.155 um below the channel, short of the pad
+            # under 0.3 um of width the PCell's poly ends nearer the channel (0.105 um below it at
+            # 0.15 um), short of the pad
             reach = max(-0.17, poly.bottom + 0.01)
             box("GatPoly", gx - half, bottom - 0.56, gx + half, bottom + reach)
             square("Cont", gx, bottom - 0.41, 0.16)
