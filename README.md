@@ -272,27 +272,44 @@ and XB0 to XB9 are labelled. X runs between VSS shields, because its coupling to
 
 Below the arrays every transistor stands in one row with its top under a Metal3 channel for
 sources, drains, taps and caps, and a second channel under the row takes the gates. The select
-switches stand beside their twins, TP0 beside TPN and PREP beside PREN. The comparator's right half
-mirrors its left, with the input pair as A B B A around the split tail and the integration caps at
-either end. P and N, the comparator's integration nodes, and DP and DN each run on a pair of
-tracks between VSS shields, and the P and N ballast hang under the gate channel.
+switches stand beside their twins, TP0 beside TPN and PREP beside PREN.
+
+The comparator follows in groups that each mirror their right half onto their left. The
+preamplifier's input pair is a common-centroid quad, A B B A in the row (one row leaves no room
+for 2 x 2), with the narrow tail switch at its centre, a tap on either side, the CT reset halves
+outside the taps and the output and tail caps at either end. The latch's input pair is A B B A
+around a tap, with the cross pair and the tail halves outside it behind taps of their own. The
+comparator's PMOS share one VDD well with the CT reset's inverter and the latch clock's delay,
+whose NMOS end the row, so the clocks reach the pairs only on the gate channel's outer tracks.
+The delay's slow node takes the nearest free track, with an empty track on either side. P and N,
+the preamplifier's outputs OP and ON, the latch's X and Y, and DP and DN each run on a pair of
+tracks between VSS shields, and OP's and ON's jumpers stand at mirror positions in the latch's
+quad. The P and N ballast hang under the gate channel on either side of the preamplifier, as
+mirror images.
 
 | figure | value | from |
 |---|---|---|
-| core area | 74,975 um2 (363.5 x 206.3 um) | ancad_core.area_um2, `signoff run signoff/core.toml` in `.ci/run`, 2026-12-25 |
-| wiring capacitance | 2,815 fF | ancad_core.wiring_fF, same run |
-| core_comp_offset at tt | 0.147 LSB (limit 0.3 LSB) | extracted core, same run |
+| core area | 77,003 um2 (363.5 x 211.9 um) | ancad_core.area_um2, `signoff run signoff/core.toml`, 2026-12-25 |
+| wiring capacitance | 2,976 fF | ancad_core.wiring_fF, same run |
+| core_comp_offset at tt | 0.014 LSB (limit 0.3 LSB) | extracted core, same run |
+| comp_delay at ss_cold | 8.26 ns (limit 15 ns) | extracted core, `signoff sim signoff/ancad.toml comp_delay --corner ss_cold`, 2026-12-25 |
 
-Every bench of the macro that includes the core ran on the extracted core in the same sign-off (see
-Results). T0 leaves the channel array from the last units of its middle rows, with its collector
-beside VSS, because the line had coupled to the bottoms it passed and made code 511 1.1 LSB narrow
-(cap_weights on the extracted core, design notes).
-The top straps are 2 um wide with a stub on every open side of a unit, so that every unit carries
-the same coupling from its bottom to T0; that took the step at the carries between the arrays from
-0.50 to 0.14 LSB at tt (mismatch_carry_step, limit 0.16; cap_weights on the extracted core, the
-0.50 from `signoff sim` before the change and the 0.14 from the sign-off run above). Channels 1 to 3 are not drawn, and their
-top node carries an estimated 103 fF, which gives them channel 0's charge share g of 0.875 on the
-drawn array (model_weights at tt in `signoff sim signoff/ancad.toml model`, 2026-12-24).
+Every bench of the macro that includes the core simulates the extracted core. The figures in
+Results come from the last whole sign-off, which ran before the comparator got its preamplifier.
+On the core's schematic comp_delay reads 5.79 ns at ss_cold. Most of the difference is the wiring
+of the delay's slow node (7.0 fF on its 14 fF cap) and of the latch clock, because the extracted
+core reads 6.48 ns with those two nets' wiring taken out of the deck.
+
+T0 leaves the channel array from the last units of its middle rows, with its collector beside
+VSS, because the line had coupled to the bottoms it passed and made code 511 1.1 LSB narrow
+(cap_weights on the extracted core, design notes). The top straps are 2 um wide with a stub on
+every open side of a unit, so that every unit carries the same coupling from its bottom to T0;
+that took the step at the carries between the arrays from 0.50 to 0.14 LSB at tt
+(mismatch_carry_step, limit 0.16; cap_weights on the extracted core, the 0.50 from `signoff sim`
+before the change and the 0.14 from the last whole sign-off). Channels 1 to 3 are not drawn, and
+their top node carries an estimated 103 fF, which gave them channel 0's charge share g of 0.875 on
+the drawn array (model_weights at tt in `signoff sim signoff/ancad.toml model`, 2026-12-24). That
+run predates the preamplifier, and P and N now carry 88 fF of wiring each instead of 129 fF.
 
 `signoff/core.toml` runs DRC (the kit's KLayout deck, with the latch-up and wide-metal rules), LVS
 and the extraction on the core, and its comp_offset row on the extracted netlist. In

@@ -223,6 +223,58 @@ model_weights at tt reads g of 0.8744 to 0.8753 on all four channels. On a nomin
 model's DNL fell from 0.49 to 0.14 LSB, INL from 0.72 to 0.26 LSB and SNDR rose from 57.6 to
 59.6 dB (signoff sim, model at tt, extracted core).
 
+**Preamplifier outputs 0.26 fF apart.** The first core with a preamplifier (provisional sizes,
+5 um output caps) read comp_offset -0.256 mV (0.289 LSB) at tt, against -0.007 mV with the core's
+schematic. Up to the latch clock the preamplifier's gain was about 4 (OP - ON against P - N over
+the ramp) and OP - ON read -1.36 mV at zero input, so the offset sat at the preamplifier's
+outputs. ON carried 0.26 fF more than OP, mostly where the latch's outer input halves, ON's
+gates, faced the cross pair's gates. In hand runs of the comp_offset deck on the extracted
+netlist, averaging OP's and ON's couplings mirror-wise gave +0.012 mV, and averaging only their
+capacitance to VSS and VDD gave -0.103 mV, as did averaging only the rest, so 0.1 fF on either
+output was worth about 0.1 mV at the input. Taps now stand between the latch's cross pair and its
+quad and at the quad's centre, and OP's and ON's jumpers sit at mirror positions in the quad's
+gaps. ON then carried 0.13 fF more than OP, and comp_offset read -0.103 mV (0.116 LSB).
+
+**CT reset halves with open gates.** Drawn as two 0.25 um halves, the CT reset failed DRC on
+Gat.e (poly area) and Gat.b (poly space), and LVS left CT and the reset's clock on unmatched nets.
+Under 0.3 um of width the kit's PCell ends its poly nearer the channel (0.155 um below it at
+0.25 um and 0.105 um at 0.15 um, against 0.18 um from 0.3 um up), and our gate pad, which starts
+0.17 um below, missed it. The pad now reaches the PCell's own poly, and the 0.25 um halves and the
+second cell's 0.15 um delay devices pass DRC and LVS.
+
+**Delay caps under TopMetal1's width.** The 2 um delay caps of the first committed cell failed
+TM1.a. The PCell's TopMetal1 plate on a 2 um cap is 1.26 um wide, under the 1.64 um minimum, and
+our exit strap joined it in a narrow neck. For a plate narrower than 1.64 um the strap now covers
+the whole plate.
+
+**Latch clock 9 ns late.** With the first committed cell, comp_delay at ss_cold read 13.9 ns on the
+extracted core against 5.0 ns on the schematic. The clock group stood between the latch and the
+comparator's PMOS, and the delay's two slow nodes took tracks beyond the shielded pairs, so they
+carried 31.6 and 25.1 fF of wiring against their 6 fF caps. The clock group now ends the row,
+outside the pairs' span, and its slow nodes take the nearest free tracks. On adjacent tracks the
+two slow nodes still shared 6.8 fF, which the inverter between them doubles, so each now keeps an
+empty track on either side, and comp_delay read 8.1 ns. With the second cell's single slow stage
+LATE carries 7.0 fF of wiring on its 14 fF cap, and comp_delay reads 8.26 ns against 5.79 ns on
+the schematic. The same extracted deck with LATE's and the latch clock's wiring removed reads
+6.48 ns.
+
+**DP and DN 0.24 fF apart on the latch clock.** With the clock group at the end of the row, the
+latch clock's jumper stood at its last gate, among the PMOS resets. DP carried 0.80 fF of the latch
+clock and DN 0.56 fF, and comp_offset read +0.168 mV (0.189 LSB) at tt. The jumper now stands at
+the clock's driver, and DP and DN carry 0.537 and 0.533 fF of it. comp_offset then read -0.143 mV.
+In a hand run with P's and N's couplings averaged it read +0.092 mV, so most of what was left came
+from the array side, where P couples 8.7 fF to T1 to T3 and N 11.7 fF to N'. With the second
+cell (the narrow tail switch whole at the quad's centre, the CT reset halves outside the taps)
+it reads +0.012 mV (0.014 LSB).
+
+**Core wider than the arrays.** With the preamplifier the row ran past the LSB array and the
+ballast beyond it, and the core grew from 363.5 to 390.5 um wide. The ballast now hangs under the
+gate channel on either side of the preamplifier, in the gaps where no gate line comes down, and
+the core is 363.5 um wide again. P and N carry 88 fF of wiring each instead of 129 fF before the
+preamplifier, because their tracks no longer run to the end of the row. The first position found
+put the two ballast exits, which face each other, closer than TM1.b's 1.64 um, so the search now
+starts 3 um from the centre.
+
 ## Controller and co-simulation
 
 **The tester sweep misses tester_dnl (0.1 LSB) against its own reference.** The row holds the
