@@ -12,7 +12,6 @@ OUTPUT = ROOT / "build" / "layout" / "ancad_core.gds"
 UNIT = 10.0                 # C0, cap_cmim w = l
 TRIM = 2.25                 # Cfix trim
 BALLAST = 16.2              # P and N ballast
-INTEGRATION = 7.2           # comparator integration caps
 SEL_N = {"w": "1.2u", "l": "0.13u", "ng": "1"}
 SEL_P = {"w": "2.4u", "l": "0.13u", "ng": "2"}
 TOP_SWITCH = {"w": "2u", "l": "0.3u", "ng": "1"}
@@ -22,11 +21,27 @@ FIX_UP = {"w": f"{0.6 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
 FIX_DN = {"w": f"{0.3 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
 FIX_SN = {"w": f"{0.48 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
 FIX_SP = {"w": f"{1.2 * FIX_SCALE:g}u", "l": "0.13u", "ng": str(FIX_SCALE)}
-CMP_TAIL_HALF = {"w": "0.5u", "l": "1u", "ng": "1"}        # the tail is two halves
-CMP_INPUT_HALF = {"w": "5u", "l": "0.52u", "ng": "1"}      # each input device is two halves
-CMP_CROSS_N = {"w": "4u", "l": "0.4u", "ng": "2"}
-CMP_CROSS_P = {"w": "4u", "l": "0.4u", "ng": "2"}
-CMP_RESET = {"w": "1u", "l": "0.13u", "ng": "1"}
+
+# Comparator, as in cells/comparator.spice. Devices marked as halves are drawn as two parallel
+# halves placed mirror-symmetrically.
+PRE_INPUT = {"w": "5u", "l": "0.5u", "ng": "1"}          # xpa1, xpa2, xpb1, xpb2
+PRE_TAIL = {"w": "0.3u", "l": "1u", "ng": "1"}           # xtail
+PRE_TAIL_CAP = 6.5                                       # xct1, xct2, cap_cmim w = l
+PRE_RESET = {"w": "0.5u", "l": "0.13u", "ng": "1"}       # xreset, halves
+PRE_PRECHARGE = {"w": "1u", "l": "0.13u", "ng": "1"}     # xprea, xpreb
+PRE_OUTPUT_CAP = 8.0                                     # xcoa, xcob
+CLOCK_INV_P = {"w": "0.5u", "l": "0.13u", "ng": "1"}     # xclkn_p
+CLOCK_INV_N = {"w": "0.5u", "l": "0.13u", "ng": "1"}     # xclkn_n
+DELAY_P = {"w": "0.5u", "l": "0.13u", "ng": "1"}         # xdelay_p
+DELAY_N = {"w": "0.15u", "l": "4u", "ng": "1"}           # xdelay_n
+DELAY_CAP = 3.0                                          # xcdelay
+DRIVE_P = {"w": "2u", "l": "0.13u", "ng": "1"}           # xdrive_p
+DRIVE_N = {"w": "0.15u", "l": "1u", "ng": "1"}           # xdrive_n
+CMP_TAIL = {"w": "1u", "l": "1u", "ng": "1"}             # xm0, halves
+CMP_INPUT = {"w": "10u", "l": "0.52u", "ng": "1"}        # xm1, xm2, halves
+CMP_CROSS_N = {"w": "4u", "l": "0.4u", "ng": "2"}        # xm3, xm4
+CMP_CROSS_P = {"w": "4u", "l": "0.4u", "ng": "2"}        # xm5, xm6
+CMP_RESET = {"w": "1u", "l": "0.13u", "ng": "1"}         # xm7 to xm10
 
 # Grid of the capacitor arrays and routing pitches
 PITCH = 14.0
@@ -98,6 +113,7 @@ class Channel:
     def __init__(self, base, step):
         self.base, self.step = base, step
         self.fixed = []
+        self.local = set()
         self.partner = {}
         self.points = {}
         self.slot = {}
@@ -114,15 +130,25 @@ class Channel:
         return min(xs), max(max(xs), min(xs) + 0.6)
 
     def assign(self):
-        """Fixed nets take the first tracks; the others share tracks where their spans allow."""
+        """Fixed nets take the first tracks; the others share tracks where their spans allow.
+        Local nets then take the nearest track that is free over their span, fixed ones too,
+        with a free track between them and any other net."""
         self.slot = {net: k for k, net in enumerate(self.fixed)}
         ends = {}
-        for net in sorted((n for n in self.points if n not in self.slot), key=lambda n: self.span(n)):
+        for net in sorted((n for n in self.points if n not in self.slot and n not in self.local),
+                          key=lambda n: self.span(n)):
             left, right = self.span(net)
             k = len(self.fixed)
             while ends.get(k, -1e9) > left - 1.0:
                 k += 1
             self.slot[net], ends[k] = k, right
+        for net in sorted(n for n in self.local if n in self.points):
+            left, right = self.span(net)
+            k = 0
+            while any(abs(self.slot[other] - k) < 3 and self.span(other)[0] - 1.0 < right
+                      and left < self.span(other)[1] + 1.0 for other in self.slot):
+                k += 1
+            self.slot[net] = k
 
     def track(self, net):
         return self.base + self.step * self.slot[net]
@@ -166,8 +192,8 @@ GAP = 0.9
 GROUP_GAP = 3.0
 
 
-def mos(kind, params, drain, gate, source, mirror=False):
-    row.append(("mos", kind, params, (drain, gate, source, mirror)))
+def mos(kind, params, drain, gate, source, mirror=False, name=None):
+    row.append(("mos", kind, params, (drain, gate, source, mirror, name)))
 
 
 def tap(kind, net):
@@ -180,6 +206,16 @@ def gap(width=GROUP_GAP):
 
 def well(net):
     row.append(("well", None, None, (net,)))
+
+
+def half(params):
+    ng = int(params["ng"])
+    return {"w": f"{float(params['w'].rstrip('u')) / 2:g}u", "l": params["l"],
+            "ng": str(ng // 2 if ng % 2 == 0 else ng)}
+
+
+def cap(size, net, mirror=False):
+    row.append(("cap", mirror, size, (net, "VSS")))
 
 
 SELECTS = [("xdummy0_1", "t0", "VREF", "VSS", "VGB"), ("xdummy0_2", "t0", "VREF", "VSS", "VGB"),
@@ -230,36 +266,76 @@ for bottom, dn in (("cfix_up", "VSS"), ("cfix_down", "VDD")):
     tap("ptap1", "VSS")
 gap()
 
-# comparator NMOS between its integration caps, the right half mirrored: cross pair, input
-# pair as A B B A around the split tail. The integration nodes then see the same neighbours.
-row.append(("cap", False, INTEGRATION, ("cmp_x", "VSS")))
+# Comparator preamplifier NMOS, the right half mirrored: the input quad A B B A around the tail
+# switch, between taps, the CT reset halves outside them, then the output and tail caps. The
+# output pair sees the same neighbours on either side. The tail switch is narrow, so it is drawn
+# whole at the centre.
+cap(PRE_TAIL_CAP, "cmp_ct")
+cap(PRE_OUTPUT_CAP, "cmp_op")
+mos("nmos", half(PRE_RESET), "VSS", "cmp_clk_n", "cmp_ct")
 tap("ptap1", "VSS")
-mos("nmos", CMP_CROSS_N, "DP", "DN", "cmp_x")
-mos("nmos", CMP_INPUT_HALF, "cmp_tail", "p", "cmp_x")
-mos("nmos", CMP_INPUT_HALF, "cmp_y", "n", "cmp_tail")
-mos("nmos", CMP_TAIL_HALF, "cmp_tail", "CLKC", "VSS")
-mos("nmos", CMP_TAIL_HALF, "cmp_tail", "CLKC", "VSS", mirror=True)
-mos("nmos", CMP_INPUT_HALF, "cmp_y", "n", "cmp_tail", mirror=True)
-mos("nmos", CMP_INPUT_HALF, "cmp_tail", "p", "cmp_x", mirror=True)
-mos("nmos", CMP_CROSS_N, "DN", "DP", "cmp_y", mirror=True)
+mos("nmos", PRE_INPUT, "cmp_s", "p", "cmp_op")
+mos("nmos", PRE_INPUT, "cmp_on", "n", "cmp_s")
+mos("nmos", PRE_TAIL, "cmp_s", "CLKC", "cmp_ct", name="tail switch")
+mos("nmos", PRE_INPUT, "cmp_on", "n", "cmp_s", mirror=True)
+mos("nmos", PRE_INPUT, "cmp_s", "p", "cmp_op", mirror=True)
 tap("ptap1", "VSS")
-row.append(("cap", True, INTEGRATION, ("cmp_y", "VSS")))
+mos("nmos", half(PRE_RESET), "VSS", "cmp_clk_n", "cmp_ct", mirror=True)
+cap(PRE_OUTPUT_CAP, "cmp_on", mirror=True)
+cap(PRE_TAIL_CAP, "cmp_ct", mirror=True)
 gap()
 
-# comparator PMOS in a VDD well, mirrored likewise
+# Latch NMOS likewise: the input pair as A B B A, then the cross pair and the tail halves, with
+# taps between. ON drives the X side. Beside the cross pair's gates, ON carried 0.3 fF more than
+# OP, so the pair's gates now face only taps and each other.
+mos("nmos", half(CMP_TAIL), "VSS", "cmp_clk_latch", "cmp_tail")
+tap("ptap1", "VSS")
+mos("nmos", CMP_CROSS_N, "DP", "DN", "cmp_x")
+tap("ptap1", "VSS")
+mos("nmos", half(CMP_INPUT), "cmp_tail", "cmp_on", "cmp_x", name="on left")
+mos("nmos", half(CMP_INPUT), "cmp_y", "cmp_op", "cmp_tail", name="op left")
+tap("ptap1", "VSS")
+mos("nmos", half(CMP_INPUT), "cmp_y", "cmp_op", "cmp_tail", mirror=True, name="op right")
+mos("nmos", half(CMP_INPUT), "cmp_tail", "cmp_on", "cmp_x", mirror=True, name="on right")
+tap("ptap1", "VSS")
+mos("nmos", CMP_CROSS_N, "DN", "DP", "cmp_y", mirror=True)
+tap("ptap1", "VSS")
+mos("nmos", half(CMP_TAIL), "VSS", "cmp_clk_latch", "cmp_tail", mirror=True)
+gap()
+
+# comparator PMOS in a VDD well, mirrored: output precharge, latch resets and cross pair
 well("VDD")
 tap("ntap1", "VDD")
-mos("pmos", CMP_RESET, "cmp_x", "CLKC", "VDD")
-mos("pmos", CMP_RESET, "DP", "CLKC", "VDD")
+mos("pmos", PRE_PRECHARGE, "VDD", "CLKC", "cmp_op")
+mos("pmos", CMP_RESET, "cmp_x", "cmp_clk_latch", "VDD")
+mos("pmos", CMP_RESET, "DP", "cmp_clk_latch", "VDD")
 mos("pmos", CMP_CROSS_P, "DP", "DN", "VDD")
 mos("pmos", CMP_CROSS_P, "DN", "DP", "VDD", mirror=True)
-mos("pmos", CMP_RESET, "DN", "CLKC", "VDD", mirror=True)
-mos("pmos", CMP_RESET, "cmp_y", "CLKC", "VDD", mirror=True)
+mos("pmos", CMP_RESET, "DN", "cmp_clk_latch", "VDD", mirror=True)
+mos("pmos", CMP_RESET, "cmp_y", "cmp_clk_latch", "VDD", mirror=True)
+mos("pmos", PRE_PRECHARGE, "VDD", "CLKC", "cmp_on", mirror=True)
+tap("ntap1", "VDD")
+
+# CT reset's clock inverter and the latch clock's delay at the end of the row, PMOS in the same
+# well and NMOS in the mirror order, so that the clocks stay off the comparator's pairs and the
+# delay's slow node is short. That node takes the nearest free tracks: on tracks beyond the
+# pairs', an earlier delay's slow nodes carried 30 fF of wiring against their 6 fF caps, and the
+# latch clock came 9 ns late at ss_cold.
+CLOCK_INVERTERS = [("cmp_clk_n", "CLKC", CLOCK_INV_P, CLOCK_INV_N, None),
+                   ("cmp_late", "CLKC", DELAY_P, DELAY_N, DELAY_CAP),
+                   ("cmp_clk_latch", "cmp_late", DRIVE_P, DRIVE_N, None)]
+LOCAL_NETS = {"cmp_late"}
+for output, clock, size, _, _ in CLOCK_INVERTERS:
+    mos("pmos", size, "VDD", clock, output)
 tap("ntap1", "VDD")
 well(None)
-
-# P and N ballast, under the gate channel
-CAPS = [(BALLAST, "p", "VSS"), (BALLAST, "n", "VSS")]
+gap()
+tap("ptap1", "VSS")
+for output, clock, _, size, load in reversed(CLOCK_INVERTERS):
+    if load:
+        cap(load, output)
+    mos("nmos", size, output, clock, "VSS")
+tap("ptap1", "VSS")
 
 
 def mos_height(params):
@@ -269,11 +345,13 @@ def mos_height(params):
 ROW_TOP = max(mos_height(p) for k, _, p, _ in row if k == "mos")
 above = Channel(ROW_TOP + 1.5, TRACK)
 below = Channel(-1.6, -TRACK)
+above.local = below.local = LOCAL_NETS
 
-# P and N side by side in both channels, then the comparator's integration nodes and outputs,
-# every one between VSS shields so that each of a pair sees the same neighbours and not the other
-PAIRS = [("p", "n"), ("cmp_x", "cmp_y"), ("DP", "DN")]
-SHIELDS = [f"VSS~{k}" for k in range(9)]
+# P and N side by side in both channels, then the preamplifier's outputs and the latch's
+# integration nodes and outputs, every one between VSS shields so that each of a pair sees the
+# same neighbours and not the other
+PAIRS = [("p", "n"), ("cmp_op", "cmp_on"), ("cmp_x", "cmp_y"), ("DP", "DN")]
+SHIELDS = [f"VSS~{k}" for k in range(12)]
 
 
 def cap_terminals(channel, x, y, size, top_net, bottom_net, mirror=False):
@@ -282,12 +360,16 @@ def cap_terminals(channel, x, y, size, top_net, bottom_net, mirror=False):
     centre = y + size / 2
     cell = pcell("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, x, y)
     plate = shapes_of(cell, "TopMetal1")[0]
+    # a small cap's own plate is under TopMetal1's minimum width, so the exit covers it whole
+    inner = (plate.right if mirror else plate.left) if plate.height() < 1.64 else None
     if mirror:
         exit_x, tab_x = x - 1.15, x + size + 0.9
-        box("TopMetal1", exit_x - 0.63, centre - 0.82, x + plate.left + 0.1, centre + 0.82)
+        box("TopMetal1", exit_x - 0.63, centre - 0.82,
+            x + (plate.left + 0.1 if inner is None else inner), centre + 0.82)
     else:
         exit_x, tab_x = x + size + 1.15, x - 0.9
-        box("TopMetal1", x + plate.right - 0.1, centre - 0.82, exit_x + 0.63, centre + 0.82)
+        box("TopMetal1", x + (plate.right - 0.1 if inner is None else inner), centre - 0.82,
+            exit_x + 0.63, centre + 0.82)
     square("TopVia1", exit_x, centre, 0.42)
     square("Metal5", exit_x, centre, 0.62)
     via_stack(exit_x, centre, "Metal2", "Metal5")
@@ -299,6 +381,7 @@ def cap_terminals(channel, x, y, size, top_net, bottom_net, mirror=False):
 
 
 x = 0.0
+device_span, row_cap_terminals = {}, []
 well_start, well_bottom, wells = None, 0.0, []
 for kind, name, params, nets in row:
     if kind == "gap":
@@ -309,9 +392,11 @@ for kind, name, params, nets in row:
         else:
             well_start, well_bottom = x - 0.6, ROW_TOP - 1.0
     elif kind == "cap":
+        # a mirrored cap takes the same margins as its image, exit side 1.78 um, tab side 1.2 um
         mirror = name
-        x += 2.1 if mirror else 1.2
+        x += 1.78 if mirror else 1.2
         cap_terminals(above, x, ROW_TOP - params - 0.6, params, *nets, mirror=mirror)
+        row_cap_terminals.extend([x - 1.15, x + params + 0.9] if mirror else [x - 0.9, x + params + 1.15])
         x += params + (1.2 if mirror else 1.78) + GAP
     elif kind == "tap":
         size = 1.0 if name == "ntap1" else 0.78
@@ -322,7 +407,7 @@ for kind, name, params, nets in row:
         above.attach(nets[0], cx, cy)
         x += cell.dbbox().width() + GAP
     else:
-        drain, gate, source, mirror = nets
+        drain, gate, source, mirror, device = nets
         # tops in line under the channel, so that sources and drains reach it on short lines
         height = mos_height(params)
         bottom = ROW_TOP - height
@@ -342,11 +427,16 @@ for kind, name, params, nets in row:
         for poly in shapes_of(cell, "GatPoly"):
             gx = placed(poly.center().x)
             half = max(0.15, poly.width() / 2)
-            box("GatPoly", gx - half, bottom - 0.56, gx + half, bottom - 0.17)
+            # under 0.3 um of width the PCell's poly ends nearer the channel (0.105 um below it at
+            # 0.15 um), short of the pad
+            reach = max(-0.17, poly.bottom + 0.01)
+            box("GatPoly", gx - half, bottom - 0.56, gx + half, bottom + reach)
             square("Cont", gx, bottom - 0.41, 0.16)
             box("Metal1", gx - WIRE / 2, bottom - 0.575, gx + WIRE / 2, bottom - 0.245)
             square("Via1", gx, bottom - 0.41, VIA)
             below.attach(gate, gx, bottom - 0.41)
+        if device:
+            device_span[device] = (x, x + cell.dbbox().right)
         x += cell.dbbox().right + GAP
 row_end = x
 # each pair goes in one order above the row and the other below, so what the second track of a
@@ -363,12 +453,22 @@ for channel in (above, below):
     if "x" in channel.points:
         channel.fixed += ["x", next(shields)]
 
-# the caps hang under the gate channel right of the row, clear of the gates' Metal2
+# The ballast hangs under the gate channel on either side of the preamplifier, P's and N's
+# mirror images, where no gate's Metal2 comes down and no row cap has its vias. Their lines then
+# cross the same tracks, and the core stays within the arrays' width. Their top plates' exits
+# face each other, at least TopMetal1's spacing apart.
 cap_top = below.base - TRACK * (len(below.fixed) + len(set(below.points)) + 2) - 2.0
-x = row_end
-for size, top_net, bottom_net in CAPS:
-    cap_terminals(below, x + 1.2, cap_top - size, size, top_net, bottom_net)
-    x += size + 6.0
+centre = sum(device_span["tail switch"]) / 2
+keep_out = [x for points in below.points.values() for x, _ in points] + row_cap_terminals
+offset = 3.0
+while True:
+    left, right = centre - offset - BALLAST, centre + offset
+    terminals = [left - 0.9, left + BALLAST + 1.15, right - 1.15, right + BALLAST + 0.9]
+    if all(abs(a - b) > 0.8 for a in terminals for b in keep_out):
+        break
+    offset += 0.1
+cap_terminals(below, left, cap_top - BALLAST, BALLAST, "p", "VSS")
+cap_terminals(below, right, cap_top - BALLAST, BALLAST, "n", "VSS", mirror=True)
 
 for x1, x2, bottom in wells:
     box("NWell", x1, bottom, x2, ROW_TOP + 0.31)
@@ -575,11 +675,17 @@ for found, rows in ((channel_collectors, 6), (lsb_collectors, 10)):
         collectors.append((net, cx, joined, top_y))
 
 # nets in both channels meet through a Metal4 jumper at their last gate (DP and DN at the
-# comparator's PMOS pair), P and N at their ballast caps
+# comparator's PMOS pair), P and N at their ballast caps. OP and ON meet in the gaps of the latch's
+# input quad, at mirror positions, so that each jumper passes an A and a B half. The latch clock
+# meets at its driver, because at its last gate, among the resets, the jumper gave DP 0.24 fF
+# more of it than DN.
+JUMPER_AT = {"cmp_op": (device_span["on left"][1] + device_span["op left"][0]) / 2,
+             "cmp_on": (device_span["op right"][1] + device_span["on right"][0]) / 2,
+             "cmp_clk_latch": max(x for x, _ in above.points["cmp_clk_latch"])}
 jumpers = []
 for net in below.points:
     if net in above.points:
-        jx = column(below.points[net][-1][0], *CHANNEL_BAND)
+        jx = column(JUMPER_AT.get(net, below.points[net][-1][0]), *CHANNEL_BAND)
         above.extend(net, jx)
         below.extend(net, jx)
         jumpers.append((net, jx))
