@@ -4,7 +4,6 @@ Ancad abort: EN drops at clock 6 of a conversion, and the next conversion after 
 .include top.inc
 .include ctrl.inc
 .include test_pins_low.inc
-.include tran_step.inc
 
 * clock n rises at 50 ns + n * 62.5 ns. A conversion of channel 0 starts at rise 8, EN falls 10 ns
 * after its clock 6 (rise 14, while the comparator decides c5) and rises 200 ns later, and SOC held
@@ -52,7 +51,7 @@ Bcode code 0 V = u(v(d_dout0)-vdd/2) + 2*u(v(d_dout1)-vdd/2) + 4*u(v(d_dout2)-vd
 
 .ic v(xtop.xcore.t0)={vref} v(xtop.t1)={vref} v(xtop.t2)={vref} v(xtop.t3)={vref}
 .ic v(xtop.xcore.p)={vref} v(xtop.xcore.n)={vref} v(xtop.xcore.np)={vref} v(xtop.xcore.x)={vref}
-.tran 0.1n {t0+30*tclk+25n} 0 {tmax}
+.tran 0.1n {t0+30*tclk+25n} 0 0.15n
 
 * DONE of the conversion after the abort rises at rise 30, and was low a quarter clock before
 .meas tran code_next find v(code) at={t0+30*tclk+15n}

@@ -4,7 +4,6 @@ Ancad agree: four channels off code centres, converted in turn, against the mode
 .include top.inc
 .include ctrl.inc
 .include test_pins_low.inc
-.include tran_step.inc
 
 * clock n rises at 50 ns + n * 62.5 ns. The first 500 ns let the held nodes settle from the
 * operating point. SOC rises after rise 13, after the idle kick at fall 12, so the conversions
@@ -59,7 +58,7 @@ Bcode code 0 V = u(v(d_dout0)-vdd/2) + 2*u(v(d_dout1)-vdd/2) + 4*u(v(d_dout2)-vd
 * sees every precharge switch open. Start the held nodes at VREF, as idle holds them.
 .ic v(xtop.xcore.t0)={vref} v(xtop.t1)={vref} v(xtop.t2)={vref} v(xtop.t3)={vref}
 .ic v(xtop.xcore.p)={vref} v(xtop.xcore.n)={vref} v(xtop.xcore.np)={vref} v(xtop.xcore.x)={vref}
-.tran 0.1n {t0+74*tclk+25n} 0 {tmax}
+.tran 0.1n {t0+74*tclk+25n} 0 0.15n
 * DONE rises at rise 12 of each conversion: rises 26, 42, 58 and 74
 .meas tran code0 find v(code) at={t0+26*tclk+15n}
 .meas tran code1 find v(code) at={t0+42*tclk+15n}

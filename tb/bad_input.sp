@@ -4,7 +4,6 @@ Ancad bad_input: channels 0 and 3 driven 100 mV beyond the input range, and thei
 .include top.inc
 .include ctrl.inc
 .include test_pins_low.inc
-.include tran_step.inc
 
 * clock n rises at 50 ns + n * 62.5 ns; conversions of channels 0, 1, 3 and 2 start at rises 8,
 * 24, 40 and 56, so channels 1 and 2 each follow a clipped conversion. The first 500 ns let the
@@ -55,7 +54,7 @@ Bvgs vgs0 0 V = v(xtop.stg0_on) - v(vin0)
 
 .ic v(xtop.xcore.t0)={vref} v(xtop.t1)={vref} v(xtop.t2)={vref} v(xtop.t3)={vref}
 .ic v(xtop.xcore.p)={vref} v(xtop.xcore.n)={vref} v(xtop.xcore.np)={vref} v(xtop.xcore.x)={vref}
-.tran 0.1n {t0+68*tclk+25n} 0 {tmax}
+.tran 0.1n {t0+68*tclk+25n} 0 0.15n
 
 * DONE low a quarter clock before rises 20, 36, 52 and 68 and high after them proves that
 * each code was published by its own conversion

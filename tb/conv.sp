@@ -4,7 +4,6 @@ Ancad conv: four channels at code-centre levels, converted in turn
 .include top.inc
 .include ctrl.inc
 .include test_pins_low.inc
-.include tran_step.inc
 
 * clock n rises at 50 ns + n * 62.5 ns. The first 500 ns let the held nodes settle from the
 * operating point, which the controller's outputs reach only after time 0 (X, behind PREX, takes
@@ -56,7 +55,7 @@ Bcode code 0 V = u(v(d_dout0)-vdd/2) + 2*u(v(d_dout1)-vdd/2) + 4*u(v(d_dout2)-vd
 * sees every precharge switch open. Start the held nodes at VREF, as idle holds them.
 .ic v(xtop.xcore.t0)={vref} v(xtop.t1)={vref} v(xtop.t2)={vref} v(xtop.t3)={vref}
 .ic v(xtop.xcore.p)={vref} v(xtop.xcore.n)={vref} v(xtop.xcore.np)={vref} v(xtop.xcore.x)={vref}
-.tran 0.1n {t0+73*tclk+25n} 0 {tmax}
+.tran 0.1n {t0+73*tclk+25n} 0 0.15n
 * DONE rises at rise 12 of each conversion: rises 25, 41, 57 and 73
 .meas tran code0 find v(code) at={t0+25*tclk+15n}
 .meas tran code1 find v(code) at={t0+41*tclk+15n}

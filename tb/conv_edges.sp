@@ -4,7 +4,6 @@ Ancad conv_edges: channel 0 near full scale while the other inputs step by 1 V
 .include top.inc
 .include ctrl.inc
 .include test_pins_low.inc
-.include tran_step.inc
 
 * clock n rises at 50 ns + n * 62.5 ns; the conversion starts at rise 8, after 500 ns in
 * which the held nodes settle from the operating point
@@ -54,7 +53,7 @@ Bcode code 0 V = u(v(d_dout0)-vdd/2) + 2*u(v(d_dout1)-vdd/2) + 4*u(v(d_dout2)-vd
 * sees every precharge switch open. Start the held nodes at VREF, as idle holds them.
 .ic v(xtop.xcore.t0)={vref} v(xtop.t1)={vref} v(xtop.t2)={vref} v(xtop.t3)={vref}
 .ic v(xtop.xcore.p)={vref} v(xtop.xcore.n)={vref} v(xtop.xcore.np)={vref} v(xtop.xcore.x)={vref}
-.tran 0.1n {t0+21*tclk+40n} 0 {tmax}
+.tran 0.1n {t0+21*tclk+40n} 0 0.15n
 * DONE at rise 20
 .meas tran code0 find v(code) at={t0+20*tclk+15n}
 

@@ -3,7 +3,6 @@ Ancad forced_code: CMPO of forced frames at FCODE 511 and 512 around an input in
 .include ../cells/ancad_core.spice
 .include top.inc
 .include ctrl.inc
-.include tran_step.inc
 
 * clock n rises at 50 ns + n * 62.5 ns, with the first 500 ns to settle as in conv. TM is high
 * throughout. SOC rises after rise 12, so frame A samples channel 0 at rise 13 with FCODE 511,
@@ -80,7 +79,7 @@ Rfcode9 fcode9_source fcode9 100
 * sees every precharge switch open. Start the held nodes at VREF, as idle holds them.
 .ic v(xtop.xcore.t0)={vref} v(xtop.t1)={vref} v(xtop.t2)={vref} v(xtop.t3)={vref}
 .ic v(xtop.xcore.p)={vref} v(xtop.xcore.n)={vref} v(xtop.xcore.np)={vref} v(xtop.xcore.x)={vref}
-.tran 0.1n {t0+49.5*tclk+5n} 0 {tmax}
+.tran 0.1n {t0+49.5*tclk+5n} 0 0.15n
 
 * ones of each frame: CMPO integrated over its 14 decisions, one clock each
 .meas tran cmpo_a integ v(d_cmpo) from={t0+15.5*tclk} to={t0+29.5*tclk}

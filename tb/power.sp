@@ -4,7 +4,6 @@ Ancad power: VDD and VREF pin power over four conversions at 1 MS/s
 .include top.inc
 .include ctrl.inc
 .include test_pins_low.inc
-.include tran_step.inc
 
 * clock n rises at 50 ns + n * 62.5 ns; conversions start at rises 2, 18, 34, 50 and 66,
 * and the first one is the warm-up
@@ -45,7 +44,7 @@ Rch1 ch1_source ch1 100
 * sees every precharge switch open. Start the held nodes at VREF, as idle holds them.
 .ic v(xtop.xcore.t0)={vref} v(xtop.t1)={vref} v(xtop.t2)={vref} v(xtop.t3)={vref}
 .ic v(xtop.xcore.p)={vref} v(xtop.xcore.n)={vref} v(xtop.xcore.np)={vref} v(xtop.xcore.x)={vref}
-.tran 0.1n {t0+82*tclk} 0 {tmax}
+.tran 0.1n {t0+82*tclk} 0 0.15n
 .meas tran p_vdd avg par('-v(vdd)*i(Vdd)') from={t0+18*tclk} to={t0+82*tclk}
 .meas tran p_vref avg par('-v(vref)*i(Vref)') from={t0+18*tclk} to={t0+82*tclk}
 * the controller's output buffers; its own logic runs in Icarus and is not counted

@@ -4,7 +4,6 @@ Ancad powerdown: supply currents with EN low, and power with EN high and no conv
 .include top.inc
 .include ctrl.inc
 .include test_pins_low.inc
-.include tran_step.inc
 
 * clock n rises at 50 ns + n * 62.5 ns and keeps running while EN is low, as it may in the
 * microcontroller. EN rises after fall 12, so the first kick comes at fall 13, the first idle
@@ -46,7 +45,7 @@ Rch1 ch1_source ch1 100
 * sees every precharge switch open. Start the held nodes at VREF, as idle holds them.
 .ic v(xtop.xcore.t0)={vref} v(xtop.t1)={vref} v(xtop.t2)={vref} v(xtop.t3)={vref}
 .ic v(xtop.xcore.p)={vref} v(xtop.xcore.n)={vref} v(xtop.xcore.np)={vref} v(xtop.xcore.x)={vref}
-.tran 0.1n {t0+30*tclk+1n} 0 {tmax}
+.tran 0.1n {t0+30*tclk+1n} 0 0.15n
 
 * power-down: four whole clocks from rise 8, after the nodes have settled
 .meas tran i_off_vdd avg par('-i(Vdd)') from={t0+8*tclk} to={t0+12*tclk}

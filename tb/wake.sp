@@ -4,7 +4,6 @@ Ancad wake: the first conversion after EN rises, with EN rising in either half o
 .include top.inc
 .include ctrl.inc
 .include test_pins_low.inc
-.include tran_step.inc
 
 * Clock n rises at 50 ns + n * 62.5 ns, and SOC stays high. Wake A: EN rises just after fall 9,
 * channel 0 (code 3) samples at rise 10 with VGB at VREF and is kicked at fall 10 while P, N and
@@ -57,7 +56,7 @@ Bcode code 0 V = u(v(d_dout0)-vdd/2) + 2*u(v(d_dout1)-vdd/2) + 4*u(v(d_dout2)-vd
 * sees every precharge switch open. Start the held nodes at VREF, as idle holds them.
 .ic v(xtop.xcore.t0)={vref} v(xtop.t1)={vref} v(xtop.t2)={vref} v(xtop.t3)={vref}
 .ic v(xtop.xcore.p)={vref} v(xtop.xcore.n)={vref} v(xtop.xcore.np)={vref} v(xtop.xcore.x)={vref}
-.tran 0.1n {t0+54*tclk+20n} 0 {tmax}
+.tran 0.1n {t0+54*tclk+20n} 0 0.15n
 
 * EN edges and the hold edges of the two wakes (the top switch's gate leaving 0 V)
 .meas tran t_en1 when v(en)=v(half) rise=1

@@ -4,7 +4,6 @@ Ancad wake_vgb: a wake that finds VGB away from its rest level when EN rises
 .include top.inc
 .include ctrl.inc
 .include test_pins_low.inc
-.include tran_step.inc
 
 * EN rises 1 ns after time 0 with VGB at vgb_start, the level a leak or a lost kick could leave
 * it at. The refresh switch holds VGB at VREF until the first falling clock edge, and the clock
@@ -55,7 +54,7 @@ Bcode code 0 V = u(v(d_dout0)-vdd/2) + 2*u(v(d_dout1)-vdd/2) + 4*u(v(d_dout2)-vd
 * sees every precharge switch open. Start the held nodes at VREF, as idle holds them.
 .ic v(xtop.xcore.t0)={vref} v(xtop.t1)={vref} v(xtop.t2)={vref} v(xtop.t3)={vref}
 .ic v(xtop.xcore.p)={vref} v(xtop.xcore.n)={vref} v(xtop.xcore.np)={vref} v(xtop.xcore.x)={vref}
-.tran 0.1n {t0+12*tclk+20n} 0 {tmax}
+.tran 0.1n {t0+12*tclk+20n} 0 0.15n
 
 .meas tran vgb_en find v(xtop.vgb) when v(en)=v(half) rise=1
 .meas tran vgb_hold1 find v(xtop.vgb) when v(xtop.pre_n)=v(half) rise=1
