@@ -142,6 +142,29 @@ wake_vgb, power, powerdown, bad_input and abort) run with `.tran 0.1n STOP 0 0.1
 0.1 ns output step and saves about a quarter of the CPU time. The block benches keep their own
 steps.
 
+### 0.2 ns at the 1.2 V and 1.32 V corners, with the preamplifier comparator
+
+With the comparator's preamplifier in the core (drawn and extracted), we compared 0.2 ns with
+0.15 ns on conv at tt and ff_hot only, to be used where the supply is above 1.1 V, on 2026-12-25.
+Each run took the deck that `signoff sim signoff/ancad.toml conv --corner C` left, with only the
+maximum step changed and `.options acct`, the P and N measures and a save of CLKC added (P - N 1 ns
+before each of the 40 comparator clocks of the four conversions). Up to eight runs shared the
+cores.
+
+| corner | step | CPU s | time points | iterations | codes | worst P - N change |
+|---|---|---|---|---|---|---|
+| ff_hot | 0.15 ns | 575 | 37,918 | 94,595 | 4, 341, 682, 1020 | reference |
+| ff_hot | 0.2 ns | 515 | 30,912 | 81,309 | same | 0.0095 mV (0.011 LSB) |
+| tt | 0.15 ns | 569 | 37,431 | 92,882 | 3, 341, 682, 1020 | reference |
+| tt | 0.2 ns | stopped at 2.493 us | | | | "Timestep too small" |
+
+At tt the 0.2 ns run stopped with "Timestep too small" 6 ns after clock rise 39, where the latch
+regenerates, in two runs (with and without `.options acct`), while the same deck without the added
+saves and measures ran to the end at 0.2 ns and read the same codes. A step that fails a run on
+changes that do not touch the circuit is not safe for CI, so every full-macro bench keeps 0.15 ns.
+The same comparison on the previous comparator, two hours earlier, had passed at tt (0.0103 mV,
+16 % fewer iterations) and at ff_hot (0.0109 mV).
+
 ## Solver options of the full-macro benches
 
 We then looked for a cheaper solver setting than the present one (`.tran 0.1n STOP 0 0.15n` under
