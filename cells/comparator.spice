@@ -10,12 +10,13 @@ xpb2 on INN s VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.
 
 * tail switch and tail capacitor
 * CT fills until the pair's own VGS stops it, which bounds the fall of OP and ON. The switch
-* is narrow so that it limits the first current, while the pair would be in strong inversion.
-* CT is sized for ff_hot_low, where S sits highest: a larger CT puts the pair in triode there
-* before the latch has decided, and the gain then moves with the common mode.
-xtail s CLK ct VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xct1 ct VSS cap_cmim w=5u l=5u
-xct2 ct VSS cap_cmim w=5u l=5u
+* is long and narrow so that it limits the first current, which keeps the pair out of strong
+* inversion, where its gm/Id is poor. CT is sized for ff_hot_low, where S sits highest: a
+* larger CT puts the pair in triode there before the latch has decided, and the gain then
+* moves with the common mode.
+xtail s CLK ct VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xct1 ct VSS cap_cmim w=6.5u l=6.5u
+xct2 ct VSS cap_cmim w=6.5u l=6.5u
 
 * CT reset while CLK is low
 * Small and driven by its own inverter, so that it overlaps the tail switch for only an
@@ -35,19 +36,15 @@ xpreb on CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xcoa op VSS cap_cmim w=8u l=8u
 xcob on VSS cap_cmim w=8u l=8u
 
-* latch clock, CLK delayed by about 3 ns at ss_cold
-* Two slow falls, each a long NMOS on a small cap, each followed by a restoring inverter. The
-* falling edge passes fast, so the latch resets soon after CLK falls.
-xdelay1_p late1 CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdelay1_n late1 CLK VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcdelay1 late1 VSS cap_cmim w=2u l=2u
-xdelay2_p late2 late1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdelay2_n late2 late1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdelay3_p late3 late2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdelay3_n late3 late2 VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcdelay3 late3 VSS cap_cmim w=2u l=2u
-xdelay4_p clk_latch late3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdelay4_n clk_latch late3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* latch clock, CLK delayed by about 3.6 ns at ss_cold
+* One slow fall, a long NMOS on a small cap, then a driver whose NMOS is weak. Its PMOS turns
+* on while LATE falls, and the weak NMOS keeps the crowbar current small over that slow edge.
+* CLK's fall passes through fast PMOS first, so the latch resets soon after it.
+xdelay_p late CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdelay_n late CLK VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcdelay late VSS cap_cmim w=3u l=3u
+xdrive_p clk_latch late VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdrive_n clk_latch late VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * latch tail
 * Long and narrow so that it sets the current and the input pair stays near weak inversion,
