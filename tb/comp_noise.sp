@@ -76,7 +76,7 @@ ipth pth 0 1.54u
 set num_threads=1
 
 * windows at zero input
-tran 5p 14n
+tran 10p 12n
 let vddv = v(vdd)[0]
 let vthp = v(vdd)[0] - v(pth)[0]
 let half = vddv / 2

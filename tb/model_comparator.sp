@@ -6,11 +6,12 @@ Ancad model_comparator: comparator switching point on the core at N = VREF and V
 .include ../cells/clock_gate.spice
 .include ../cells/sr_latch.spice
 
-* clock n rises at 30 ns + n * 16 ns; hold at 10 ns, select at 15 ns
+* clock n rises at 30 ns + n * 16 ns and stays high for 10.5 ns; hold at 10 ns, select at 15 ns
 * Decisions 0 to 6 search the switching point at N = VREF to 62.5 uV, 8 to 12 at VREF + 30 mV
 * and 14 to 18 at VREF - 30 mV, each around the last result. Clocks 7 and 13 let P and N settle
 * after the common-mode steps. The decision time comes from the search's own decisions.
 .param tclk=16n
+.param thigh=10.5n
 .param t0=30n
 .param vgb=1.55
 * g, and N per volt on every LSB bottom together; the model bench passes the die's own
@@ -34,7 +35,7 @@ Vsize size 0 pwl(0 0 31n 0 31.1n 4m 47n 4m 47.1n 2m 63n 2m 63.1n 1m 79n 1m 79.1n
 + 159n 0 159.1n 1m 175n 1m 175.1n 0.5m 191n 0.5m 191.1n 0.25m 207n 0.25m 207.1n 0.125m
 + 223n 0.125m 223.1n 0.0625m 239n 0.0625m 239.1n 0 255n 0 255.1n 1m 271n 1m 271.1n 0.5m
 + 287n 0.5m 287.1n 0.25m 303n 0.25m 303.1n 0.125m 319n 0.125m 319.1n 0.0625m)
-Vwindow window 0 pulse(0 1 {t0+tclk/2+1n} 0.2n 0.2n 1.8n {tclk})
+Vwindow window 0 pulse(0 1 {t0+thigh-0.9n} 0.2n 0.2n 1.8n {tclk})
 Ctrim trim 0 1p
 Rtrim trim 0 1T
 Btrim trim 0 I = 0.5m * v(window) * v(size) * (2 * v(q) / v(vdd) - 1)
@@ -94,7 +95,10 @@ Vsoff sel_off 0 0
 Vsoffn sel_off_n 0 {vgb}
 
 * comparator clock, gated on before clock 0
-Vclk clk_source 0 pulse(0 {vdd} {t0-0.5n} 1n 1n {tclk/2-1n} {tclk})
+* The latch fires about 3.6 ns after CLK at ss_cold, so the clock stays high well past half the
+* period, and the decision is read 1 ns before it falls. The preamplifier and CT need under 2 ns
+* to reset.
+Vclk clk_source 0 pulse(0 {vdd} {t0-0.5n} 1n 1n {thigh-1n} {tclk})
 Rclk clk_source clk 100
 Ven en_source 0 pwl(0 0 {t0-tclk/2} 0 {t0-tclk/2+1n} {vdd})
 Ren en_source en 100
@@ -109,10 +113,10 @@ xlatch dp dn q qb vdd 0 sr_latch
 
 .control
 set num_threads=1
-* The configuration's reltol moves a die's switching point by up to 0.5 LSB, so the search runs at
-* reltol=1e-4. A looser abstol, vntol and chgtol was a third faster, but on four tt dies it let
-* the SR latch flip as the comparator reset (chgtol=1e-13 alone did), so the search went astray.
-option reltol=1e-4 abstol=1e-10
+* With the preamplifier, reltol=1e-3 gives every decision of reltol=1e-4 on every die of the four
+* 30-die runs (doc/ci_time.md). Keep abstol=1e-10: chgtol=1e-13 let the SR latch flip as the old
+* comparator reset, and the search went astray.
+option reltol=1e-3 abstol=1e-10
 save v(clk) v(q) v(dp) v(dn) v(vdd) v(xcore.p) v(xcore.n) v(vref)
 run
 let pn = v(xcore.p) - v(xcore.n)
@@ -124,7 +128,7 @@ let half = v(vdd)[0] / 2
 * clock to the falling comparator output
 foreach clock 0 1 2 3 4 5 6 8 9 10 11 12 14 15 16 17 18
   let before = 30n + $clock * 16n - 1n
-  let latched = before + 8n
+  let latched = before + 10.5n
   meas tran pn{$clock} find pn at=$&before
   meas tran decision{$clock} find level at=$&latched
   meas tran delay{$clock} trig v(clk) val=$&half td=$&before rise=1 targ lowest val=$&half td=$&before fall=1
