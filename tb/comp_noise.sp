@@ -56,16 +56,17 @@ lhold_dn hold_out dn 1n
 lhold_x hold_drain xcmp.x 1n
 lhold_y hold_drain xcmp.y 1n
 
-* free copies for the windows, the states and the gain: one at zero input, one at +1 mV
+* free copy for the windows, the states and the gain
+* The gain comes from a second transient of the same copy with 1 mV on INP, so that its own
+* mismatch cancels.
 vclk_free clk_free_src 0 pulse(0 {vdd} 2n 1n 1n 20n 40n)
 rclk_free clk_free_src clk_free 100
 xcg_free clk_free en clkc_free vdd vss clock_gate
-xcmp_free vref vref clkc_free dp_free dn_free vdd vss comparator
+vstep inp_free vref 0
+xcmp_free inp_free vref clkc_free dp_free dn_free vdd vss comparator
 xsr_free dp_free dn_free q_free qb_free vdd vss sr_latch
 cq_free q_free 0 5f
 cqb_free qb_free 0 5f
-vstep inp_step vref 1m
-xcmp_step inp_step vref clkc_free dp_step dn_step vdd vss comparator
 
 * PMOS threshold probe, same size as the comparator's PMOS pair
 * Threshold taken at a drain current of 100 nA x W/L.
@@ -101,25 +102,27 @@ let outputs = (v(xcmp_free.op) + v(xcmp_free.on)) / 2
 meas tran out_state find outputs at=$&t_state
 meas tran out_latch find outputs at=$&t_latch
 
-* preamplifier gain when the latch starts
-let spread = v(xcmp_step.on) - v(xcmp_step.op) - v(xcmp_free.on) + v(xcmp_free.op)
-meas tran spread_latch find spread at=$&t_latch
-let gain_pre = spread_latch / 1m
+let spread = v(xcmp_free.on) - v(xcmp_free.op)
+meas tran spread_zero find spread at=$&t_latch
 
 let t_pre_ns = t_pre * 1e9
 let t_int_ns = t_int * 1e9
 let vthp_mv = vthp * 1e3
 set t_pre = $&t_pre
 set t_int = $&t_int
+set t_latch = $&t_latch
+set spread_zero = $&spread_zero
+set ct_state = $&ct_state
+set out_state = $&out_state
+set out_latch = $&out_latch
 echo "vthp_mv = $&vthp_mv"
 echo "t_pre_ns = $&t_pre_ns"
 echo "t_int_ns = $&t_int_ns"
-echo "gain_pre = $&gain_pre"
 
 * preamplifier: density at INP, output across OP and ON
-alter vhold_ct dc = $&ct_state
-alter vhold_op dc = $&out_state
-alter vhold_on dc = $&out_state
+alter vhold_ct dc = $ct_state
+alter vhold_op dc = $out_state
+alter vhold_on dc = $out_state
 alter lhold_ct = 1e9
 alter lhold_op = 1e9
 alter lhold_on = 1e9
@@ -136,9 +139,8 @@ let vn_pre = sqrt(sum_v2[length(sum_v2) - 1])
 let white_pre = inoise_spectrum[length(frequency) - 41]
 
 * latch: density at its inputs, held at their level when it starts, output across X and Y
-setplot tran1
-alter vhold_op dc = $&out_latch
-alter vhold_on dc = $&out_latch
+alter vhold_op dc = $out_latch
+alter vhold_on dc = $out_latch
 alter vhold_op acmag = 1
 alter lhold_op = 1n
 alter lhold_on = 1n
@@ -149,8 +151,26 @@ let window = (sin(x) / x)^2
 let sum_v2 = integ(inoise_spectrum^2 * window)
 let vn_latch = sqrt(sum_v2[length(sum_v2) - 1])
 
+set vn_latch = $&vn_latch
+
+* preamplifier gain when the latch starts, from the free copy with 1 mV on INP
+* Last, because a second transient ahead of the noise runs renumbers their plots.
+alter lhold_ct = 1n
+alter lhold_op = 1n
+alter lhold_on = 1n
+alter lhold_dp = 1n
+alter lhold_dn = 1n
+alter lhold_x = 1n
+alter lhold_y = 1n
+alter vstep dc = 1m
+tran 10p 12n
+let spread = v(xcmp_free.on) - v(xcmp_free.op)
+meas tran spread_step find spread at=$t_latch
+let gain_pre = (spread_step - $spread_zero) / 1m
+echo "gain_pre = $&gain_pre"
+
 * both at the input
-let vn_latch_in = vn_latch / tran1.gain_pre
+let vn_latch_in = $vn_latch / gain_pre
 let vn = sqrt(noise1.vn_pre^2 + vn_latch_in^2)
 let white_nv = noise1.white_pre * 1e9
 let vn_pre_mv = noise1.vn_pre * 1e3
