@@ -122,7 +122,7 @@ def decision_time(measures, searches):
 
 
 # Decisions of model_comparator at each common-mode level
-SEARCHES = {"mid": range(0, 7), "high": range(8, 13), "low": range(14, 19)}
+SEARCHES = {"mid": range(0, 8), "high": range(9, 13), "low": range(14, 18)}
 
 
 def build_die(workdir, seed=NOISE_SEED):

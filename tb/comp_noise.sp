@@ -77,7 +77,7 @@ ipth pth 0 1.54u
 set num_threads=1
 
 * windows at zero input
-tran 10p 12n
+tran 10p 10n
 let vddv = v(vdd)[0]
 let vthp = v(vdd)[0] - v(pth)[0]
 let half = vddv / 2
@@ -130,13 +130,13 @@ alter lhold_dp = 1e9
 alter lhold_dn = 1e9
 alter lhold_x = 1e9
 alter lhold_y = 1e9
-noise v(xcmp.on, xcmp.op) vdiff dec 20 10k 100g
+noise v(xcmp.on, xcmp.op) vdiff dec 10 10k 100g
 setplot noise1
 let x = pi * frequency * $t_pre
 let window = (sin(x) / x)^2
 let sum_v2 = integ(inoise_spectrum^2 * window)
 let vn_pre = sqrt(sum_v2[length(sum_v2) - 1])
-let white_pre = inoise_spectrum[length(frequency) - 41]
+let white_pre = inoise_spectrum[length(frequency) - 21]
 
 * latch: density at its inputs, held at their level when it starts, output across X and Y
 alter vhold_op dc = $out_latch
@@ -144,7 +144,7 @@ alter vhold_on dc = $out_latch
 alter vhold_op acmag = 1
 alter lhold_op = 1n
 alter lhold_on = 1n
-noise v(xcmp.x, xcmp.y) vhold_op dec 20 10k 100g
+noise v(xcmp.x, xcmp.y) vhold_op dec 10 10k 100g
 setplot noise3
 let x = pi * frequency * $t_int
 let window = (sin(x) / x)^2
@@ -163,7 +163,7 @@ alter lhold_dn = 1n
 alter lhold_x = 1n
 alter lhold_y = 1n
 alter vstep dc = 1m
-tran 10p 12n
+tran 10p 8n
 let spread = v(xcmp_free.on) - v(xcmp_free.op)
 meas tran spread_step find spread at=$t_latch
 let gain_pre = (spread_step - $spread_zero) / 1m

@@ -7,8 +7,8 @@ Ancad model_comparator: comparator switching point on the core at N = VREF and V
 .include ../cells/sr_latch.spice
 
 * clock n rises at 30 ns + n * 16 ns and stays high for 10.5 ns; hold at 10 ns, select at 15 ns
-* Decisions 0 to 6 search the switching point at N = VREF to 62.5 uV, 8 to 12 at VREF + 30 mV
-* and 14 to 18 at VREF - 30 mV, each around the last result. Clocks 7 and 13 let P and N settle
+* Decisions 0 to 7 search the switching point at N = VREF to 31.25 uV, 9 to 12 at VREF + 30 mV
+* and 14 to 17 at VREF - 30 mV, each around the last result. Clocks 8 and 13 let P and N settle
 * after the common-mode steps. The decision time comes from the search's own decisions.
 .param tclk=16n
 .param thigh=10.5n
@@ -28,20 +28,22 @@ Rgb vgb_source vgb 100
 * successive approximation of the switching point
 * The bench acts as a tester. After each decision it moves all channel bottoms together, so P
 * moves by the step of that decision, down after a 1 (P > N) and up after a 0. The step halves
-* from decision to decision. It starts at 4 mV (a range of +/- 8 mV) at VREF, and at 1 mV
-* around the last result at the other levels.
+* from decision to decision, down to 31.25 uV, so that each level is known to +/- 16 uV and the
+* change over N's level is not set by the search's own steps. It starts at 4 mV (a range of
+* +/- 8 mV) at VREF, and at 0.25 mV around the last result at the other levels, a range of
+* +/- 0.47 mV against the largest change of 0.27 mV seen on 120 dies.
 Vsize size 0 pwl(0 0 31n 0 31.1n 4m 47n 4m 47.1n 2m 63n 2m 63.1n 1m 79n 1m 79.1n 0.5m
-+ 95n 0.5m 95.1n 0.25m 111n 0.25m 111.1n 0.125m 127n 0.125m 127.1n 0.0625m 143n 0.0625m 143.1n 0
-+ 159n 0 159.1n 1m 175n 1m 175.1n 0.5m 191n 0.5m 191.1n 0.25m 207n 0.25m 207.1n 0.125m
-+ 223n 0.125m 223.1n 0.0625m 239n 0.0625m 239.1n 0 255n 0 255.1n 1m 271n 1m 271.1n 0.5m
-+ 287n 0.5m 287.1n 0.25m 303n 0.25m 303.1n 0.125m 319n 0.125m 319.1n 0.0625m)
++ 95n 0.5m 95.1n 0.25m 111n 0.25m 111.1n 0.125m 127n 0.125m 127.1n 0.0625m 143n 0.0625m
++ 143.1n 0.03125m 159n 0.03125m 159.1n 0 175n 0 175.1n 0.25m 191n 0.25m 191.1n 0.125m
++ 207n 0.125m 207.1n 0.0625m 223n 0.0625m 223.1n 0.03125m 239n 0.03125m 239.1n 0 255n 0
++ 255.1n 0.25m 271n 0.25m 271.1n 0.125m 287n 0.125m 287.1n 0.0625m 303n 0.0625m 303.1n 0.03125m)
 Vwindow window 0 pulse(0 1 {t0+thigh-0.9n} 0.2n 0.2n 1.8n {tclk})
 Ctrim trim 0 1p
 Rtrim trim 0 1T
 Btrim trim 0 I = 0.5m * v(window) * v(size) * (2 * v(q) / v(vdd) - 1)
 
 * common-mode steps, on N through the LSB bottoms and on P through the channel bottoms
-Vshift shift 0 pwl(0 0 138n 0 139n {common} 234n {common} 235n {-common})
+Vshift shift 0 pwl(0 0 154n 0 155n {common} 234n {common} 235n {-common})
 
 * channel 0 bottoms, U at VREF and D at VSS as after the range shift, all moving together
 Bup up_source 0 V = {vref} + (v(trim) + v(shift)) / {gain}
@@ -109,7 +111,7 @@ xcore b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 t1 t2 t3 xb0 xb1 xb2 xb3 xb4 xb5 xb6 xb7 xb8
 xclock clk en clkc vdd 0 clock_gate
 xlatch dp dn q qb vdd 0 sr_latch
 
-.tran 0.25n 328n
+.tran 0.25n 313n
 
 .control
 set num_threads=1
@@ -126,7 +128,7 @@ let half = v(vdd)[0] / 2
 
 * P - N 1 ns before each rise, the latch 1 ns before the fall, and the time from the bench
 * clock to the falling comparator output
-foreach clock 0 1 2 3 4 5 6 8 9 10 11 12 14 15 16 17 18
+foreach clock 0 1 2 3 4 5 6 7 9 10 11 12 14 15 16 17
   let before = 30n + $clock * 16n - 1n
   let latched = before + 10.5n
   meas tran pn{$clock} find pn at=$&before
@@ -136,8 +138,8 @@ end
 
 * N against VREF at the last decision of each level
 let cm = v(xcore.n) - v(vref)
-meas tran cm_mid find cm at=125n
+meas tran cm_mid find cm at=141n
 meas tran cm_high find cm at=221n
-meas tran cm_low find cm at=317n
+meas tran cm_low find cm at=301n
 .endc
 .end
