@@ -2,13 +2,13 @@
 
 Ancad is a four-channel, 10-bit, 1 MS/s single-ended SAR ADC hard macro on IHP SG13G2 for a
 microcontroller. Each channel samples its input on the bottom plates of its own 5-bit split
-capacitor array, which then serves as the MSB DAC. One StrongARM comparator and one 5-bit split LSB
-array behind a unit attenuation capacitor serve all four channels. At the hold the sampled input is
-shifted by VREF/2, so the first decision costs no switching and the comparator works near VREF. The
-technique comes from "A Single-Ended ADC with Split Dual-Capacitive-Array for Multi-Channel
-Systems" (Cho et al.), sections II and III. The circuits are hand-written SPICE on the kit's
-sg13_lv MOS and cap_cmim, the controller is SystemVerilog, and it runs inside ngspice through
-d_cosim and Icarus Verilog.
+capacitor array, which then serves as the MSB DAC. One comparator (a dynamic preamplifier ahead of a
+StrongARM latch) and one 5-bit split LSB array behind a unit attenuation capacitor serve all four
+channels. At the hold the sampled input is shifted by VREF/2, so the first decision costs no
+switching and the comparator works near VREF. The technique comes from "A Single-Ended ADC with
+Split Dual-Capacitive-Array for Multi-Channel Systems" (Cho et al.), sections II and III. The
+circuits are hand-written SPICE on the kit's sg13_lv MOS and cap_cmim, the controller is
+SystemVerilog, and it runs inside ngspice through d_cosim and Icarus Verilog.
 
 Every block is transistors and the whole macro converts with its controller acting. The core
 (channel 0's array, the select switches, the LSB array and the comparator) is drawn by script,
@@ -27,7 +27,7 @@ is routed by the kit's stock OpenROAD flow. `doc/datasheet.md` is the macro's da
                                |T0 -[TP0]- VREF
  VIN1..3 likewise        [SEL0..SEL3]
                                |
-         VREF -[PREP]- P -----(+) StrongARM -> SR latch -> sar_ctrl (SystemVerilog, d_cosim)
+         VREF -[PREP]- P -----(+) preamp, StrongARM -> SR latch -> sar_ctrl (SystemVerilog, d_cosim)
          VREF -[PREN]- N -----(-)     ^ CLKC                 |  DOUT, DONE
                                |      clock gate              v
                    [SEL twins x4]                     kit inverters -> drivers, level shifters
@@ -104,7 +104,7 @@ OPEN, with every open row in `signoff/pending`, and the core's is SIGNOFF PASS.
 | core_comp_offset | Systematic comparator offset on the extracted core with both arrays, nominal devices | 0.147025 LSB (at most 0.3) at tt | transistors, extracted core | met |
 <!-- end of rows -->
 
-The four planted faults are caught in the same runs. The comparator's tail typed ten times too long
+The four planted faults are caught in the same runs. The latch's tail typed twenty times too long
 (in the schematic and the drawn core) takes comp_delay over 15 ns at ss_cold; Catt drawn with
 three units instead of two takes the nominal die's DNL past model_typ_dnl; a forced-code mask that
 also moves the transition's own capacitor fails the logic bench; and a comparator drawn without

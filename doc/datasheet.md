@@ -2,13 +2,13 @@
 
 Ancad is a four-channel, 10-bit, 1 MS/s single-ended SAR ADC hard macro on IHP SG13G2 for a
 microcontroller. Each channel samples its input on the bottom plates of its own 5-bit split
-capacitor array, which then serves as the MSB DAC. One StrongARM comparator and one 5-bit split
-LSB array behind a unit attenuation capacitor serve all four channels. At the hold the sample is
-shifted by VREF/2, so the first decision costs no switching and the comparator works near VREF
-("A Single-Ended ADC with Split Dual-Capacitive-Array for Multi-Channel Systems", Cho et al.,
-sections II and III). The macro has no bias current, so it needs no start-up time, and with EN low
-it draws only leakage. A forced-code test mode lets a production tester measure every transition
-in a fraction of the clocks that a code histogram needs.
+capacitor array, which then serves as the MSB DAC. One comparator (a dynamic preamplifier ahead of a
+StrongARM latch) and one 5-bit split LSB array behind a unit attenuation capacitor serve all four
+channels. At the hold the sample is shifted by VREF/2, so the first decision costs no switching and
+the comparator works near VREF ("A Single-Ended ADC with Split Dual-Capacitive-Array for
+Multi-Channel Systems", Cho et al., sections II and III). The macro has no bias current, so it needs
+no start-up time, and with EN low it draws only leakage. A forced-code test mode lets a production
+tester measure every transition in a fraction of the clocks that a code histogram needs.
 
 Every figure below names its source: the Python model of one die, the transistor schematic, or
 the transistors with the drawn core extracted (Magic, capacitance only). Figures come from the
@@ -21,7 +21,7 @@ sign-off run that `.ci/run` made on a clean clone on 2026-12-25, unless a line s
                                |T0 -[TP0]- VREF
  VIN1..3 likewise        [SEL0..SEL3]
                                |
-         VREF -[PREP]- P -----(+) StrongARM -> SR latch -> sar_ctrl  -> DOUT, DONE, CMPO
+         VREF -[PREP]- P -----(+) preamp, StrongARM -> SR latch -> sar_ctrl  -> DOUT, DONE, CMPO
          VREF -[PREN]- N -----(-)     ^ CLKC
                                |      clock gate
                    [SEL twins x4]
