@@ -115,10 +115,12 @@ xlatch dp dn q qb vdd 0 sr_latch
 
 .control
 set num_threads=1
-* With the preamplifier, reltol=1e-3 gives every decision of reltol=1e-4 on every die of the four
-* 30-die runs (doc/ci_time.md). Keep abstol=1e-10: chgtol=1e-13 let the SR latch flip as the old
-* comparator reset, and the search went astray.
-option reltol=1e-3 abstol=1e-10
+* The preamplifier's outputs carry the decision as a few hundred uV on a 0.2 V common-mode fall,
+* so Newton's reltol sets the switching point: reltol=1e-4 moved it by up to 60 uV on mismatch
+* dies and reltol=1e-3 by up to 0.3 mV, while 3e-5 agrees with 1e-5 within 0.2 uV
+* (doc/ci_time.md). Keep abstol=1e-10: chgtol=1e-13 let the SR latch flip as the old comparator
+* reset, and the search went astray.
+option reltol=3e-5 abstol=1e-10
 save v(clk) v(q) v(dp) v(dn) v(vdd) v(xcore.p) v(xcore.n) v(vref)
 run
 let pn = v(xcore.p) - v(xcore.n)
