@@ -63,8 +63,8 @@ Bcode code 0 V = u(v(d_dout0)-vdd/2) + 2*u(v(d_dout1)-vdd/2) + 4*u(v(d_dout2)-vd
 .meas tran code2 find v(code) at={t0+57*tclk+15n}
 .meas tran code3 find v(code) at={t0+73*tclk+15n}
 
-* VREF around the hold of the second conversion (the top switches' gates cross VDD/2 about
-* 0.7 ns after rise 29), from that rise to 6 ns after it, against VREF 1 ns before the rise
+* VREF around the hold of the second conversion (the precharge gates cross VDD/2 about
+* 2 ns after rise 29), from that rise to 6 ns after it, against VREF 1 ns before the rise
 .param vref_from={t0+29*tclk}
 .param vref_to={t0+29*tclk+6n}
 Vhalf half 0 {vdd/2}

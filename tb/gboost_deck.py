@@ -30,6 +30,7 @@ a("")
 a(".include ../cells/gboost.spice")
 a(".include ../cells/ref_driver.spice")
 a(".include ../cells/level_shift.spice")
+a(".include ../cells/level_shift_slow.spice")
 a(".include ../cells/top_switch.spice")
 a(".include ../cells/sel_tg.spice")
 a(".include ../cells/bottom_switch.spice")
@@ -62,8 +63,8 @@ dig("refresh", hi, refresh)
 dig("kick", lo, kick)
 dig("stg_in", hi, stg)
 dig("stg_n", lo, [(t, hi if lev == lo else lo) for t, lev in stg])
-dig("tp0_n", lo, tp)
-dig("pre_n", lo, tp)
+dig("tp0", hi, [(t, hi if lev == lo else lo) for t, lev in tp])
+dig("pre", hi, [(t, hi if lev == lo else lo) for t, lev in tp])
 dig("sel0", lo, sel)
 a("")
 a("XGB vgb vref kick refresh vdd 0 gboost")
@@ -81,8 +82,8 @@ for ch in range(4):
     for n, s in zip(names, scales):
         a(f"XB{ch}{n.upper()} b{ch}_{n} vin{ch} vdd 0 stg{ch} stg_n vref vgb 0 bottom_switch scale={s}")
         a(f"XC{ch}{n.upper()} t{ch} b{ch}_{n} cap_cmim w=10u l={10*s}u")
-    tpin = "tp0_n" if ch == 0 else "0"
-    a(f"XLST{ch} {tpin} tp{ch}_gate tp{ch}_gate_b vdd vgb 0 level_shift")
+    tpin = "tp0" if ch == 0 else "vdd"
+    a(f"XLST{ch} {tpin} tp{ch}_gate_b tp{ch}_gate vdd vgb 0 level_shift_slow wpull=0.24u")
     a(f"XTP{ch} t{ch} vref tp{ch}_gate vgb top_switch scale=4")
     selin = "sel0" if ch == 0 else "0"
     a(f"XLSSEL{ch} {selin} sel{ch}_on sel{ch}_off vdd vgb 0 level_shift")
@@ -91,7 +92,7 @@ for ch in range(4):
     a(f"CNP{ch} np{ch} 0 200f")
 a("")
 a("* PREP, PREN, TPN, PREX and a spare on one shifter")
-a("XLSPRE pre_n pre_gate pre_gate_b vdd vgb 0 level_shift")
+a("XLSPRE pre pre_gate_b pre_gate vdd vgb 0 level_shift_slow wpull=0.7u")
 for node in ["p", "n", "np0", "x", "spare"]:
     scale = " scale=4" if node in ("np0", "x") else ""
     a(f"XPRE_{node.upper()} {node} vref pre_gate vgb top_switch{scale}")
