@@ -134,6 +134,75 @@ catches up. With the driver's gate at VDD that put 1.74 V from gate to drain at 
 drivers now have an input stage from VREF, so their output gates swing 0..VREF and the worst case
 stays near 1.55 V.
 
+**VREF moved 6 mV at the hold.** review_vref_hold read 5.99 mV at tt: at clock rise 29 VREF rose
+5.99 mV 0.65 ns after the rise and dipped 0.64 mV at 2.1 ns (`signoff sim signoff/ancad.toml conv
+--corner tt`, extracted core, 2026-12-25). We reran that deck by hand up to rise 31 with every group
+of devices on VREF behind its own 0 V source. Only the top switch of the channel being converted
+(TP1 in this conversion) opens at the hold, together with PREP, PREN, TPN and PREX; TP0, TP2 and
+TP3 stay on. TP1_N crosses VDD/2 0.67 ns after the rise and PRE_N 0.82 ns after it. The charge
+that each group put onto VREF was:
+
+| group on VREF | 0 to 0.65 ns | 0 to 1 ns | 0 to 6 ns |
+|---|---|---|---|
+| TP1, four fingers | 6.7 fC | 10.8 fC | 10.8 fC |
+| TPN and PREX, four fingers each | 4.6 fC | 16.2 fC | 17.7 fC |
+| PREP and PREN, one finger each | 1.0 fC | 3.9 fC | 4.2 fC |
+| gate boost (kick driver) | -2.8 fC | -13.2 fC | -51.6 fC |
+| LSB drivers and Cfix driver twins | -2.2 fC | 0.6 fC | 10.5 fC |
+| TP0, TP2 and TP3, on | -1.6 fC | -3.3 fC | 1.2 fC |
+| bottom switches, off select switches, core wiring | -1.1 fC | 0.5 fC | 0.5 fC |
+| total, leaving through the bench's 100 Ohm | 4.7 fC | 15.4 fC | -6.7 fC |
+
+The opening switches give 2.0 to 2.7 fC a finger, their channel charge and gate overlap as the gate
+rises from 0 to VGB. VREF has only about 1.3 pF of its own on chip, so 5 fC in half a nanosecond is
+the 6 mV spike. The dip that follows comes from the gate boost: the shifters charge the switch
+gates from VGB, which sags by about 5 mV, and the kick driver then refills Ck's bottom from VREF,
+about 50 fC over the next 5 ns.
+
+The spike is nearly common to both sides. With the bench's 100 Ohm cut to 0.01 Ohm in the same
+deck, T1 took 0.046 mV less from the hold, N' 0.085 mV less and P and N 0.317 mV less each,
+and P - N before every one of the ten decisions of that conversion moved by the same 0.038 mV
+(0.044 LSB at P). The difference comes from TP1 opening 0.15 ns ahead of TPN, on a VREF that has not risen as
+far. Each top's own pedestal is larger than the share it takes from VREF: with the 0.01 Ohm source
+T1 still ended 2.04 mV above VREF and N' 1.84 mV.
+
+We made three attempts. The first two were tried on copies of that deck in build/, the third in
+the macro:
+
+| attempt | row figure | P - N at c1 from VREF | run |
+|---|---|---|---|
+| before | 5.99 mV | -0.038 mV | conv at tt, and the 0.01 Ohm copy |
+| dummies of half width on VREF, gates on the shifters' complementary outputs | 6.70 mV | -0.021 mV | hand copy |
+| cap_cmim from VREF to VSS, 200 pF (132,500 um2) | 0.16 mV | -0.066 mV | hand copy |
+| the same, 400 pF (265,000 um2) | 0.11 mV | -0.41 mV | hand copy, to the end of the conversion |
+| precharge gates that rise over 1.5 ns | 1.01 mV | +0.010 mV | conv at tt |
+
+The dummies cancel the charge but not its timing. The complementary output of a shifter moves up to
+0.15 ns away from its true output, so VREF swung +5.95 and -6.70 mV, and they would have added about
+half the switches' gate charge to VGB at every clock 12 fall.
+
+A capacitor on VREF meets the row only near 400 pF, three and a half times the core's area, and it
+hurts the conversion. Behind the 100 Ohm source it sets a time constant of 40 ns, so VREF no longer
+recovers between bit trials. It sat 0.69 mV low at the hold, and P - N before the ten decisions moved
+by 0.26 to 0.48 LSB against the stiff source. 200 pF already moved P - N at c1 by 0.066 mV, more than the spike did without it.
+
+The precharge gates now come from level_shift_slow, whose OUTB rises through an always-on PMOS
+(0.24 um x 1.2 um for a TPk_N, 0.7 um x 1.2 um for PRE_N). PRE_N crosses VDD/2 2.0 ns after the
+rise instead of 0.8 ns, which costs nothing because the sample is taken when the STG open at the
+fall, 31 ns later. The switches' charge then arrives over about 3 ns, while the kick driver refill
+draws from VREF at the same time, and VREF stays within +1.01 and -0.57 mV. The 1 mV that is left
+comes from the shifters' own flip at 0.55 ns, which twitches the gates by 15 to 30 mV through the
+output stage before the slow rise starts. With the pull-up on the output side instead, or a
+minimum-width pull-down, the figure was 1.07 to 1.37 mV. A long output PMOS without the series
+device (0.6 um x 2.5 um) moved the hold to 3.8 ns, past the bench's window. The slower edge also
+shrinks the pedestals: with the stiff source T1 ends 1.72 mV above VREF and N' 1.78 mV, so the
+difference between them goes from +0.195 to -0.052 mV and P - N before c1 moves by -0.175 mV
+(0.20 LSB) in all. The codes stay 4, 341, 682 and 1020 at tt.
+
+The row stays open. Held to 0.1 mV at the pin for 6 ns, VREF would need a reference buffer or a
+decoupling capacitor of several nF, and what the hold's disturbance does to the conversion is now
+0.012 LSB at P.
+
 ## Layout
 
 Figures in this section come from `signoff extract signoff/core.toml ancad_core` (Magic,
