@@ -78,10 +78,12 @@ def ancad_top():
 
     lines += ["", "* gate-boost rail and its level shifters"]
     lines.append("xgboost vgb VREF kick refresh VDD VSS gboost")
-    lines += ["* The hold's gates rise over about 1.5 ns, which spreads the switches' charge on VREF.",
-              "* PRE_N carries ten fingers and each TPk_N four, so the pull-ups scale with them."]
+    lines += ["* The hold's gates rise over 1 to 1.5 ns, which spreads the switches' charge on VREF.",
+              "* TPk_N (four fingers) rises faster than PRE_N (ten). With both equally slow, Tk's pedestal",
+              "* fell 0.25 mV further than that of N', which moved every transition by 0.2 LSB and read",
+              "* code 3 as 5 at ss_cold."]
     for k in range(4):
-        lines.append(f"xls_tp{k} tp{k} tp{k}_on tp{k}_n VDD vgb VSS level_shift_slow wpull=0.24u")
+        lines.append(f"xls_tp{k} tp{k} tp{k}_on tp{k}_n VDD vgb VSS level_shift_slow wpull=0.6u")
     lines.append("xls_pre pre pre_on pre_n VDD vgb VSS level_shift_slow wpull=0.7u")
     for k in range(4):
         lines.append(f"xls_sel{k} sel{k} sel{k}_on sel{k}_n VDD vgb VSS level_shift")

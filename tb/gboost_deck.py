@@ -83,7 +83,7 @@ for ch in range(4):
         a(f"XB{ch}{n.upper()} b{ch}_{n} vin{ch} vdd 0 stg{ch} stg_n vref vgb 0 bottom_switch scale={s}")
         a(f"XC{ch}{n.upper()} t{ch} b{ch}_{n} cap_cmim w=10u l={10*s}u")
     tpin = "tp0" if ch == 0 else "vdd"
-    a(f"XLST{ch} {tpin} tp{ch}_gate_b tp{ch}_gate vdd vgb 0 level_shift_slow wpull=0.24u")
+    a(f"XLST{ch} {tpin} tp{ch}_gate_b tp{ch}_gate vdd vgb 0 level_shift_slow wpull=0.6u")
     a(f"XTP{ch} t{ch} vref tp{ch}_gate vgb top_switch scale=4")
     selin = "sel0" if ch == 0 else "0"
     a(f"XLSSEL{ch} {selin} sel{ch}_on sel{ch}_off vdd vgb 0 level_shift")

@@ -162,12 +162,13 @@ about 50 fC over the next 5 ns.
 The spike is nearly common to both sides. With the bench's 100 Ohm cut to 0.01 Ohm in the same
 deck, T1 took 0.046 mV less from the hold, N' 0.085 mV less and P and N 0.317 mV less each,
 and P - N before every one of the ten decisions of that conversion moved by the same 0.038 mV
-(0.044 LSB at P). The difference comes from TP1 opening 0.15 ns ahead of TPN, on a VREF that has not risen as
-far. Each top's own pedestal is larger than the share it takes from VREF: with the 0.01 Ohm source
-T1 still ended 2.04 mV above VREF and N' 1.84 mV.
+(0.044 LSB at P). The difference comes from TP1 opening 0.15 ns ahead of TPN, on a VREF that has
+not risen as far. Each top's own pedestal is larger than the share it takes from VREF: with the
+0.01 Ohm source T1 still ended 2.04 mV above VREF and N' 1.84 mV.
 
-We made three attempts. The first two were tried on copies of that deck in build/, the third in
-the macro:
+We made three attempts. The first two were tried on copies of conv's deck in build/ (the run
+folder's run.sp and .spiceinit, run to rise 31 with `ngspice -b -r out.raw run.sp`), the third
+in the macro:
 
 | attempt | row figure | P - N at c1 from VREF | run |
 |---|---|---|---|
@@ -175,7 +176,8 @@ the macro:
 | dummies of half width on VREF, gates on the shifters' complementary outputs | 6.70 mV | -0.021 mV | hand copy |
 | cap_cmim from VREF to VSS, 200 pF (132,500 um2) | 0.16 mV | -0.066 mV | hand copy |
 | the same, 400 pF (265,000 um2) | 0.11 mV | -0.41 mV | hand copy, to the end of the conversion |
-| precharge gates that rise over 1.5 ns | 1.01 mV | +0.010 mV | conv at tt |
+| precharge gates that rise over 1 to 1.5 ns, equally slow | 1.01 mV | +0.010 mV | conv at tt |
+| the same, TPk_N faster than PRE_N (kept) | 1.42 mV | -0.019 mV | conv at every corner |
 
 The dummies cancel the charge but not its timing. The complementary output of a shifter moves up to
 0.15 ns away from its true output, so VREF swung +5.95 and -6.70 mV, and they would have added about
@@ -183,25 +185,33 @@ half the switches' gate charge to VGB at every clock 12 fall.
 
 A capacitor on VREF meets the row only near 400 pF, three and a half times the core's area, and it
 hurts the conversion. Behind the 100 Ohm source it sets a time constant of 40 ns, so VREF no longer
-recovers between bit trials. It sat 0.69 mV low at the hold, and P - N before the ten decisions moved
-by 0.26 to 0.48 LSB against the stiff source. 200 pF already moved P - N at c1 by 0.066 mV, more than the spike did without it.
+recovers between bit trials. It sat 0.69 mV low at the hold, and P - N before the ten decisions
+moved by 0.26 to 0.48 LSB against the stiff source. 200 pF already moved P - N at c1 by 0.066 mV,
+more than the spike did without it.
 
 The precharge gates now come from level_shift_slow, whose OUTB rises through an always-on PMOS
-(0.24 um x 1.2 um for a TPk_N, 0.7 um x 1.2 um for PRE_N). PRE_N crosses VDD/2 2.0 ns after the
-rise instead of 0.8 ns, which costs nothing because the sample is taken when the STG open at the
-fall, 31 ns later. The switches' charge then arrives over about 3 ns, while the kick driver refill
-draws from VREF at the same time, and VREF stays within +1.01 and -0.57 mV. The 1 mV that is left
-comes from the shifters' own flip at 0.55 ns, which twitches the gates by 15 to 30 mV through the
-output stage before the slow rise starts. With the pull-up on the output side instead, or a
-minimum-width pull-down, the figure was 1.07 to 1.37 mV. A long output PMOS without the series
-device (0.6 um x 2.5 um) moved the hold to 3.8 ns, past the bench's window. The slower edge also
-shrinks the pedestals: with the stiff source T1 ends 1.72 mV above VREF and N' 1.78 mV, so the
-difference between them goes from +0.195 to -0.052 mV and P - N before c1 moves by -0.175 mV
-(0.20 LSB) in all. The codes stay 4, 341, 682 and 1020 at tt.
+(0.6 um x 1.2 um for a TPk_N with four fingers, 0.7 um x 1.2 um for PRE_N with ten). PRE_N
+crosses VDD/2 2.0 ns after the rise instead of 0.8 ns, and TP1_N 1.2 ns after it. That costs
+nothing, because the sample is taken when the STG open at the fall, 31 ns later. The switches'
+charge then arrives over a few nanoseconds while the kick driver's refill draws from VREF, and
+the two partly cancel. The rest of the figure comes from the shifters' own flip at 0.55 ns, which
+twitches the gates by 15 to 30 mV through the output stage before the slow rise starts.
+
+We first slowed both gates alike (0.24 um for a TPk_N), which read 1.01 mV. It also cut T1's own
+pedestal by 0.32 mV and N' only 0.07 mV (stiff source), so P - N before c1 moved by
+-0.175 mV and conv read code 3 as 5 at ss_cold (codes 2 LSB, against 1 LSB before). TP1_N now
+rises faster than PRE_N, which keeps T1 0.050 mV above N' (0.195 mV before the change) and reads
+4, 341, 682 and 1020 at every corner, with the row at 1.42 mV at tt, 1.44 mV at ss_cold, 1.45 mV
+at ff_hot and 1.35 mV at ff_hot_low. Other variants, all with both gates alike, read worse: the
+series PMOS on the output side, 1.37 mV, a minimum-width pull-down, 1.07 to 1.25 mV, and a long
+output PMOS (0.6 um x 2.5 um) without the series device moved the hold to 3.8 ns, past the
+bench's window. The gboost bench drives its TPk and PRE shifters the same way, and reads a droop
+of 14.15 mV at ff_hot (13.96 mV in the sign-off run) with the lowest VGB at 1.5389 V (1.5402 V).
 
 The row stays open. Held to 0.1 mV at the pin for 6 ns, VREF would need a reference buffer or a
-decoupling capacitor of several nF, and what the hold's disturbance does to the conversion is now
-0.012 LSB at P.
+decoupling capacitor of several nF. What the hold's disturbance does to P - N is now 0.022 LSB at
+P (0.044 LSB before), and P - N before c1 moved by -0.113 mV (0.13 LSB) in all, nearly all of it
+the smaller pedestal on T1.
 
 ## Layout
 
