@@ -305,9 +305,10 @@ core), and the other corners wait for the next sign-off run.
      - medium
      - conv takes the largest move of VREF from the rise to 6 ns after it against VREF 1 ns before
        the rise, and the post script fails unless the hold lies in that window with 3 ns to spare.
-       ``as_printed`` is gone and the limit stays at 0.1 mV. VREF rises 6.0 mV 0.47 ns after the
-       rise, so the row is open; the path onto VREF is not traced yet.
-     - ``conv`` at tt (row review_vref_hold, 6.0 mV, open); ``tests/test_measure.py`` (the larger
+       ``as_printed`` is gone and the limit stays at 0.1 mV. VREF rose 6.0 mV just after the rise,
+       from the charge of the switches that open at the hold; the trace and three attempts are in
+       the design notes, and slower precharge gates take the row to 1.42 mV, still open.
+     - ``conv`` at tt (row review_vref_hold, 1.42 mV, open); ``tests/test_measure.py`` (the larger
        move either way, a hold outside the window, a missing measure).
    * - 2
      - review_vgb_margin subtracted a typed 1.485 V from the lowest VGB of the gboost bench, which
