@@ -207,6 +207,8 @@ series PMOS on the output side, 1.37 mV, a minimum-width pull-down, 1.07 to 1.25
 output PMOS (0.6 um x 2.5 um) without the series device moved the hold to 3.8 ns, past the
 bench's window. The gboost bench drives its TPk and PRE shifters the same way, and reads a droop
 of 14.15 mV at ff_hot (13.96 mV in the sign-off run) with the lowest VGB at 1.5389 V (1.5402 V).
+wake at tt now reads review_vgb_step at 0.097 LSB (0.17 LSB before), within its 0.1 LSB, with
+the wake's codes unchanged.
 
 The row stays open. Held to 0.1 mV at the pin for 6 ns, VREF would need a reference buffer or a
 decoupling capacitor of several nF. What the hold's disturbance does to P - N is now 0.022 LSB at
