@@ -104,7 +104,7 @@ OPEN, with every open row in `signoff/pending`, and the core's is SIGNOFF PASS.
 | core_comp_offset | Systematic comparator offset on the extracted core with both arrays, nominal devices | 0.147025 LSB (at most 0.3) at tt | transistors, extracted core | met |
 <!-- end of rows -->
 
-The four planted faults are caught in the same runs. The latch's tail typed twenty times too long
+The four planted faults are caught in the same runs. The latch's tail typed ten times too long
 (in the schematic and the drawn core) takes comp_delay over 15 ns at ss_cold; Catt drawn with
 three units instead of two takes the nominal die's DNL past model_typ_dnl; a forced-code mask that
 also moves the transition's own capacitor fails the logic bench; and a comparator drawn without
