@@ -73,11 +73,13 @@ First review
      - The comparator's offset moves with the common mode while N steps by up to 31 LSB, which adds
        0.33 LSB of DNL with a 1 um2 input pair.
      - medium
-     - An input pair of at least 5 um2 per device (10 x 0.52 um is used), and a model that takes the
-       offset against common mode.
-     - ``model`` searches the offset on the core at VREF and VREF +/- 30 mV over 30 dies at ss_cold
-       and ff_hot (row mismatch_offset_cm, at most 0.25 LSB at 3 sigma, and mismatch_offset,
-       reported). The row is missed by far and is on the open list (see the design notes).
+     - An input pair of at least 5 um2 per device, and a model that takes the offset against
+       common mode. The StrongARM alone still missed, because its pair reached triode near VREF at
+       1.08 V and the latch's own offset came through a gain that moved with N. A dynamic
+       preamplifier with a capacitor tail now stands ahead of the latch (README, Comparator).
+     - ``model`` searches the offset on the core at VREF and VREF +/- 30 mV over 30 dies at every
+       corner (row mismatch_offset_cm, at most 0.25 LSB at 3 sigma, and mismatch_offset,
+       reported), now met at every corner (see the design notes).
        ``cap_weights`` gives the capacitor weights and the step at every carry between the arrays
        (rows mismatch_carry_step, mismatch_array_dnl and mismatch_major_carry), and ``model`` the
        die's DNL with the offset against N (row dnl, open). ``tests/test_model.py`` checks the DNL
