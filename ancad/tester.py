@@ -2,13 +2,19 @@
 
 A forced frame at FCODE = k holds the DAC where a search compares at transition k, so with the
 input at a DC level v every decision on CMPO says whether v lies below T(k) (1) or not (0). For
-each k from 1 to 1023 the tester starts from a bracket of 1 LSB either side of T(k - 1) + 1 LSB
-(the ideal level for k = 1) and halves it with one frame of a few decisions at its middle,
-keeping the half that the majority points to, until it is 1/32 LSB wide. A bracket that closes on
-one of its ends is checked there with one more frame and moved by 2 LSB if the level lies beyond
-it. Every frame is kept, and T(k) is the maximum-likelihood level of a Gaussian decision curve
-through that transition's frames, with one noise width fitted over the whole sweep. Without noise
-this lands inside the last bracket.
+each k from 1 to 1023 the tester puts its first frame at T(k - 1) + 1 LSB (the ideal level for
+k = 1). While every frame has seen all ones or all zeros it walks out in steps of 1/4, 1/2, 1 LSB
+and so on, or halves the gap between an all-ones and an all-zeros frame. Once a frame has seen
+both, each next frame goes where the frames so far point to: each share of ones is turned into a
+distance from the level through a Gaussian decision curve of the comparator noise, weighted by
+what it tells. A transition gets a fixed number of frames, so most of its decisions fall within
+a fraction of the noise of T(k), where they tell the most.
+
+The frames of the first 32 transitions alternate 1/8 LSB either side of that aim, and the noise
+is the width that fits them best. With frames closer together a fitted width comes out low,
+because each transition's own level takes up part of the spread. At the end T(k) is the
+maximum-likelihood level through that transition's frames, with one width fitted over the whole
+sweep. Without noise the frames halve the gap until it is 1/32 LSB wide.
 
 The histogram that the sweep is held against is a slow ramp with a fixed number of conversions
 per code, from 2 LSB below the range to 2 LSB above it.
@@ -16,6 +22,8 @@ per code, from 2 LSB below the range to 2 LSB above it.
 
 import collections
 import math
+import numbers
+import statistics
 from typing import NamedTuple
 
 import numpy as np
@@ -29,6 +37,11 @@ CLOCKS_PER_CONVERSION = 16
 # Frame of the forced-code mode: sample, shift, the decisions, then clocks 12 to 15 of a conversion
 CLOCKS_PER_FRAME = 6
 
+# frames that a transition may take before the sweep gives up
+LIMIT = 40
+
+NORMAL = statistics.NormalDist()
+
 
 class Frame(NamedTuple):
     code: int
@@ -39,7 +52,7 @@ class Frame(NamedTuple):
 
 class Sweep(NamedTuple):
     levels: np.ndarray  # T(1) .. T(1023), in the unit of the input
-    noise: float  # width of the decision curve, same unit
+    noise: float  # comparator noise from the first transitions' frames, same unit
     frames: list
 
 
@@ -50,43 +63,68 @@ def frame_clocks(decisions):
     return decisions + CLOCKS_PER_FRAME
 
 
-async def sweep(measure, lsb, decisions=8, resolution=1 / 32, codes=range(1, CODES)):
+async def sweep(measure, lsb, decisions=23, frames_per_transition=5, codes=range(1, CODES), calibration=32,
+                spread=1 / 8, resolution=1 / 32):
     """Levels of the given transitions through measure(code, level, decisions) -> ones, a coroutine."""
+    if decisions < 2 or frames_per_transition < 2 or calibration < 1:
+        raise MeasureError("the sweep needs frames of two decisions or more and a calibration")
     frames = []
+    noise = lsb / 8
     guess = lsb
-    for code in codes:
-        low, high = guess - lsb, guess + lsb
-        for _ in range(8):
-            start = (low, high)
-            while high - low > resolution * lsb:
-                middle = (low + high) / 2
-                ones = await measure(code, middle, decisions)
-                frames.append(Frame(code, middle, decisions, ones))
-                if 2 * ones > decisions:
-                    low = middle
-                else:
-                    high = middle
+    for index, code in enumerate(codes):
+        if index == calibration:
+            _, noise = estimate(frames, lsb)
+        own = []
+        level = guess
+        step = lsb / 4
+        side = 1
+        while True:
+            if abs(level - guess) > 16 * lsb:
+                raise MeasureError(f"transition {code} lies more than 16 LSB from where the sweep looked")
+            ones = await measure(code, level, decisions)
+            if not isinstance(ones, numbers.Integral) or not 0 <= ones <= decisions:
+                raise MeasureError(f"frame of transition {code} returned {ones!r} ones in {decisions}")
+            own.append(Frame(code, level, decisions, int(ones)))
+            mixed = any(0 < frame.ones < frame.decisions for frame in own)
+            low = max((frame.level for frame in own if frame.ones == frame.decisions), default=-math.inf)
+            high = min((frame.level for frame in own if frame.ones == 0), default=math.inf)
+            if len(own) >= frames_per_transition and (mixed or high - low <= resolution * lsb):
+                break
+            if high - low < -0.5 * lsb:
+                raise MeasureError(f"frames of transition {code} contradict each other")
+            if len(own) == LIMIT:
+                raise MeasureError(f"transition {code} not found within {LIMIT} frames")
 
-            # a bracket that closed on an end may have missed the level
-            if low == start[0]:
-                ones = await measure(code, low, decisions)
-                frames.append(Frame(code, low, decisions, ones))
-                if 2 * ones <= decisions:
-                    low, high = start[0] - 2 * lsb, start[0]
-                    continue
-            elif high == start[1]:
-                ones = await measure(code, high, decisions)
-                frames.append(Frame(code, high, decisions, ones))
-                if 2 * ones > decisions:
-                    low, high = start[1], start[1] + 2 * lsb
-                    continue
-            break
-        else:
-            raise MeasureError(f"transition {code} lies more than 16 LSB from where the sweep looked")
-        guess = (low + high) / 2 + lsb
+            # walk out until a frame sees the transition, then aim at it
+            if mixed:
+                side = -side
+                level = pointed(own, noise) + (side * spread * lsb if index < calibration else 0.0)
+            elif high == math.inf:
+                level = low + step
+                step *= 2
+            elif low == -math.inf:
+                level = high - step
+                step *= 2
+            else:
+                level = (low + high) / 2
+        frames += own
+        guess = pointed(own, noise) + lsb
 
-    levels, noise = estimate(frames, lsb)
-    return Sweep(levels, noise, frames)
+    levels, fitted = estimate(frames, lsb)
+    return Sweep(levels, noise if len(codes) > calibration else fitted, frames)
+
+
+def pointed(frames, noise):
+    """Level that a transition's frames point at, each through its share of ones on a Gaussian
+    decision curve of the given width, weighted by the information that the share carries."""
+    total = weight = 0.0
+    for frame in frames:
+        share = min(max(frame.ones / frame.decisions, 0.5 / frame.decisions), 1 - 0.5 / frame.decisions)
+        z = NORMAL.inv_cdf(share)
+        information = frame.decisions * NORMAL.pdf(z) ** 2 / (share * (1 - share))
+        total += information * (frame.level + noise * z)
+        weight += information
+    return total / weight
 
 
 def estimate(frames, lsb):
@@ -114,7 +152,7 @@ def estimate(frames, lsb):
 
     # the noise width that gives the sweep its highest likelihood, on a log grid
     best = None
-    for noise in lsb * np.geomspace(1e-3, 2.0, 34):
+    for noise in lsb * np.geomspace(1e-3, 2.0, 100):
         found = _levels(level, count, ones, noise)
         likelihood = _log_likelihood(found, level, count, ones, noise)
         if best is None or likelihood > best[0]:

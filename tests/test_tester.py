@@ -49,9 +49,35 @@ def test_noisy_levels_and_noise_width():
     levels = known_levels()
     found = run(levels, noise=0.1 * LSB)
     error = (found.levels - levels) / LSB
-    assert np.sqrt(np.mean(error**2)) < 0.03
-    assert np.max(np.abs(error)) < 0.12
+    assert np.sqrt(np.mean(error**2)) < 0.015
+    assert np.max(np.abs(error)) < 0.06
     assert found.noise / LSB == pytest.approx(0.1, rel=0.3)
+
+
+def test_frames_gather_at_the_level_with_noise():
+    levels = known_levels()
+    found = run(levels, noise=0.16 * LSB, codes=range(1, 121))
+    distance = np.array([frame.level - levels[frame.code - 1] for frame in found.frames]) / LSB
+    assert np.sqrt(np.mean(distance**2)) < 0.15
+    assert len(found.frames) < 5.5 * 120
+    assert found.noise / LSB == pytest.approx(0.16, rel=0.2)
+    error = (found.levels[:120] - levels[:120]) / LSB
+    assert np.sqrt(np.mean(error**2)) < 0.025
+
+
+def test_pointed_level_of_known_shares():
+    noise = 0.2 * LSB
+    at = 10 * LSB
+    half = tester.Frame(5, at, 20, 10)
+    assert tester.pointed([half], noise) == pytest.approx(at)
+
+    # 84 % ones lies one noise width below the transition
+    above = tester.Frame(5, at, 100, 84)
+    below = tester.Frame(5, at, 100, 16)
+    assert tester.pointed([above], noise) == pytest.approx(at + 0.2 * LSB, rel=1e-3)
+    assert tester.pointed([below], noise) == pytest.approx(at - 0.2 * LSB, rel=1e-3)
+    for pair in ([above, half], [half, above]):
+        assert at < tester.pointed(pair, noise) < at + 0.2 * LSB
 
 
 def test_levels_beyond_the_first_bracket_are_found():
@@ -63,8 +89,9 @@ def test_levels_beyond_the_first_bracket_are_found():
 
 
 def test_frames_are_counted_in_clocks():
-    found = run(known_levels(), codes=range(1, 11))
+    found = run(known_levels(), codes=range(1, 11), decisions=8)
     assert all(frame.decisions == 8 for frame in found.frames)
+    assert all(sum(frame.code == code for frame in found.frames) >= 5 for code in range(1, 11))
     assert tester.frame_clocks(8) == 14
     with pytest.raises(MeasureError):
         tester.frame_clocks(1)
@@ -79,6 +106,11 @@ def test_garbled_frames_fail():
         tester.estimate([], LSB)
     with pytest.raises(MeasureError):
         run(known_levels(20.0), codes=range(1, 3))
+    for garbled in (24, -1, None, 2.5):
+        async def measure(code, level, decisions, garbled=garbled):
+            return garbled
+        with pytest.raises(MeasureError):
+            asyncio.run(tester.sweep(measure, LSB, codes=range(1, 3)))
 
 
 def test_ramp_and_histogram():

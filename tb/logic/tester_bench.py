@@ -6,7 +6,8 @@ from analog import monitored, write_results
 from ancad import tester
 
 CHANNEL = 0
-DECISIONS = 20
+DECISIONS = 23
+FRAMES_PER_TRANSITION = 5
 
 
 @cocotb.test()
@@ -44,7 +45,8 @@ async def sweep(dut):
         await bench.after_rise(start + decisions + 2 - bench.rise)
         return sum(cmpo.pop(rise) for rise in range(start + 3, start + decisions + 3))
 
-    found = await tester.sweep(measure, die.vref / 1024, decisions=DECISIONS)
+    found = await tester.sweep(measure, die.vref / 1024, decisions=DECISIONS,
+                               frames_per_transition=FRAMES_PER_TRANSITION)
     await bench.after_rise(4)
     cycles = bench.rise - first
     dut._log.info("swept %d transitions in %d clocks, %d checks, %d failures", len(found.levels), cycles,
