@@ -239,9 +239,13 @@ analog side. `logic` converts random DC levels on all four channels, back to bac
 drops EN at every phase, moves SOC and CH during a conversion, and goes in and out of test mode,
 checking every code against the model's own conversion (failures), and fails on any X or Z on an
 output after EN rises (reset_unknown). `tester` is the production sweep of `ancad/tester.py`
-through the forced-code mode, 20 decisions a frame, and prints the largest DNL error of the sweep
-and of a histogram of the same die with 64 hits a code against the die's exact DNL, the largest
-difference between the two, and the ratio of clock cycles they needed.
+through the forced-code mode, five frames of 23 decisions a transition, each aimed at the level
+that the frames before it point to. It prints the largest DNL error of the sweep and of a
+histogram of the same die with 64 hits a code against the die's exact DNL, the largest difference
+between the two, and the ratio of clock cycles they needed. `signoff sim signoff/ancad.toml
+tester` on 2026-12-25, with the model die of the extracted core at tt, put the sweep 0.090 LSB
+from the die's DNL (at most 0.1) and the histogram 0.201 LSB, with the sweep taking 0.141 of the
+histogram's clocks.
 
 ## Pins
 

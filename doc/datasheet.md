@@ -99,7 +99,7 @@ code. `doc/test_mode.md` gives the details and the tester's sweep.
 
 The gate-boost rail is refreshed only between frames, so a frame must end within 23 decisions,
 which keeps the kicks at most 29 clocks apart as in a conversion (the rail's droop row covers 29
-clocks). The tester sweep uses 20 decisions a frame.
+clocks). The tester sweep uses 23 decisions a frame.
 
 ## Results
 
@@ -176,8 +176,8 @@ the table above keeps the sign-off run's figures until the next one.
 | review_vgb_step | 0.17 LSB (at most 0.1) | wake, tt | missed, open |
 | review_comp_offset, core_comp_offset | 0.156 LSB (at most 0.3) | comp_offset, tt (and `signoff/core.toml`) | met |
 | comp_delay | 4.64 ns (at most 15) | comp_delay, ss_cold | met |
-| tester_sweep_dnl (new) | 0.076 LSB (at most 0.1) | tester, 20 decisions a frame | met |
-| tester_dnl | 0.159 LSB (at most 0.1) | tester, 20 decisions a frame | missed, open |
+| tester_sweep_dnl (new) | 0.090 LSB (at most 0.1) | tester, 5 frames of 23 decisions a transition | met |
+| tester_dnl | 0.218 LSB (at most 0.1) | tester, 5 frames of 23 decisions a transition | missed, open |
 
 ## Plots
 

@@ -384,6 +384,39 @@ at the codes where the histogram is worst. The locked limits record three earlie
 other figures (0.13 and 0.17 LSB against the die with 8 decisions), which the runs above do not
 reproduce; the sign-off run of 2026-12-25 read the same 0.201 LSB as the first row.
 
+**The preamplifier's noise pushed the bisection past tester_sweep_dnl.** With the preamplifier
+comparator the sweep fitted a decision curve 0.159 LSB wide, and the bisection of 20 decisions a
+frame landed 0.136 LSB from the die's exact DNL. A transition's level cannot be found better than
+the noise over the square root of about 0.64 times the decisions near it, so a frame spent half an
+LSB away from the level is nearly wasted, and the bisection spends most of its frames there. The
+sweep now aims its frames instead. The first frame of transition k goes to T(k - 1) + 1 LSB, and
+once a frame has seen both ones and zeros, the next one goes to the level that the shares of ones
+point to through a Gaussian decision curve. Every frame takes the 23 decisions that the rail
+allows, because the six clocks around the decisions are paid once a frame. The levels are still
+the maximum-likelihood fit of the whole sweep.
+
+With the frames that close to the level, the width of that fit came out at 0.09 to 0.10 LSB in a
+Python stand-in (the die's exact levels, 0.159 LSB of Gaussian noise), because each transition's
+own level takes up part of the spread. The first 32 transitions therefore alternate their frames
+1/8 LSB either side of the aim, and the noise is the width that fits those frames best. The
+levels lose little by it (0.0185 against 0.0181 LSB rms level error in the stand-in over six
+seeds, 5 frames a transition). Runs of `signoff sim signoff/ancad.toml tester`
+on 2026-12-25, the same model die of the extracted core at tt:
+
+| sweep | sweep against the die | histogram against the die | dnl_diff_lsb | cycle ratio | CPU s |
+|---|---|---|---|---|---|
+| bisection, 20 decisions a frame (before) | 0.136 LSB | 0.201 LSB | 0.223 LSB | 0.152 | 72 |
+| aimed, 6 frames of 23 decisions | 0.084 LSB | 0.201 LSB | 0.218 LSB | 0.169 | 69 |
+| aimed, 5 frames of 23 decisions | 0.090 LSB | 0.201 LSB | 0.218 LSB | 0.141 | 67 |
+
+The bench takes 5 frames a transition, which meets the row at fewer clocks than the bisection
+did. The margin is thin, though. In the stand-in, over 22 noise seeds, the largest DNL error was
+0.077 to 0.106 LSB with 5 frames (2 seeds above 0.1), 0.067 to 0.102 LSB with 6 frames (2 seeds
+above 0.1) and 0.065 to 0.092 LSB with 7 frames (cycle ratio 0.197). The error falls only with
+the square root of the decisions, so a sweep that must hold 0.1 LSB on every die needs 7 frames
+or a lower comparator noise. The noise measured on 32 transitions reads 0.171 LSB on this die,
+8 % above the 0.159 LSB of the full fit.
+
 **Kit buffers held half of the macro's transistors.** Every control went to the analog cells
 through a kit buffer (four devices), which made device evaluation in the full-macro transients
 twice what the analog cells need. The controller now sends the controls complemented and each one

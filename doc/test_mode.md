@@ -51,20 +51,37 @@ a search gives a single capacitor.
 Nothing refreshes the gate-boost rail while a frame holds, because P and the tops float, so VGB
 droops by leakage over a long hold. A frame must end within 23 decisions, which keeps the kicks at
 most 29 clocks apart as in a conversion. The forced_code bench holds 14 decisions without a
-visible change of P - N, and the tester takes 20 decisions a frame.
+visible change of P - N, and the tester takes the full 23 decisions a frame.
 
 ## Tester sweep
 
-`ancad/tester.py` finds each transition by halving a bracket of the input level with frames of 20
-decisions, and fits one Gaussian decision curve per transition through all of its frames, with
-one noise width for the whole sweep. `tb/logic/run.py tester` runs it in Icarus around one model
-die and holds its DNL against the die's exact DNL (row tester_sweep_dnl, at most 0.1 LSB) and
-against a histogram of the same die with 64 conversions per code (row tester_dnl, open, because
-the histogram itself lies about 0.15 LSB from the die).
+`ancad/tester.py` gives each transition five frames of 23 decisions. The first frame of
+transition k sits at T(k - 1) + 1 LSB. While every frame has seen all ones or all zeros, the next
+one walks out by 1/4, 1/2, 1 LSB and so on, or halves the gap between an all-ones and an all-zeros
+frame. After that each frame goes to the level that the frames so far point to, where a frame with
+a share s of ones points the noise times the inverse normal distribution of s above its own
+level. For example, with 0.16 LSB of noise a frame with 19 ones in 23 sits about 0.15 LSB below
+the transition. Most decisions therefore fall within a fraction of the noise of the transition,
+where they tell the most. The level of each transition is the maximum-likelihood fit of one
+Gaussian decision curve through its frames, with one width for the whole sweep.
 
-| figure | meaning |
-|---|---|
-| dnl_diff_lsb | largest difference of the sweep's DNL from the histogram's over codes 1 to 1022 |
-| sweep_dnl_err_lsb, histogram_dnl_err_lsb | each one's largest DNL error against the die's own transitions |
-| cycle_ratio | clocks of the sweep over clocks of the histogram (16 a conversion) |
-| noise_lsb | the decision curve's width that the sweep fitted |
+The comparator noise is measured on the first 32 transitions, whose frames alternate 1/8 LSB
+either side of the aim, because frames gathered at the level give too narrow a width. The sweep
+uses it to aim and reports it as noise_lsb.
+
+`tb/logic/run.py tester` runs the sweep in Icarus around one model die and holds its DNL against
+the die's exact DNL (row tester_sweep_dnl, at most 0.1 LSB) and against a histogram of the same
+die with 64 conversions per code (row tester_dnl, open, because the histogram itself lies about
+0.20 LSB from the die). `signoff sim signoff/ancad.toml tester` on 2026-12-25, with the model die
+of the extracted core at tt, read:
+
+| figure | meaning | value |
+|---|---|---|
+| sweep_dnl_err_lsb | largest DNL error of the sweep against the die's own transitions | 0.090 LSB |
+| histogram_dnl_err_lsb | the same for the 64-hit histogram | 0.201 LSB |
+| dnl_diff_lsb | largest difference of the sweep's DNL from the histogram's over codes 1 to 1022 | 0.218 LSB |
+| cycle_ratio | clocks of the sweep over clocks of the histogram (16 a conversion) | 0.141 |
+| noise_lsb | comparator noise that the sweep measured | 0.171 LSB |
+
+The margin to 0.1 LSB is thin. `doc/design_notes.md` gives the other runs and the spread over
+noise seeds.
