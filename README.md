@@ -132,6 +132,7 @@ the core's `[[cell]]` entry (kept in `build/`, not committed):
 | schematic | 5.37 | 14.09 | 19.46 |
 | extracted core | 6.72 | 14.76 | 21.47 |
 | rise | 1.35 (25 %) | 0.67 (5 %) | 2.01 |
+| extracted core, preamplifier comparator | 7.49 | 14.77 | 22.25 |
 
 VDD, which feeds the comparator, its clock gate and the level shifters, gains the most: the
 comparator decides ten times a conversion, and the extraction adds the wiring of its integration
@@ -143,7 +144,11 @@ the first cut (clean-clone run of 2026-12-24, commit 1a69cfa) was a schematic of
 circuit, before the changes that followed it (among them the comparator's larger latch and
 integration caps, the four-finger top switches and the 40 % larger kick capacitor, commits
 17972ee and cb76c2a), and that run recorded no split by supply, so the step from 15.0 to
-19.46 uW is those changes together.
+19.46 uW is those changes together. The last row is the power bench at tt on the extracted core after the comparator got its
+preamplifier (`signoff sim signoff/ancad.toml power --corner tt`, 2026-12-25): VDD rose by a
+further 0.77 uW, although the comparator bench on the schematic reads 422 fJ a decision against
+499 fJ for the StrongARM alone, so the new cell's extracted wiring and its delay stage are the
+suspects (open, `signoff/pending`).
 
 ## Conversion
 
@@ -179,6 +184,54 @@ float, before the range shift. EN low is power-down: the controller returns ever
 KICK goes low and the refresh switch holds VGB at VREF. Inside the gate-boost cell the kick waits
 for the refresh switch to open.
 
+## Comparator
+
+The comparator is a dynamic preamplifier ahead of a StrongARM latch, with no bias current. While
+CLKC is low the preamplifier's outputs OP and ON are precharged to VDD and its tail capacitor CT
+(about 130 fF) is held at VSS. When CLKC rises, the NMOS pair on P and N fills CT until its own VGS
+stops it, so OP and ON fall by a bounded 0.15 to 0.2 V and the pair stays saturated in weak
+inversion, where gm/Id is highest ("A 10-bit Charge-Redistribution ADC Consuming 1.9 uW at 1 MS/s",
+van Elzakker et al., and "A 1.2-V Dynamic Bias Latch-Type Comparator in 65-nm CMOS With 0.4-mV
+Input Noise", Bindra et al., on their comparators). About 100 fF on each output keeps the latch's
+kick from pushing the pair into triode. The StrongARM takes OP and ON crossed over, so DP still
+falls for P above N, and fires on a copy of CLKC that a slow inverter stage inside the cell delays
+by 2.2 to 3.7 ns. Its integration caps are gone, because the preamplifier's gain divides the
+latch's own offset.
+
+The StrongARM alone had its inputs at VREF with VDD at 1.08 V, so its pair reached triode before
+the latch regenerated, its gain ahead of the latch was small and moved with N's level, and the
+latch's mismatch reached the input as an offset that changed at every carry between the arrays
+(design notes). With the preamplifier that change is 0.09 to 0.19 LSB at 3 sigma over 30 dies
+(limit 0.25), and DNL and INL are met at every corner.
+
+| figure | tt | ss_cold | ff_hot | ff_hot_low | source |
+|---|---|---|---|---|---|
+| preamplifier gain when the latch fires | 3.43 | 4.01 | 2.95 | 2.79 | gain_pre of comp_noise, schematic |
+| latch clock delay after CLKC | 2.68 ns | 3.62 ns | 2.11 ns | 2.72 ns | t_latch - t_clkc of comp_noise, schematic |
+| input-referred noise, a .noise estimate | 0.153 mV | 0.111 mV | 0.194 mV | 0.191 mV | comp_noise (preamplifier and latch), schematic |
+| energy a decision from VDD, with the clock gate | 422 fJ | 319 fJ | 584 fJ | 367 fJ | comparator, schematic, twelve decisions |
+| the same for the StrongARM alone (previous cell) | 499 fJ | 408 fJ | 629 fJ | 425 fJ | comparator, schematic, twelve decisions |
+| offset change over N at VREF +/- 30 mV, 3 sigma | 0.087 LSB | 0.192 LSB | 0.143 LSB | 0.134 LSB | model bench's comparator deck, extracted core, 30 dies |
+| DNL, INL at 3 sigma | 0.48, 0.45 LSB | 0.54, 0.49 LSB | 0.46, 0.46 LSB | 0.51, 0.46 LSB | model, extracted core, 30 dies |
+
+comp_delay at ss_cold reads 8.26 ns on the extracted core (limit 15 ns) and 5.8 ns on the
+schematic. The gain when the latch fires is below the 6 that was first aimed at, because at
+ff_hot_low the pair's VGS is only about 0.22 V and OP and ON can fall by about 0.19 V before it
+leaves saturation, and at ss_cold the latch fires before the preamplifier has settled. What the
+offset change needs is a gain that does not move with N, and it moves by about 1 % or less over
++/-30 mV at every corner (design notes). The noise rose from 0.107 to 0.153 mV at tt, still a
+third of the 0.5 mV limit, because the preamplifier's pair at 5 um2 a side and about 130 fF of CT
+now sets it where the StrongARM's 80 fF integration caps did.
+
+The untrimmed offset (mismatch_offset, about 9 LSB at 3 sigma) is set by the preamplifier's input
+pair, four 5 x 0.5 um devices with 5 um2 a side, as the StrongARM's pair had. The latch's own
+mismatch adds only a few tenths of a millivolt, because the preamplifier's gain divides it.
+Halving the offset needs four times the pair's area. That is about four times its gate
+capacitance on P and N, some 40 fF a side now (an estimate from the oxide, not measured), so g
+would fall by about 3 % and Cfix would have to follow, and the common-mode kickback onto P and N
+would grow fourfold, with a differential share set by the mismatch of the P and N networks. The
+preamplifier would also need a larger CT to keep its gain, which costs energy.
+
 ## Model
 
 `ancad/model.py` holds one die as charge equations: each channel array on P behind its own
@@ -198,23 +251,23 @@ The bench then prints the die's DNL and INL (from its exact transition levels, e
 the worst of four channels), SNDR at -1 dBFS one bin below 500 kHz over 4096 samples with the
 noise drawn from a fixed seed, untrimmed offset and gain error, and the mismatch figures of the
 comparator. `ancad.model_bench.build_die(folder)` gives the die and its figures to other benches
-(agree, logic, tester). The decks of one die take 22 to 27 s of ngspice CPU at tt
-(`ngspice_cpu_s`, 30 dies, `signoff sim signoff/ancad.toml model --corner tt --samples 30`,
-2026-12-24), over the 20 s a die that was aimed at; most of it is the comparator deck, whose
-switching-point search needs reltol=1e-4 to keep its latch from flipping at reset.
+(agree, logic, tester). The decks of one die take 24 to 36 s of ngspice CPU (`ngspice_cpu_s`,
+30 dies at each corner, 27 to 36 s at tt, in the sign-off run of a clean clone on 2026-12-25 with
+other work sharing the cores), over the 15 s a die was aimed at. Most of it is the comparator deck:
+the preamplifier carries a decision as a few hundred microvolts on a 0.2 V common-mode fall, so the
+switching-point search runs at reltol=3e-5 (doc/ci_time.md).
 
-The nominal die, from the same runs (`signoff sim signoff/ancad.toml model --corner CORNER`, model
-on the extracted core, 2026-12-24):
+The nominal die at tt, from the same run (model on the extracted core):
 
-| figure (nominal die) | tt | ss_cold |
-|---|---|---|
-| dnl_lsb, inl_lsb | 0.14, 0.26 | 0.13, 0.24 |
-| sndr_db | 59.60 | 59.09 |
-| offset_lsb, gain_err_lsb | -0.28, 0.27 | -0.25, 0.24 |
-| carry_step_lsb | 0.14 | 0.13 |
-| comp_offset_lsb, offset_change_lsb | 0.19, 0.08 | 0.17, 0.08 |
-| noise_est_mv (a .noise estimate), t_dec_ns | 0.107, 3.09 | 0.067, 3.78 |
-| g (channel 0's share of the charge on P) | 0.875 | 0.879 |
+| figure (nominal die, tt) | value |
+|---|---|
+| dnl_lsb, inl_lsb | 0.16, 0.28 |
+| sndr_db | 58.92 |
+| offset_lsb, gain_err_lsb | -0.18, 0.40 |
+| carry_step_lsb | 0.14 |
+| comp_offset_lsb, offset_change_lsb | 0.009, 0.031 |
+| noise_est_mv (a .noise estimate), t_dec_ns | 0.153, 5.84 |
+| g (channel 0's share of the charge on P) | 0.880 |
 
 `agree` converts four DC levels on the whole macro (transistors, extracted core, controller in
 d_cosim) at 2.3, 511.7, 352.3 and 1021.7 LSB, one on each channel, off the code centres and at the
@@ -433,3 +486,8 @@ prints `signoff/pending` and the CPU time of every bench, and then runs `make te
 | tests/ | pytest tests, their cases, the RTL testbench and the planted faults |
 | tb/logic/ | the cocotb benches of the controller (logic, reset and tester) |
 | doc/ | datasheet and its plots, design notes, the review table, CI timing, the crossings, the test mode |
+
+The three files at the top whose names begin "8 decisions a frame", "16 decisions a frame" and "20
+decisions a frame" are the records of the three attempts at tester_dnl. The locked limits name
+them in the row's out_of_reach list, which `signoff run` reads as paths of files that must exist
+and differ, so they stand under exactly those names.

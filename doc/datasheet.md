@@ -101,6 +101,19 @@ The gate-boost rail is refreshed only between frames, so a frame must end within
 which keeps the kicks at most 29 clocks apart as in a conversion (the rail's droop row covers 29
 clocks). The tester sweep uses 23 decisions a frame.
 
+## Comparator offset
+
+The comparator is a dynamic preamplifier ahead of a StrongARM latch (README, Comparator). Its
+untrimmed offset (mismatch_offset, about 9 LSB at 3 sigma over 30 dies, model bench on the extracted
+core) is set by the preamplifier's input pair, four 5 x 0.5 um devices with 5 um2 a side. The
+latch's own mismatch adds only a few tenths of a millivolt, because the preamplifier's gain divides
+it. It is a share of the macro's untrimmed offset error, the same on every channel. Halving it
+needs four times the pair's area, about four times its gate capacitance on P and N (some 40 fF a
+side now, an estimate from the oxide, not measured), so g would fall by about 3 % and Cfix would
+have to follow, and the common-mode kickback onto P and N would grow fourfold, with a differential
+share set by the mismatch of the P and N networks. The preamplifier would also need a larger tail
+capacitor to keep its gain, which costs energy.
+
 ## Results
 
 The table is written by `python3 -m ancad.datasheet` from the reports of that sign-off run
