@@ -48,7 +48,8 @@ First review
      - medium
      - VGB is refreshed and kicked at clock 13 only, while every floating node is held at VREF.
      - ``wake`` at tt prints vgb_step_lsb for the one kick that comes after a hold (row
-       review_vgb_step, open), and ``conv`` at tt prints vref_hold_mv (row review_vref_hold).
+       review_vgb_step, 0.099 LSB in the sign-off run of 2026-12-25, met), and ``conv`` at tt
+       prints vref_hold_mv (row review_vref_hold, open).
    * - 5
      - After a long power-down VGB leaks toward VREF and the next un-kick drops it to 0.45 V, so the
        PMOS switches conduct while Tk is sampled.
@@ -201,7 +202,8 @@ its row or test stays in the configuration. The figures are from the schematic.
        its hold, with the next conversion of the same input. ``wake_vgb`` raises EN 1 ns after
        time 0 with VGB still at its start level. ``tb/terminals.inc`` watches the D' bottoms below
        VSS, the U' bottoms above VREF, and the tops.
-     - ``wake`` (review_vgb_step, which reads 0.23 LSB at tt against 0.1 and is open),
+     - ``wake`` (review_vgb_step, which read 0.23 LSB at tt against 0.1, and 0.099 LSB in the
+       sign-off run of 2026-12-25 with the slower precharge gates),
        ``wake_vgb`` (review_wake_vgb_start), and the terminal rows of conv, conv_edges and wake.
    * - 5
      - A start on the rise that would refresh the idle rail skips that refresh, so kicks come 29
@@ -309,8 +311,8 @@ core), and the other corners wait for the next sign-off run.
        the rise, and the post script fails unless the hold lies in that window with 3 ns to spare.
        ``as_printed`` is gone and the limit stays at 0.1 mV. VREF rose 6.0 mV just after the rise,
        from the charge of the switches that open at the hold; the trace and three attempts are in
-       the design notes, and slower precharge gates take the row to 1.42 mV, still open.
-     - ``conv`` at tt (row review_vref_hold, 1.42 mV, open); ``tests/test_measure.py`` (the larger
+       the design notes, and slower precharge gates take the row to 1.40 mV (sign-off run of 2026-12-25), still open.
+     - ``conv`` at tt (row review_vref_hold, 1.40 mV, open); ``tests/test_measure.py`` (the larger
        move either way, a hold outside the window, a missing measure).
    * - 2
      - review_vgb_margin subtracted a typed 1.485 V from the lowest VGB of the gboost bench, which
@@ -338,7 +340,7 @@ core), and the other corners wait for the next sign-off run.
        threshold and the 2 LSB between the thresholds does not scale with g.
      - ``comp_offset`` at tt (g 0.875, 0.156 LSB, also under ``signoff/core.toml``),
        ``comp_delay`` at ss_cold (g 0.879, overdrives +0.490 and -0.510 mV, 4.64 ns), ``wake``
-       at tt (g 0.875, 0.17 LSB, open); ``tests/test_measure.py`` (thresholds of each decision,
+       at tt (g 0.875, 0.17 LSB then, 0.099 LSB and met with the slower precharge gates); ``tests/test_measure.py`` (thresholds of each decision,
        the LSB from c4 and c5 in either sign, each conversion at its own LSB).
    * - 4
      - ``tests/test_model.py`` asserted an SNDR above 54 dB on stored ss_cold figures, which is the

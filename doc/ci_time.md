@@ -1,51 +1,61 @@
 # CI time
 
-`.ci/run` on a clean clone with 8 cores and an empty HOME, with pytest and cocotb uninstalled
-first so that CI installed them, took 1572 s (26.2 minutes) of wall time on 2026-12-25, the last
-run on the submitted sources, with the core drawn and extracted, the model, agree, logic, tester
-and flow benches, and the four planted faults: 1562 s to the end of the sign-off and the CPU
-table, and 10 s more for `make test`. The aim is 30 minutes, which this run met by 228 s. The run
-before it, on the same machine, took 1699 s (12,637 CPU s of benches), on sources that differed
-only in documents and in the text of `signoff/pending`; it was the first with `make layout` giving
-klayout a temporary directory of its own, after the three planted faults' builds raced for one
-file of the kit's cell library in a CI run of the sources before it on another machine (design
-note "A layout build failed when two ran at once"). Three runs before those, on the same machine
-and the same benches, took 1774 s (13,194 CPU s), 1728 s (12,799 CPU s) and 1706 s (12,852 CPU
-s), every figure the same in all five. The same benches, with only the measurements refactored and
-the documents changed since, took 1930 s and 2026 s in two runs made in an earlier session on
-another machine of the same kind, with every figure and verdict the same: the wall time of a run
-has ranged from 1572 s to 1774 s on this machine and reached 2026 s on another, so on another machine
-of the kind the run may not fit the 30 minutes. The table is the CPU time of each bench of
-`signoff/ancad.toml` in the 1572 s run, as `python3 -m ancad.cpu_time` prints it at the end of CI:
-a run's span from its deck (or a command bench's command line) to its last log line, one ngspice
-thread a run, so with eight runs on eight cores the span is its CPU time. The flow takes two
-cores, so its CPU time is about twice its span. `signoff/core.toml` (DRC, LVS, extraction, its
-comp_offset row and its fault; 102 s of wall time and 130 CPU s when run alone) runs beside the
-macro's configuration, so the first runs share the cores with it.
+`.ci/run` on a clean clone with 8 cores and an empty HOME took 1610 s (26.8 minutes) to the end of
+the sign-off and the CPU table, and 10 s more for `make test`, on 2026-12-25. It ran the sources
+of commit 987535c, with the comparator's preamplifier drawn in the core; only documents changed
+after it. The benches took 12,282 CPU s (205 minutes), against 11,694 s (195 minutes) in the last
+run before the preamplifier (1572 s of wall time) and against the aim of 140 minutes, which is
+missed. A run of the same benches on this machine an hour earlier, with a helper's tester runs on
+two of the cores beside it, read 13,748 CPU s, so the table moves by about a tenth with the load.
+
+The table is the CPU time of each bench of `signoff/ancad.toml`, as `python3 -m ancad.cpu_time`
+prints it at the end of CI: a run's span from its deck (or a command bench's command line) to its
+last log line, one ngspice thread a run, so with eight runs on eight cores the span is its CPU
+time. The flow takes two cores, so its CPU time is about twice its span. `signoff/core.toml` (DRC,
+LVS, extraction, its comp_offset row and its fault) runs beside the macro's configuration, so the
+first runs share the cores with it.
 
 | bench | runs | CPU s | longest run s |
 |---|---|---|---|
-| model | 121 | 2969 | 30 |
-| conv | 4 | 1753 | 443 |
-| agree | 4 | 1741 | 444 |
-| wake | 4 | 1304 | 331 |
-| bad_input | 2 | 810 | 410 |
-| powerdown | 4 | 551 | 144 |
-| wake_vgb | 6 | 536 | 95 |
-| conv_edges | 4 | 507 | 132 |
-| power | 1 | 469 | 469 |
-| forced_code | 1 | 279 | 279 |
-| abort | 1 | 167 | 167 |
-| flow | 1 | 151 | 151 |
-| cap_weights | 34 | 137 | 5 |
-| gboost | 4 | 86 | 22 |
-| comp_offset | 1 | 81 | 81 |
-| tester | 1 | 58 | 58 |
-| comp_delay | 1 | 49 | 49 |
-| logic | 1 | 32 | 32 |
-| comp_noise | 4 | 7 | 2 |
-| stg | 2 | 6 | 3 |
-| all | 201 | 11694 | 469 |
+| model | 121 | 3636 | 36 |
+| agree | 4 | 1799 | 462 |
+| conv | 4 | 1649 | 420 |
+| wake | 4 | 1263 | 323 |
+| bad_input | 2 | 797 | 400 |
+| wake_vgb | 6 | 562 | 104 |
+| powerdown | 4 | 531 | 137 |
+| conv_edges | 4 | 525 | 134 |
+| power | 1 | 480 | 480 |
+| forced_code | 1 | 264 | 264 |
+| abort | 1 | 171 | 171 |
+| flow | 1 | 147 | 147 |
+| cap_weights | 34 | 145 | 5 |
+| gboost | 4 | 82 | 21 |
+| tester | 1 | 72 | 72 |
+| comp_offset | 1 | 70 | 70 |
+| comp_delay | 1 | 41 | 41 |
+| logic | 1 | 36 | 36 |
+| comp_noise | 4 | 9 | 2 |
+| stg | 2 | 3 | 2 |
+| all | 201 | 12282 | 480 |
+
+The model is the largest share, and it grew from 2969 to 3636 CPU s: the preamplifier carries a
+decision as a few hundred microvolts on a 0.2 V common-mode fall, so its switching-point search
+needs reltol=3e-5 where the StrongARM's ran at 1e-4 (section "Comparator deck of the model bench"
+below), and a die's decks now take 24 to 36 s against the 15 s aimed at. The full-macro benches
+read about what they read before (conv 1649 against 1753 s, agree 1799 against 1741 s, wake 1263
+against 1304 s), although the comparator has 25 transistors where it had 11 and the precharge
+gates rise more slowly. A larger step at the 1.2 V and 1.32 V corners was tried and rejected
+(section "Maximum time step" below). On two cores the previous benches took 10,194 CPU s and the
+whole of CI 5184 s (86 minutes); scaled by this run's CPU table, CI would take about 90 minutes
+there, inside the 120 minutes, but the 140-minute aim for the benches is not met.
+
+The previous table (1572 s run, the StrongARM alone): model 2969, conv 1753, agree 1741, wake
+1304, bad_input 810, powerdown 551, wake_vgb 536, conv_edges 507, power 469, forced_code 279,
+abort 167, flow 151, cap_weights 137, gboost 86, comp_offset 81, tester 58, comp_delay 49, logic
+32, comp_noise 7 and stg 6 CPU s, 11,694 in all.
+
+## Earlier runs, with the StrongARM alone
 
 The 1930 s run on the earlier machine read 14,465 CPU s of benches (model 3670, agree 2197, conv
 2044, wake 1516, bad_input 1033, powerdown 753, wake_vgb 750, power 597), 10 % more for the same
@@ -56,7 +66,7 @@ started 1500 s into the run and ended it alone. The project's rows now stand wit
 single runs first, and the core's configuration runs beside the macro's, which took the same
 machine from 2179 s to 2026 s and 1930 s.
 
-The benches add up to 195 CPU minutes in the last run (211 and 220 in the two runs before it, 241
+The benches added up to 195 CPU minutes in the last of those runs (211 and 220 in the two runs before it, 241
 on the earlier machine). A run on 8 cores cannot end before that sum over 8 (24 minutes here) plus the build, the faults and the tests
 (about 2 minutes), so the order of the runs no longer buys time; only less CPU work does. The
 cuts tried for that, below, all moved decisions, so none is used. The model's 121 dies (30 at
@@ -69,7 +79,7 @@ gone, since the model's comparator deck gives its rows.
 
 ## Comparator deck of the model bench
 
-The comparator deck runs at `reltol=1e-4 abstol=1e-10` with a 0.25 ns step (see the design notes on
+The StrongARM's comparator deck ran at `reltol=1e-4 abstol=1e-10` with a 0.25 ns step (see the design notes on
 the search that went the wrong way). We reran that deck of every die of the four 30-die runs and
 the nominal dies (`signoff sim signoff/ancad.toml model --corner C --samples 30`, 2026-12-24, 124
 dies) with only the option line or the step changed, and compared each search's decisions and
