@@ -169,13 +169,15 @@ The bench then prints the die's DNL and INL (from its exact transition levels, e
 the worst of four channels), SNDR at -1 dBFS one bin below 500 kHz over 4096 samples with the
 noise drawn from a fixed seed, untrimmed offset and gain error, and the mismatch figures of the
 comparator. `ancad.model_bench.build_die(folder)` gives the die and its figures to other benches
-(agree, logic, tester). The decks of one die take 22 to 27 s of ngspice CPU at tt
-(`ngspice_cpu_s`, 30 dies, `signoff sim signoff/ancad.toml model --corner tt --samples 30`,
-2026-12-24), over the 20 s a die that was aimed at; most of it is the comparator deck, whose
-switching-point search needs reltol=1e-4 to keep its latch from flipping at reset.
+(agree, logic, tester). With the preamplifier the decks of one die take 24 to 31 s of ngspice CPU
+at tt (`ngspice_cpu_s`, 30 dies, `signoff sim ... model --corner tt --samples 30 -j 3` on the core
+netlist with the new comparator, 2026-12-25, beside other work), over the 15 s a die was aimed at.
+Most of it is the comparator deck, which runs at reltol=3e-5 because the preamplifier's outputs
+carry a decision as a few hundred microvolts on a 0.2 V common-mode fall (`doc/ci_time.md`).
 
-The nominal die, from the same runs (`signoff sim signoff/ancad.toml model --corner CORNER`, model
-on the extracted core, 2026-12-24):
+The nominal die with the old StrongARM alone, from the runs of 2026-12-24 (`signoff sim
+signoff/ancad.toml model --corner CORNER`, model on the extracted core); the design notes give the
+figures with the preamplifier:
 
 | figure (nominal die) | tt | ss_cold |
 |---|---|---|

@@ -100,6 +100,54 @@ of the present setting reproduced every decision of all 31 tt dies, so the flips
 setting and not from the rerun. The 0.5 ns step was not run beyond the one die: at one die it
 moved P - N twice as much as `method=trap` did there.
 
+### With the preamplifier
+
+The comparator with the dynamic preamplifier (design notes) needed a new deck timing: CLK stays high
+for 10.5 ns so that the delayed latch decides inside it, and every search now ends at 31.25 uV
+(decisions 0 to 7 at N = VREF, 9 to 12 and 14 to 17 at the other levels, 18 clocks, 313 ns). The
+aim was the decks of one die in at most 15 s of ngspice CPU at tt, against about 30 s.
+
+The dies below come from `signoff sim build/hybrid/ancad.toml model --corner C --samples 30 -j 3`
+on 2026-12-25, where `build/hybrid/ancad.toml` is `signoff/ancad.toml` with the core's extracted
+netlist replaced by the present extraction with the new schematic comparator in place of the drawn
+one (design notes). Each die's comparator deck was rerun with only its option line changed, three
+runs at a time beside other work, and its decisions and switching points compared with
+`reltol=1e-4 abstol=1e-10`, the setting of the old deck:
+
+| setting | dies | CPU s, mean (most) | dies with a decision changed | decisions changed | largest move of a switching point |
+|---|---|---|---|---|---|
+| `reltol=1e-4` (reference) | 51 | 18.2 (22.0) | | | |
+| `reltol=1e-3` | 51 | 9.7 (11.7) | 36 | 134 of 816 | 315 uV |
+| `reltol=2e-3` | 51 | 8.0 (10.0) | 39 | 143 of 816 | 435 uV |
+
+The 51 dies are the 31 of ff_hot (30 and the nominal one), 19 of ff_hot_low and the nominal tt die;
+the runs were stopped there, since both settings had already failed. On the nominal tt die neither
+changed a decision (1.8 and 5.1 uV at most on P - N), which is why a single die had looked safe:
+with equal devices the solver's errors are common mode and cancel. The decision time moved by
+0.25 to 0.35 ns at `reltol=1e-3`.
+
+The reference itself is not converged. Two ff_hot dies (samples 13 and 16) rerun at `reltol=3e-5`
+changed three decisions each against `reltol=1e-4` and moved switching points by up to 66 uV, while
+`reltol=1e-5` agreed with `reltol=3e-5` within 0.2 uV and changed no decision:
+
+| die | setting | CPU s | switching points at VREF, +30 mV, -30 mV (mV) | change over N |
+|---|---|---|---|---|
+| ff_hot 13 | `reltol=1e-4` | 18.0 | 0.1648, 0.2347, 0.1309 | 0.104 mV |
+| ff_hot 13 | `reltol=3e-5` | 23.5 | 0.1633, 0.1689, 0.1294 | 0.040 mV |
+| ff_hot 13 | `reltol=1e-5` | 31.2 | 0.1632, 0.1688, 0.1292 | 0.040 mV |
+| ff_hot 16 | `reltol=1e-4` | 17.3 | 1.3566, 1.2849, 1.4656 | 0.181 mV |
+| ff_hot 16 | `reltol=3e-5` | 24.1 | 1.4179, 1.3462, 1.4634 | 0.117 mV |
+| ff_hot 16 | `reltol=1e-5` | 31.4 | 1.4178, 1.3461, 1.4633 | 0.117 mV |
+
+The preamplifier's outputs carry a decision as a few hundred microvolts on a common-mode fall of
+about 0.2 V, and Newton's tolerance, reltol times the node voltage, is of that order at
+`reltol=1e-4`. The deck therefore runs at `reltol=3e-5`, and the 15 s aim is not met: the decks of a
+die take 23.9 to 30.7 s (26.7 s for the nominal die) at tt in the 30-die run with the deck at
+`reltol=3e-5` (`ngspice_cpu_s`, three runs at a time beside other work). No deck setting that is
+looser than the converged one can pass the test of unchanged decisions, because the last decisions
+of every search lie within tens of microvolts of the switching point. A cheaper deck needs fewer
+clocks, for instance a search that starts nearer the switching point, and was not tried.
+
 ## Maximum time step of the full-macro benches
 
 In the whole macro device evaluation takes about 90 % of a transient, and with `.tran 0.1n` the

@@ -67,6 +67,95 @@ which follows the pair's overdrive and so the common mode. The 5.2 um2 pair that
 asked for is not the limit. The comparator needs larger latch devices or more gain ahead of the
 latch before the row can be met, and mismatch_offset_cm stays on the open list until then.
 
+**Offset moved with N's level at 1.08 V: a dynamic preamplifier.** mismatch_offset_cm read 1.35 LSB
+at 3 sigma at ss_cold (limit 0.25), and the change repeated at every carry between the arrays, so
+DNL read 1.11 LSB and INL 1.41 LSB at 3 sigma at ff_hot_low (limits 0.8 and 1.0). The StrongARM's
+inputs sat at VREF = 1.0 V with VDD at 1.08 V, so X - Y reached only about 4.6 times the input
+before the pair went into triode, and that gain fell steeply with N's level. The latch's own
+mismatch then reached the input through a gain that moved with the common mode.
+
+The comparator now has a dynamic preamplifier ahead of the StrongARM, after the capacitor-tail
+preamplifiers of "A 10-bit Charge-Redistribution ADC Consuming 1.9 uW at 1 MS/s" (van Elzakker et
+al.) and "A 1.2-V Dynamic Bias Latch-Type Comparator in 65-nm CMOS With 0.4-mV Input Noise" (Bindra
+et al.). When CLK rises, the NMOS pair fills the tail capacitor CT until its own VGS stops it, so
+the outputs OP and ON fall from VDD by a bounded amount, about 0.15 to 0.2 V. The StrongARM keeps
+its devices, takes OP and ON crossed over as its inputs (so DP still falls for P above N), and fires
+on a copy of CLK delayed inside the cell. Its 80 fF integration caps are gone, since the
+preamplifier's gain divides the latch's offset. The cell has no bias current.
+
+| device | size | why |
+|---|---|---|
+| input pair xpa1, xpa2 (INP), xpb1, xpb2 (INN) | 5u x 0.5u each, two a side | 5 um2 a side as the old pair, drawn as a common-centroid quad |
+| tail switch xtail, S to CT | 0.3u x 1u | limits the first current, so the pair starts near weak inversion |
+| CT, xct1 and xct2 to VSS | 2 x cap_cmim 6.5u x 6.5u (about 130 fF) | sets the outputs' fall; larger puts the pair in triode at ff_hot_low |
+| CT reset xreset, from its own inverter | 0.5u x 0.13u | overlaps the tail switch for one inverter delay only |
+| precharge xprea, xpreb to VDD | PMOS 1u x 0.13u | |
+| output caps xcoa, xcob | cap_cmim 8u x 8u (about 100 fF) each | swallows the latch's kick, see below |
+| latch clock | NMOS 0.15u x 4u on cap_cmim 3u x 3u, then a 2u PMOS / 0.15u x 1u NMOS driver | 3.65 ns at ss_cold, 2.7 ns at tt, 2.15 ns at ff_hot, 2.76 ns at ff_hot_low |
+| StrongARM | devices as before, no integration caps | |
+
+We met three things on the way, each found on a standalone switching-point search with the kit's
+mismatch over 6 to 30 seeds (a screening deck outside the project; the figures below are from the
+project's benches):
+
+- The latch kicks OP and ON. When its tail switches on, the gate capacitance of its 10 um input pair
+  pulls OP and ON down, and with only those gates on the nodes the preamplifier went into triode
+  during the decision. The latch's share of the offset then moved by 40 % over +/-30 mV of N. With
+  about 100 fF on each output the same six ss_cold dies moved by 9 uV.
+- ff_hot_low leaves the pair little room. At 85 C and the fast corner its VGS in weak inversion is
+  only about 0.22 V, so S sits near 0.78 V and OP and ON may fall by about 0.19 V before the pair
+  leaves saturation. A CT that gives more at the other corners puts ff_hot_low in triode at +30 mV,
+  where the gain then drops by 20 to 60 %. With the present CT the preamplifier's gain when the
+  latch starts is 4.0 at ss_cold, 3.4 at tt, 2.9 at ff_hot and 2.8 at ff_hot_low (gain_pre of
+  comp_noise), not the 6 that was hoped for, but it moves by about 1 % or less over +/-30 mV at
+  every corner, and that is what the row needs.
+- The preamplifier has not settled when the latch fires at ss_cold: its gain is about 4 there and
+  would reach 6.4 by 12 ns. A longer delay would help ss_cold, but the kit-inverter delay is only
+  1.3 times shorter at ff_hot_low, where the pair would then be in triode. The current-limited tail
+  keeps the gain's dependence on N's level under 0.5 % at ss_cold all the same.
+
+The model's comparator deck first searched each level to 62.5 uV, and a die's change then came in
+steps of that size: nominal dies read 0.06 mV, one step, at every corner. The deck now ends every
+search at 31.25 uV. The solver then had to follow: the preamplifier's outputs carry a decision as a
+few hundred microvolts on a 0.2 V common-mode fall, so reltol=1e-4 moved switching points by up to
+66 uV on mismatch dies and reltol=1e-3 by up to 0.3 mV, while 3e-5 agrees with 1e-5 within 0.2 uV.
+On the same 30 ff_hot dies the row read 0.261 LSB with 62.5 uV steps at reltol=1e-3, 0.204 LSB with
+31.25 uV steps, and 0.139 LSB with 31.25 uV at reltol=3e-5, where the deck now runs
+(doc/ci_time.md).
+
+Figures on the core: the drawn core is not yet redrawn for the new comparator, so these runs took
+the extraction of the present layout, took out the old comparator's devices and the parasitics of
+its inner nets, and put the new schematic comparator in its place, keeping the wiring of P, N, CLKC,
+DP and DN (a netlist made for these runs, through `extracted` in a copy of `signoff/ancad.toml`).
+The model rows, comp_delay, comp_offset and conv come from `signoff sim` of that copy (the model
+with `--samples 30 -j 3`), and comp_noise and the energy, which need no core, from `signoff sim
+signoff/ancad.toml BENCH --corner C`, all on 2026-12-25.
+
+| figure | tt | ss_cold | ff_hot | ff_hot_low | before |
+|---|---|---|---|---|---|
+| offset_change_lsb, 3 sigma (0.25) | 0.123 | 0.099 | 0.139 | 0.172 | 1.35 at ss_cold |
+| dnl_lsb, 3 sigma (0.8) | 0.500 | 0.469 | 0.517 | 0.489 | 1.11 at ff_hot_low |
+| inl_lsb, 3 sigma (1.0) | 0.443 | 0.425 | 0.451 | 0.460 | 1.41 at ff_hot_low |
+| sndr_db, 3 sigma (54) | 58.31 | 58.10 | 57.84 | 57.85 | 55.10 at ff_hot_low |
+| comp_offset_lsb, 3 sigma | -8.21 | -8.12 | -8.42 | -8.48 | -8.34 at ss_cold |
+| comp_noise, mV rms, .noise estimate (0.5) | 0.153 | 0.111 | 0.194 | 0.191 | 0.107 at tt, 0.067 to 0.153 |
+| energy a decision, comparator and clock gate, fJ | 422 | 319 | 584 | 367 | 499, 408, 629, 425 |
+
+comp_delay at ss_cold reads 6.41 ns (limit 15, 4.65 ns before), review_comp_offset at tt 0.147 LSB
+(limit 0.3), and conv at tt converts codes 3, 341, 682 and 1020 as 4, 341, 682 and 1020 (1 LSB, as
+before). The energy is the mean over twelve decisions of a conversion at 16 MHz, from 256 mV down to
+0.125 mV at the input (the comparator bench); the "before" column is the old cell in the same bench.
+The comparator's own share is 368, 281, 483 and 314 fJ against 440, 365, 523 and 368 fJ. The
+preamplifier takes about 80 fC a decision at ff_hot, while the latch no longer charges 160 fF of
+integration caps.
+
+The noise figure now covers the preamplifier too: it is frozen where CT fills at its mean rate over
+the window from CLKC to the latch's regeneration, and the latch's own share, from the old method at
+its inputs, is divided by the preamplifier's gain when it starts. At tt the preamplifier gives 0.145
+mV and the latch 0.047 mV at the input, 0.153 mV together, against 0.107 mV for the old StrongARM
+alone. The pair's shot noise falls only with the charge it passes, which CT bounds to about 60 fC at
+tt. The model's SNDR still reads 57.8 dB or more at 3 sigma at every corner.
+
 ## Switches and gate boost
 
 **Wider PMOS fingers gave more on-resistance.** A 40 um PMOS read 1.4 kOhm and a 20 um one 470 Ohm.
