@@ -461,7 +461,7 @@ PASS means signed off. The macro ends in SIGNOFF OPEN, with every unmet row list
 
 | command | what it does |
 |---|---|
-| `make` | builds the controller for d_cosim and the core, converts the four channels at tt on the extracted core (conv), and prints each input and ideal code beside the code read, the conv rows and which blocks were extracted; about 6 minutes (372 s of wall time on a fresh clone with an empty HOME, 2026-12-25, almost all of it the conv run) |
+| `make` | builds the controller for d_cosim and the core, converts the four channels at tt on the extracted core (conv), and prints each input and ideal code beside the code read, the conv rows and which blocks were extracted; about 6 minutes (362 s of wall time on a fresh clone of a7e8683 with an empty HOME, 2026-12-25, almost all of it the conv run) |
 | `make test` | the project's tests (measurements, model, tester, RTL, generated files); CI runs it |
 | `make signoff` | the whole sign-off run of the macro |
 | `make netlists` | types out the regular netlists and decks again from their scripts |
