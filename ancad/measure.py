@@ -88,6 +88,10 @@ def terminal_peak(measures):
     return max(vgb, p_peak, vref - low, high, top_high, vgb - top_low)
 
 
+# VREF is watched for at least this long after the hold
+HOLD_AFTER = 3e-9
+
+
 def vref_at_hold(measures):
     """Largest move of VREF in the window that the deck watches around a hold, against VREF just
     before the window. The hold must lie inside the window, with time to spare after it."""
@@ -99,10 +103,6 @@ def vref_at_hold(measures):
     if high < low:
         raise MeasureError("VREF's highest value lies below its lowest")
     return max(high - before, before - low)
-
-
-# VREF is watched for at least this long after the hold
-HOLD_AFTER = 3e-9
 
 
 def vgb_margin(measures, conversions):
