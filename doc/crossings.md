@@ -8,6 +8,12 @@ one `signoff sim` for each bench and corner, two at a time, and writes this page
 row of a bench is judged at each crossing, also those that the sign-off holds at fewer
 corners.
 
+These runs were made on 2026-12-24 with the previous comparator (the StrongARM latch without its
+preamplifier), before the precharge gates were slowed and before the review of the landed design
+(`doc/design_review.rst`, fourth section) changed the comp_offset, comp_delay, gboost and wake
+benches, and have not been repeated with the present design. `make crossings` does not write
+this paragraph and drops it when it rewrites the page.
+
 | corner | process, supply, temperature, passives |
 |---|---|
 | ss_cold | ss, 1.08 V, -40 C, passives wcs |
